@@ -1,0 +1,55 @@
+override PDK := ihp-sg13g2
+export PDK
+XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS = wien_bridge current_buffer trim_dac cco level_shifter
+NETLISTS = $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist cosim venv test typical signoff clean
+all: netlist cosim
+
+VENV = .venv
+PYTHON = $(VENV)/bin/python
+RUN = PATH=$(CURDIR)/$(VENV)/bin:$$PATH
+
+venv: $(PYTHON)
+$(PYTHON): pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet numpy scipy pytest
+	touch $@
+
+test: venv cosim
+	$(RUN) python -m pytest -q
+
+typical: venv netlist cosim
+	$(RUN) signoff sim signoff/gwatsense.toml channel --corner tt_1p20V_27C
+
+signoff: venv netlist cosim
+	$(RUN) signoff run signoff/gwatsense.toml
+
+netlist: $(NETLISTS)
+
+# xschem wants a writable HOME with a .xschem folder
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ && ! grep -q 'IS MISSING' $@ || { echo "bad netlist $@"; rm -f $@; exit 1; }
+
+# conversion loop (rtl)
+RTL = $(wildcard rtl/*.sv)
+COSIM = build/cosim/conversion_loop_cosim.so
+
+cosim: $(COSIM)
+
+# vlnggen names the library after the first .v file, writes it to the working
+# folder and exits with status 0 when verilator fails, so check for the library
+$(COSIM): rtl/conversion_loop_cosim.v $(RTL)
+	@rm -rf build/cosim
+	@mkdir -p build/cosim/home
+	cd build/cosim && HOME=$(CURDIR)/build/cosim/home ngspice vlnggen -- \
+	  --top-module conversion_loop_cosim $(addprefix ../../,$^)
+	@test -f $@ || { echo "vlnggen did not build $@"; exit 1; }
+
+clean:
+	rm -rf build $(VENV)

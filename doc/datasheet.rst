@@ -1,0 +1,117 @@
+gwatsense datasheet
+===================
+
+gwatsense converts the temperature of a silicided poly (rsil) resistor into a bitstream and an
+11-bit code at 1 kSa/s. It is one channel of a bank that sits beside the hot spots of a processor
+and accelerator SoC. The bank supplies the 2 MHz drive, the two phase references and the bias
+current. All figures on this page come from the schematic in ngspice unless they say otherwise.
+No layout exists yet.
+
+Operation
+---------
+
+The drive switches the bridge input between ground and a regulated rail. The bridge is a
+single-ended Wien bridge: R_s and C_s in series from the driver to node x, C_p from x to ground, and
+R_p from x into the current buffer's input, which is held near 0.3 V. The output current leads the
+drive at low temperature and lags it at high temperature, by about 0.1 degree per kelvin.
+
+The buffer adds that current to a fixed current and the trim DAC's current in the supply node vcco
+of a five-stage ring. The ring's frequency therefore swings by about +-240 MHz around its 500 MHz
+centre at 2 MHz. A 7-bit counter counts the ring's edges up while the selected reference is high
+and down while it is low. The counter state at each drive rising edge holds the integrated phase
+error, and its MSB is the bitstream bit. A bit of 1 selects the late reference (110 degrees) for
+the next period and a bit of 0 the early one (70 degrees). The density of ones rises with
+temperature.
+
+Each period holds exactly 180 degrees of up-count and 180 degrees of down-count, so the ring's
+centre frequency cancels from the count. The counter only counts whole edges, so the dither LFSR
+steps the centre by 0 to 7 steps of about 1.15 ring cycles a period to break up the truncation
+pattern.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - drive
+     - input
+     - 2 MHz square wave, 50 % duty
+   * - ref_early, ref_late
+     - input
+     - 2 MHz references at 70 and 110 degrees of the drive, both low at the drive's rising edge
+   * - ibias
+     - input
+     - 10 uA drawn out of the pin by the bank's bias
+   * - trim0 to trim5
+     - input
+     - static trim code; the ring's frequency falls as the code rises (see Trim)
+   * - trim_mode
+     - input
+     - high: the counter runs freely and its MSB (cco_clk / 128) appears on bitstream
+   * - reset_n
+     - input
+     - asynchronous reset, released at a drive edge
+   * - bitstream
+     - output
+     - one bit a drive period, valid from 97 ns after the drive's rising edge
+   * - code0 to code10, code_valid
+     - output
+     - ones in 2000 periods, and a one-period strobe when a new code is out
+
+Trim
+----
+
+Each trim unit sources current into vcco while its pin is low, which saves an inverter a pin. Code
+0 gives the largest current and code 63 the least. The trim is found at 27 C with trim_mode high
+and the drive stopped low, so that no bridge current flows. The frequency on the bitstream pin times
+128 is then the ring's centre, and the code that brings it nearest 500 MHz is kept. The benches find
+their trim in exactly this way, from the bitstream pin alone. While trim_mode is high the dither is
+held at a fixed value. The release of the counter in trim mode needs no drive edge.
+
+Reset
+-----
+
+reset_n clears the logic asynchronously. Its release is taken through two drive edges and then
+re-timed into cco_clk, so the counter leaves 64 a few ring cycles after a drive rising edge. The
+first bit after the release is sampled one period later. The drive and the ring must be running
+while reset_n is low, because the flip-flops reset on an edge.
+
+Design choices
+--------------
+
+The technique is that of the resistor-based sensor in 180 nm CMOS by Angevare and Makinwa (IEEE
+Journal of Solid-State Circuits, 2019), sections II to IV. Carried to 1.2 V, three things changed.
+
+Drive swing. A rail-to-rail drive at 1.2 V makes the bridge current follow the supply, and the
+supply was the largest cause of supply sensitivity in the 180 nm design (section IV-D). The drive
+here comes from a rail regulated to ibias times a replica of half rsil and half rppd. The bridge
+current then follows the replica's ratio to the bridge resistor and not the supply or the resistor
+corner. The rail is 0.55 V at -40 C and 0.71 V at 125 C (tt), and the bridge current falls from
+12.4 to 9.8 uA peak-to-peak over that range, which offsets part of the rise of the ring's gain when
+hot.
+
+Bridge arms. The arms are unequal, R_s/R_p = C_p/C_s = 0.6, which lowers the slope of the bridge
+phase to about 0.55 rad per unit of ln(RC). The equal-arm bridge's window cannot hold both the
+temperature range (0.50 in ln(RC)) and the kit's RC corners (0.48).
+
+Resistor. rsil was chosen over rppd for its temperature coefficient. Simulated at tt, rsil changes
+by 1.65 times from -40 to 125 C (3100 ppm/K at 27 C), rppd by 1.03 times (180 ppm/K), so rppd
+would give a seventeenth of the sensitivity. rsil needs 71 um of 0.5 um track a kilohm against
+1.9 um for rppd, so the two bridge resistors (52 kOhm) take about 3,700 um2.
+
+Capacitors. C_s is 4.18 pF and C_p 2.51 pF (cap_cmim, 4,450 um2), with R_p 32 kOhm and R_s 20.3
+kOhm. The values centre the density window at 2 MHz and 27 C in the schematic, with the buffer's
+input of about 0.2 kOhm. The sizing that keeps the centre once extraction adds wiring capacitance
+waits for the layout.
+
+Figures
+-------
+
+FIGURES_TABLE

@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by calculation only. Each fault that held is kept
+below with its failing case, its severity, the fix, and the test or run that covers it. A run
+named here is a ``signoff sim`` or ``signoff run`` bench of ``signoff/gwatsense.toml``, and a
+test is a pytest test under ``tests/``. Where the part that covers a fault is not built yet, the
+fault is listed in ``signoff/pending`` under its own key.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - RC 40 % high with the drive re-centred to 1.43 MHz and a constant bridge current gives 56
+       to 69 counts at the window edge, so the counter wraps.
+     - fatal
+     - The model re-centres the drive for each RC case, as the bank's phase generator will, and
+       scales the bridge current with it. See SR4 for the limit on that scaling.
+     - model bench (not built; pending ``model``)
+   * - DR2
+     - An equal-arm bridge has a slope of 0.76 rad per unit of ln(RC) with harmonics, so the
+       window (0.92) cannot hold temperature and the kit's RC corners (0.98).
+     - fatal
+     - Unequal arms, R_s/R_p = C_p/C_s = 0.6, with the density window itself centred at 2 MHz
+       and 27 C.
+     - ``bridge`` bench: window and margins in ln(RC) at both temperature ends, every corner;
+       ``channel`` bench at both ends. The schematic window is 1.04, not 1.10 (see the datasheet).
+   * - DR3
+     - Harmonics move the two reference edges unequally, so a model fed the fundamental alone
+       misses the density by up to 0.08.
+     - serious
+     - The bridge bench reports the odd harmonics to the ninth, and the density window is
+       computed from all of them.
+     - ``bridge`` bench (h3 to h9); ``test_measure.py`` demodulation tests with a known harmonic
+       mix; model agreement row (pending)
+   * - DR4
+     - A replica of rsil alone spans the rail by 2.18 times, leaving 0.10 V of headroom at 1.08 V
+       and a weak pull-up when cold.
+     - serious
+     - Replica of half rsil and half rppd. The rail runs 0.55 V (-40 C) to 0.71 V (125 C) at tt.
+       Taps at one half of the rail suit a PMOS pair. The amplifier has a class-A output stage,
+       because a single stage could not drive the pass gate over the supply range.
+     - ``regulator_loop`` bench at -40 and 125 C at every corner; ``channel`` runs at ss, 125 C
+   * - DR5
+     - Driver on-resistance r shifts the bridge phase by about r/(6 R_s), 5 K at r = 0.1 R_s.
+     - serious
+     - Wide pull-down and a PMOS plus NMOS pull-up. The budget of 0.3 % of R_s is not met on the
+       high side (4.2 % at -40 C), where the rail's own impedance adds to the switch.
+     - ``bridge`` bench prints the on-resistance ratio both ways at both ends; the miss is in
+       ``signoff/pending`` as ``driver_on_resistance``
+   * - DR6
+     - The counter can leave reset up to a period before the quantizer, so its first sampled
+       state is anywhere in 0 to 127.
+     - serious
+     - The release is taken at a drive edge and re-timed into cco_clk, so the state leaves 64 in
+       a known phase.
+     - ``test_cosim.py::test_state_leaves_64_at_drive_edge``; logic bench (pending)
+   * - DR7
+     - The excursion budget of 50 counts did not match its own formula (53.8 at 530 MHz).
+     - serious
+     - The swing is budgeted as F0, 430 to 510 MHz.
+     - ``cco`` bench swing; model excursion (pending)
+   * - DR8
+     - A 100-period transistor channel run costs 8 to 22 CPU minutes.
+     - serious
+     - The channel bench runs its temperatures side by side, and the period count was set from a
+       timed 10-period run (see the README).
+     - ``channel`` bench CPU figures in the README
+   * - DR9
+     - A stuck reference, missing drive or absent bias gives a plausible reading.
+     - minor
+     - Activity monitor forcing full scale.
+     - not built; pending ``monitor``
+   * - DR10
+     - Bridge area with its replica is 9,000 to 11,000 um2, not 8,000.
+     - minor
+     - Area budget corrected.
+     - layout (not built; pending ``layout``)
+   * - DR11
+     - A loop that counts whole CCO edges locks onto simple ratios of f_c/F_WB, giving code
+       errors up to 27 LSB.
+     - fatal
+     - An LFSR steps three dither units of the trim DAC (1, 2 and 4 steps of about 1.15 cycles a
+       period) at each drive edge.
+     - ``channel`` runs with dither on; ``cco`` bench prints the dither step; model run without
+       dither (pending)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - SR1
+     - The CCO centre of a real die cannot be trimmed, because the counts hardly depend on it and
+       the benches found the trim by probing the ring.
+     - serious
+     - A trim_mode pin releases the counter without drive edges, forces it up and puts its MSB
+       (cco_clk/128) on the bitstream pin. Every bench trims through that pin alone, with the
+       drive stopped.
+     - ``test_cosim.py`` trim-mode tests; the trim search of the ``cco``, ``channel`` and
+       ``power`` benches
+   * - SR2
+     - A coarse counter clocked at cco_clk/4 loses a borrow when the direction reverses at a
+       carry.
+     - serious
+     - The coarse counter is clocked by cco_clk with carry or borrow as its enable. Its paths are
+       single-cycle at cco_clk.
+     - ``test_rtl.py`` (reversals at every carry, and a check that a lost borrow is caught);
+       flow timing at 1.2 GHz (pending ``flow``)
+   * - SR3
+     - Supply sensitivity ignores the level shifter and the clock and reference paths, whose
+       delays move with the supply.
+     - serious
+     - The supply bench must add the simulated level-shifter delay and the routed clock and
+       reference delays, for both reference edges, at each supply.
+     - not built; pending ``supply``
+   * - SR4
+     - Scaling the bridge current up by 1.67 for RC 40 % low asks the rail for 1.42 V and
+       pushes the CCO past 1.2 GHz.
+     - serious
+     - The model never scales the bridge current above its 2 MHz value, and takes its block
+       parameters from benches run at each re-centred frequency and bias.
+     - not built; pending ``model``
+   * - SR5
+     - Three equal dither units give 0 to 3 steps, not 0 to 7.
+     - serious
+     - Dither units of 1, 2 and 4 steps in the trim DAC. The model must take the simulated step.
+     - ``cco`` bench ``dither_step_cycles``; model (pending)

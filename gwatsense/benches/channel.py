@@ -1,0 +1,154 @@
+import os
+import resource
+import time
+
+import numpy as np
+
+from gwatsense import measure, spiceio
+from gwatsense.benches import common
+
+PERIOD = 500e-9
+EDGE = 100e-12
+RAMP = 0.5e-6
+RELEASE = 1.2e-6
+DIVIDER = 128
+TRIM_RAMP = 0.2e-6
+TRIM_SETTLE = 0.5e-6
+TRIM_WINDOW = 0.7e-6
+TRIM_TARGET = 500e6
+TRIM_TEMP = 27.0
+PERIODS = int(os.environ.get("GWATSENSE_PERIODS", "16"))
+SYNC = 2
+DISCARD = 8
+LIBRARY = common.ROOT / "build" / "cosim" / "conversion_loop_cosim.so"
+CELLS = ("spice/channel.spice",)
+PORTS = ("vdd 0 drive ref_early ref_late ibias trim0 trim1 trim2 trim3 trim4 trim5 reset_n trim_mode "
+         "bitstream code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code_valid")
+
+
+def fixture(code, trim_mode):
+    # every input through a real source impedance, with real edges; the supply ramps up with no
+    # initial conditions
+    ramp = TRIM_RAMP if trim_mode else RAMP
+    lines = [f"vsupply supply 0 pwl(0 0 {ramp:g} {{vdd}})", "rsupply supply vdd 1"]
+    if trim_mode:
+        # the drive rests low, so the ring runs at its centre with no bridge current
+        lines += ["vdrive drive_source 0 0", "vearly early_source 0 0", "vlate late_source 0 0",
+                  f"vreset reset_source 0 pwl(0 0 {TRIM_RAMP / 2:g} 0 {TRIM_RAMP / 2 + EDGE:g} {{vdd}})"]
+    else:
+        width = PERIOD / 2 - EDGE
+        for name, degrees in (("drive", 0), ("early", 70), ("late", 110)):
+            delay = PERIOD * degrees / 360
+            lines.append(f"v{name} {name}_source 0 pulse(0 {{vdd}} {delay:g} {EDGE:g} {EDGE:g} {width:g} {PERIOD:g})")
+        lines.append(f"vreset reset_source 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + EDGE:g} {{vdd}})")
+    lines += ["rdrive drive_source drive 500", "rearly early_source ref_early 500",
+              "rlate late_source ref_late 500", "rreset reset_source reset_n 1k"]
+    lines += ["ibias ibias 0 10u", "rbias ibias 0 10meg", "cbias ibias 0 50f"]
+    for bit in range(6):
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        lines += [f"vtrim{bit} trim{bit}_source 0 {level}", f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
+    lines += [f"vmode mode_source 0 {'{vdd}' if trim_mode else '0'}", "rmode mode_source trim_mode 1k"]
+    lines += [f"xchannel {PORTS} channel"]
+    lines += ["cbitstream bitstream 0 20f"] + [f"ccode{bit} code{bit} 0 20f" for bit in range(11)]
+    lines += ["ccode_valid code_valid 0 20f"]
+    return "\n".join(lines) + "\n"
+
+
+def trim_deck(corner, code):
+    stop = TRIM_SETTLE + TRIM_WINDOW
+    return common.prologue(corner, TRIM_TEMP, extra=CELLS) + fixture(code, True) + f"""
+{common.TRANSIENT_OPTIONS}
+.control
+save v(bitstream)
+tran 50p {stop:g} uic
+set wr_singlescale
+set wr_vecnames
+wrdata trim.txt v(bitstream)
+.endc
+"""
+
+
+def centre_frequency(folder, vdd):
+    # in trim mode the bitstream is the counter msb, which toggles every DIVIDER / 2 cco cycles
+    data = spiceio.read_wrdata(folder / "trim.txt")
+    t, bits = data["time"], data["v(bitstream)"]
+    keep = t >= TRIM_SETTLE
+    edges = np.sort(np.concatenate([measure.crossings(t[keep], bits[keep], 0.5 * vdd, rising=rising)
+                                    for rising in (True, False)]))
+    if len(edges) < 2:
+        raise ValueError(f"{len(edges)} bitstream edges in the trim window of {folder}")
+    return (DIVIDER / 2) * (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def trim(corner):
+    # the centre is found from the bitstream pin alone, as it would be on silicon
+    rounds = iter(range(100))
+
+    def probe(codes):
+        number = next(rounds)
+        jobs = {code: (corner.folder / f"trim_{number}_code{code}", "channel trim step", trim_deck(corner, code),
+                       None, {"conversion_loop_cosim.so": LIBRARY}) for code in codes}
+        common.run_all(jobs)
+        return [centre_frequency(jobs[code][0], corner.vdd) for code in codes]
+
+    return measure.trim_interpolate(probe, TRIM_TARGET, bits=6, falling=True)
+
+
+def run_deck(corner, temp, code, periods):
+    stop = RELEASE + (periods + SYNC + 1) * PERIOD
+    return common.prologue(corner, temp, extra=CELLS) + fixture(code, False) + f"""
+{common.TRANSIENT_OPTIONS}
+.control
+save v(drive) v(bitstream) v(vdd) i(vsupply) v(xchannel.state6)
+tran 50p {stop:g} uic
+set wr_singlescale
+set wr_vecnames
+wrdata channel.txt v(drive) v(bitstream) i(vsupply) v(xchannel.state6)
+.endc
+"""
+
+
+def timed_run(job):
+    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    common.run(*job)
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
+
+
+def densities(corner, code, temps, periods):
+    jobs = {temp: (corner.folder / f"run_{temp:g}C", "channel run", run_deck(corner, temp, code, periods),
+                   None, {"conversion_loop_cosim.so": LIBRARY}) for temp in temps}
+    seconds = common.parallel(timed_run, jobs)
+    results = {}
+    for temp, job in jobs.items():
+        data = spiceio.read_wrdata(job[0] / "channel.txt")
+        t, drive, bits = data["time"], data["v(drive)"], data["v(bitstream)"]
+        keep = t >= RELEASE
+        # the quantizer updates at the drive's rising edge, so sample half a period later; the
+        # release takes SYNC drive edges
+        sampled = measure.sample_bits(t[keep], bits[keep], t[keep], drive[keep], 0.5 * corner.vdd, PERIOD / 2)
+        sampled = sampled[SYNC:SYNC + periods]
+        if len(sampled) < periods:
+            raise ValueError(f"{len(sampled)} periods sampled at {temp:g} C, expected {periods}")
+        results[temp] = (measure.density(sampled, discard=DISCARD), seconds[temp], data)
+    return results
+
+
+def main():
+    corner = common.corner_from_environment()
+    code, centre = trim(corner)
+    temps = [-40.0, 125.0] + ([27.0] if corner.process == "tt" else [])
+    results = densities(corner, code, temps, PERIODS)
+
+    figures = {"channel.trim_code": code, "channel.centre_mhz": centre / 1e6, "channel.periods": PERIODS}
+    for temp, (density, seconds, _) in results.items():
+        tag = "m40" if temp < 0 else f"{temp:g}"
+        figures[f"channel.density_{tag}"] = density
+        figures[f"channel.cpu_s_{tag}"] = seconds
+    if 27.0 in results:
+        figures["channel.density_room"] = results[27.0][0]
+    figures["channel.density_rise"] = results[125.0][0] - results[-40.0][0]
+    common.report(figures)
+
+
+if __name__ == "__main__":
+    main()

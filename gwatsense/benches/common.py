@@ -1,0 +1,113 @@
+import concurrent.futures
+import os
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+KIT = "ihp-sg13g2"
+OSDI = ("psp103.osdi", "r3_cmc.osdi")
+TRANSIENT_OPTIONS = ".option method=trap reltol=2e-3"
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+    seed: str
+
+
+def corner_from_environment():
+    try:
+        corner = Corner(
+            name=os.environ["SIGNOFF_CORNER"],
+            process=os.environ["SIGNOFF_PROCESS"],
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+            header=Path(os.environ["SIGNOFF_HEADER"]),
+            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+            folder=Path(os.environ["SIGNOFF_DIR"]),
+            seed=os.environ.get("SIGNOFF_SEED", ""),
+        )
+    except KeyError as missing:
+        raise SystemExit(f"not run by signoff: {missing} is not set")
+    for path in (corner.header, corner.netlist):
+        if not path.is_file():
+            raise SystemExit(f"missing {path}")
+    return corner
+
+
+def spiceinit():
+    kit = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice"
+    lines = [f"setcs sourcepath = ( $sourcepath {kit / 'models'} )"]
+    for name in OSDI:
+        lines.append(f"osdi '{kit / 'osdi' / name}'")
+    lines.append("set num_threads=1")
+    return "\n".join(lines) + "\n"
+
+
+def prologue(corner, temp=None, vdd=None, extra=()):
+    temp = corner.temp if temp is None else temp
+    vdd = corner.vdd if vdd is None else vdd
+    lines = [f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {ROOT / path}" for path in extra]
+    # the header sets the corner's temperature, the bench sets its own
+    lines += [f".temp {temp:g}", f".param vdd={vdd:g}", ".option num_threads=1"]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, title, body, files=None, links=None):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    for name, text in (files or {}).items():
+        (folder / name).write_text(text)
+    for name, target in (links or {}).items():
+        if not Path(target).is_file():
+            raise RuntimeError(f"missing {target}")
+        (folder / name).symlink_to(target)
+    deck = folder / "deck.sp"
+    deck.write_text(f"* {title}\n{body}\n.end\n")
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    problems = [line for line in log.splitlines()
+                if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    if result.returncode != 0 or problems:
+        tail = "\n".join((problems or log.splitlines())[-10:])
+        raise RuntimeError(f"ngspice failed in {folder} (exit {result.returncode}):\n{tail}")
+    return log
+
+
+def parallel(function, jobs):
+    # one worker a run folder, each ngspice single-threaded
+    workers = min(len(jobs), os.cpu_count() or 1)
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {key: pool.submit(function, job) for key, job in jobs.items()}
+        return {key: future.result() for key, future in futures.items()}
+
+
+def _run(job):
+    return run(*job)
+
+
+def run_all(jobs):
+    return parallel(_run, jobs)
+
+
+def report(figures):
+    # signoff reads each figure under the bench's own name
+    for name, value in figures.items():
+        print(f"{name.split('.', 1)[-1]} = {value:.6g}")
+    sys.stdout.flush()

@@ -1,0 +1,365 @@
+import math
+import operator
+from collections.abc import Mapping
+from typing import NamedTuple
+
+import numpy as np
+
+
+class CcoFit(NamedTuple):
+    swing: float
+    gain: float
+    nonlinearity: float
+
+
+def _number(name, value):
+    if isinstance(value, (bool, np.bool_)):
+        raise ValueError(f"{name} must be a number, got {value!r}")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number, got {value!r}") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{name} must be finite, got {value!r}")
+    return number
+
+
+def _integer(name, value, minimum):
+    try:
+        number = operator.index(value)
+    except TypeError:
+        raise ValueError(f"{name} must be an integer, got {value!r}") from None
+    if number < minimum:
+        raise ValueError(f"{name} must be at least {minimum}, got {number}")
+    return number
+
+
+def _vector(name, values, dtype=float):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=dtype)
+    except (TypeError, ValueError) as exc:
+        raise ValueError(f"{name} is not a numeric vector: {exc}") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size == 0:
+        raise ValueError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} contains NaN or infinite values")
+    return array
+
+
+def _trace(t, v, time_name="t", value_name="v"):
+    t = _vector(time_name, t)
+    v = _vector(value_name, v)
+    if t.size != v.size:
+        raise ValueError(f"{time_name} and {value_name} differ in length ({t.size} and {v.size})")
+    if t.size < 2:
+        raise ValueError(f"{time_name} needs at least two points")
+    # equal times are allowed because ngspice text output can round two close points to one value
+    if np.any(np.diff(t) < 0):
+        raise ValueError(f"{time_name} is not in increasing order")
+    return t, v
+
+
+def _edges(t, v, level, rising):
+    high = v >= level
+    if rising:
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def crossings(t, v, level, rising=True):
+    t, v = _trace(t, v)
+    return _edges(t, v, _number("level", level), bool(rising))
+
+
+def frequency(t, v, level, start=None, stop=None):
+    edges = crossings(t, v, level)
+    if start is not None:
+        edges = edges[edges >= _number("start", start)]
+    if stop is not None:
+        edges = edges[edges <= _number("stop", stop)]
+    if edges.size < 2:
+        raise ValueError(f"need two rising crossings of {level} in the window, found {edges.size}")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def sample_bits(t, v, clock_t, clock_v, level, delay):
+    t, v = _trace(t, v)
+    clock_t, clock_v = _trace(clock_t, clock_v, "clock_t", "clock_v")
+    level = _number("level", level)
+
+    times = _edges(clock_t, clock_v, level, True) + _number("delay", delay)
+    times = times[(times >= t[0]) & (times <= t[-1])]
+    if times.size == 0:
+        raise ValueError("no clock edge plus delay falls inside the record")
+    return (np.interp(times, t, v) >= level).astype(int)
+
+
+def density(bits, discard=0):
+    bits = _vector("bits", bits)
+    if not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must hold only 0 and 1")
+    discard = _integer("discard", discard, 0)
+    if discard >= bits.size:
+        raise ValueError(f"no bits left after discarding {discard} of {bits.size}")
+    return float(bits[discard:].mean())
+
+
+def cco_fit(currents, frequencies):
+    currents = _vector("currents", currents)
+    frequencies = _vector("frequencies", frequencies)
+    if currents.size != frequencies.size:
+        raise ValueError(f"{currents.size} currents against {frequencies.size} frequencies")
+    if np.unique(currents).size < 3:
+        raise ValueError("a line fit needs at least three distinct currents")
+
+    offset = currents.mean()
+    gain, intercept = np.polyfit(currents - offset, frequencies, 1)
+    deviation = frequencies - (intercept + gain * (currents - offset))
+    swing = frequencies.max() - frequencies.min()
+    if swing <= 0:
+        raise ValueError("frequency does not change with current")
+    return CcoFit(float(swing), float(gain), float(100 * np.abs(deviation).max() / swing))
+
+
+def trim_search(measure, target, bits=6, falling=True):
+    target = _number("target", target)
+    bits = _integer("bits", bits, 1)
+    top = 2**bits - 1
+    values = {}
+
+    def value(code):
+        if code not in values:
+            values[code] = _number(f"measure({code})", measure(code))
+        return values[code]
+
+    # successive approximation
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if (value(trial) > target) == falling:
+            code = trial
+
+    neighbours = [c for c in (code - 1, code, code + 1) if 0 <= c <= top]
+    for neighbour in neighbours:
+        value(neighbour)
+
+    _monotonic(values, falling)
+    return _closest(values, neighbours, target, top)
+
+
+def _monotonic(values, falling):
+    codes = sorted(values)
+    steps = np.diff([values[c] for c in codes])
+    reversals = steps > 0 if falling else steps < 0
+    if np.any(reversals):
+        seen = ", ".join(f"{c}: {values[c]:.6g}" for c in codes)
+        direction = "falls" if falling else "rises"
+        raise ValueError(f"measure is not monotonic as the code {direction} ({seen})")
+
+
+def _closest(values, candidates, target, top):
+    best = min(candidates, key=lambda c: abs(values[c] - target))
+
+    # the ends are accepted only within half a step of the target
+    if best in (0, top):
+        inner = 1 if best == 0 else top - 1
+        if abs(values[best] - target) > abs(values[best] - values[inner]) / 2:
+            raise ValueError(
+                f"target {target:.6g} lies outside the trim range, code {best} gives {values[best]:.6g}"
+            )
+    return best, values[best]
+
+
+def trim_interpolate(measure, target, bits=6, falling=True, rounds=4):
+    # measure(codes) returns one value a code and may run them side by side; a nearly linear
+    # DAC lands within a code or two of the target after one interpolation
+    target = _number("target", target)
+    bits = _integer("bits", bits, 1)
+    top = 2**bits - 1
+    values = {}
+
+    def add(codes):
+        codes = sorted({c for c in codes if 0 <= c <= top} - set(values))
+        if codes:
+            results = list(measure(codes))
+            if len(results) != len(codes):
+                raise ValueError(f"measure gave {len(results)} values for {len(codes)} codes")
+            for code, result in zip(codes, results):
+                values[code] = _number(f"measure({code})", result)
+            _monotonic(values, falling)
+
+    def above(code):
+        return (values[code] > target) == falling
+
+    add([top // 4, top - top // 4])
+    for _ in range(rounds):
+        codes = sorted(values)
+        low = max((c for c in codes if above(c)), default=None)
+        high = min((c for c in codes if not above(c)), default=None)
+
+        # beyond every code measured: go to the end of the range
+        if low is None or high is None:
+            end = 0 if low is None else top
+            inner = 1 if end == 0 else top - 1
+            if end in values:
+                add([inner])
+                return _closest(values, [end, inner], target, top)
+            add([end])
+            continue
+
+        if high == low + 1:
+            best = min((low, high), key=lambda c: abs(values[c] - target))
+            neighbours = [c for c in (best - 1, best, best + 1) if 0 <= c <= top]
+            add(neighbours)
+            return _closest(values, neighbours, target, top)
+
+        slope = (values[high] - values[low]) / (high - low)
+        guess = int(round(low + (target - values[low]) / slope))
+        guess = min(max(guess, low + 1), high - 1)
+        add(range(guess - 2, guess + 3))
+    raise ValueError(f"trim did not settle in {rounds} rounds ({sorted(values.items())})")
+
+
+def _periods(t, period, t0):
+    period = _number("period", period)
+    if period <= 0:
+        raise ValueError(f"period must be positive, got {period}")
+    t0 = _number("t0", t0)
+    if t0 < t[0]:
+        raise ValueError(f"t0 = {t0:.6g} lies before the record start {t[0]:.6g}")
+    count = math.floor((t[-1] - t0) / period + 1e-9)
+    if count < 1:
+        raise ValueError("the record holds no whole period after t0")
+    return period, t0, count
+
+
+def _orders(orders):
+    if orders is None:
+        raise ValueError("orders is missing")
+    try:
+        orders = [_integer("order", k, 1) for k in orders]
+    except TypeError:
+        raise ValueError(f"orders must be a sequence of integers, got {orders!r}") from None
+    if not orders:
+        raise ValueError("orders is empty")
+    return np.array(orders)
+
+
+def harmonics(t, x, period, t0, orders=(1, 3, 5, 7, 9)):
+    t, x = _trace(t, x, "t", "x")
+    period, t0, count = _periods(t, period, t0)
+    orders = _orders(orders)
+
+    # uniform grid, finer than the record and than the highest order
+    steps = np.diff(t)
+    typical = np.median(steps[steps > 0])
+    points = int(np.clip(2 * math.ceil(period / typical), 64 * orders.max(), 2**16))
+
+    phase = (np.arange(points) + 0.5) / points
+    times = t0 + period * (np.arange(count)[:, None] + phase[None, :])
+    cycle = np.interp(times, t, x).mean(axis=0)
+
+    angle = 2 * np.pi * orders[:, None] * phase[None, :]
+    in_phase = 2 * (cycle * np.sin(angle)).mean(axis=1)
+    quadrature = 2 * (cycle * np.cos(angle)).mean(axis=1)
+    return np.hypot(in_phase, quadrature), np.degrees(np.arctan2(quadrature, in_phase))
+
+
+def _integral(t, x, points):
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (x[1:] + x[:-1]) / 2)))
+    index = np.clip(np.searchsorted(t, points, side="right") - 1, 0, t.size - 2)
+    width = t[index + 1] - t[index]
+    slope = np.divide(x[index + 1] - x[index], width, out=np.zeros_like(width), where=width > 0)
+    offset = points - t[index]
+    return area[index] + offset * (x[index] + slope * offset / 2)
+
+
+def demodulate(t, x, period, t0, ref_deg):
+    t, x = _trace(t, x, "t", "x")
+    period, t0, count = _periods(t, period, t0)
+    ref = _number("ref_deg", ref_deg) % 360
+    end = t0 + count * period
+
+    # the reference toggles every half period, so integrate x exactly between toggles
+    toggles = t0 + period * (ref / 360 + np.arange(-1, 2 * count + 1) / 2)
+    bounds = np.unique(np.concatenate(([t0, end], toggles[(toggles > t0) & (toggles < end)])))
+    middle = (bounds[:-1] + bounds[1:]) / 2
+    sign = np.where(((middle - t0) / period * 360 - ref) % 360 < 180, 1.0, -1.0)
+    return float(np.sum(sign * np.diff(_integral(t, x, bounds))) / count)
+
+
+def demodulate_harmonics(amplitudes, phases_deg, orders, period, ref_deg):
+    amplitudes = _vector("amplitudes", amplitudes)
+    phases = np.radians(_vector("phases_deg", phases_deg))
+    orders = _orders(orders)
+    if not amplitudes.size == phases.size == orders.size:
+        raise ValueError("amplitudes, phases_deg and orders differ in length")
+    period = _number("period", period)
+    if period <= 0:
+        raise ValueError(f"period must be positive, got {period}")
+    ref = math.radians(_number("ref_deg", ref_deg))
+
+    # even orders cancel between the two half periods
+    omega = 2 * np.pi / period
+    odd = orders % 2
+    terms = 4 * odd * amplitudes / (orders * omega) * np.cos(orders * ref + phases)
+    return float(terms.sum())
+
+
+def loop_density(c_early, c_late):
+    c_early = _number("c_early", c_early)
+    c_late = _number("c_late", c_late)
+    if not c_early > 0 > c_late:
+        raise ValueError(
+            f"the phase lies outside the reference window (c_early = {c_early:.6g}, c_late = {c_late:.6g})"
+        )
+    return c_early / (c_early - c_late)
+
+
+def phase_margin(frequencies, loop_gain):
+    frequencies = _vector("frequencies", frequencies)
+    gain = _vector("loop_gain", loop_gain, complex)
+    if frequencies.size != gain.size:
+        raise ValueError(f"{frequencies.size} frequencies against {gain.size} loop gain points")
+    if frequencies.size < 2:
+        raise ValueError("need at least two frequencies")
+    if frequencies[0] <= 0 or np.any(np.diff(frequencies) <= 0):
+        raise ValueError("frequencies must be positive and increasing")
+    magnitude = np.abs(gain)
+    if np.any(magnitude == 0):
+        raise ValueError("loop gain is zero at some frequency")
+
+    # loop_gain carries the sign that gives a negative-feedback loop a phase near 0 at low frequency
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 90:
+        raise ValueError(f"loop gain phase is {phase[0]:.1f} deg at the lowest frequency, expected near 0")
+    if magnitude[0] <= 1:
+        raise ValueError("loop gain starts at or below unity")
+    below = np.flatnonzero(magnitude <= 1)
+    if below.size == 0:
+        raise ValueError("loop gain never falls to unity")
+
+    i = below[0] - 1
+    fraction = math.log(magnitude[i]) / (math.log(magnitude[i]) - math.log(magnitude[i + 1]))
+    log_frequency = np.log(frequencies)
+    unity = math.exp(log_frequency[i] + fraction * (log_frequency[i + 1] - log_frequency[i]))
+    margin = 180 + phase[i] + fraction * (phase[i + 1] - phase[i])
+    return float(margin), unity
+
+
+def worst(values, sense):
+    if sense not in ("max", "min"):
+        raise ValueError(f"sense must be 'max' or 'min', got {sense!r}")
+    if not isinstance(values, Mapping) or not values:
+        raise ValueError("values must be a non-empty mapping of name to value")
+    checked = {name: _number(f"value of {name}", value) for name, value in values.items()}
+    pick = max if sense == "max" else min
+    name = pick(checked, key=checked.get)
+    return name, checked[name]

@@ -1,0 +1,24 @@
+// one input and one output vector, because vlnggen reorders ports;
+// d_cosim lists the nodes of each vector msb first
+module conversion_loop_cosim (
+  input  wire [5:0]  in,
+  output wire [22:0] out
+);
+
+  conversion_loop loop (
+    .drive      (in[0]),
+    .ref_early  (in[1]),
+    .ref_late   (in[2]),
+    .cco_clk    (in[3]),
+    .reset_n    (in[4]),
+    .trim_mode  (in[5]),
+    .bitstream  (out[0]),
+    .code       (out[11:1]),
+    .code_valid (out[12]),
+    .dither     (out[15:13])
+  );
+
+  // counter state for testbenches only
+  assign out[22:16] = loop.state;
+
+endmodule
