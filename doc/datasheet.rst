@@ -93,22 +93,24 @@ Drive swing. A rail-to-rail drive at 1.2 V makes the bridge current follow the s
 supply was the largest cause of supply sensitivity in the 180 nm design (section IV-D). The drive
 here comes from a rail regulated to ibias times a replica of half rsil and half rppd. The bridge
 current then follows the replica's ratio to the bridge resistor and not the supply or the resistor
-corner. The rail is 0.55 V at -40 C and 0.71 V at 125 C (tt), and the bridge current falls from
-12.4 to 9.8 uA peak-to-peak over that range, which offsets part of the rise of the ring's gain when
-hot.
+corner. The rail is 0.54 V at -40 C and 0.70 V at 125 C (tt), and the fundamental of the bridge
+current falls from 13.8 to 10.8 uA peak-to-peak over that range, which offsets part of the rise of
+the ring's gain when hot.
 
-Bridge arms. The arms are unequal, R_s/R_p = C_p/C_s = 0.6, which lowers the slope of the bridge
-phase to about 0.55 rad per unit of ln(RC). The equal-arm bridge's window cannot hold both the
-temperature range (0.50 in ln(RC)) and the kit's RC corners (0.48).
+Bridge arms. The arms are unequal, R_s/R_p = C_p/C_s = 0.5, which lowers the slope of the bridge
+phase to about 0.5 rad per unit of ln(RC). The density window, computed with the odd harmonics to
+the ninth, is then 1.11 to 1.15 in ln(RC), enough for the temperature range (0.50) and the kit's RC
+corners (0.48) with at least 0.077 to spare at each end (bridge bench at the three corners). The
+equal-arm bridge's window cannot hold both, and a ratio of 0.6 gave only 1.04 here.
 
 Resistor. rsil was chosen over rppd for its temperature coefficient. Simulated at tt, rsil changes
 by 1.65 times from -40 to 125 C (3100 ppm/K at 27 C), rppd by 1.03 times (180 ppm/K), so rppd
 would give a seventeenth of the sensitivity. rsil needs 71 um of 0.5 um track a kilohm against
-1.9 um for rppd, so the two bridge resistors (52 kOhm) take about 3,700 um2.
+1.9 um for rppd, so the two bridge resistors (48 kOhm) take about 3,400 um of track.
 
-Capacitors. C_s is 4.18 pF and C_p 2.51 pF (cap_cmim, 4,450 um2), with R_p 32 kOhm and R_s 20.3
-kOhm. The values centre the density window at 2 MHz and 27 C in the schematic, with the buffer's
-input of about 0.2 kOhm. The sizing that keeps the centre once extraction adds wiring capacitance
+Capacitors. C_s is 5.25 pF and C_p 2.63 pF (cap_cmim, 5,240 um2), with R_p 32 kOhm and R_s 16.1
+kOhm. The values centre the density window at 2 MHz over the corners in the schematic, with the
+buffer's input of about 0.2 kOhm. The sizing that keeps the centre once extraction adds wiring capacitance
 waits for the layout.
 
 Figures

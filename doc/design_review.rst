@@ -30,10 +30,11 @@ First review
      - An equal-arm bridge has a slope of 0.76 rad per unit of ln(RC) with harmonics, so the
        window (0.92) cannot hold temperature and the kit's RC corners (0.98).
      - fatal
-     - Unequal arms, R_s/R_p = C_p/C_s = 0.6, with the density window itself centred at 2 MHz
-       and 27 C.
+     - Unequal arms, with the density window centred at 2 MHz over the corners. The plan's ratio
+       R_s/R_p = C_p/C_s = 0.6 gave a window of only 1.04 in the schematic, and the channel at ss
+       and 125 C read a density of 1. The ratio is now 0.5, which gives 1.11 to 1.15.
      - ``bridge`` bench: window and margins in ln(RC) at both temperature ends, every corner;
-       ``channel`` bench at both ends. The schematic window is 1.04, not 1.10 (see the datasheet).
+       ``channel`` bench at both ends
    * - DR3
      - Harmonics move the two reference edges unequally, so a model fed the fundamental alone
        misses the density by up to 0.08.
@@ -46,7 +47,7 @@ First review
      - A replica of rsil alone spans the rail by 2.18 times, leaving 0.10 V of headroom at 1.08 V
        and a weak pull-up when cold.
      - serious
-     - Replica of half rsil and half rppd. The rail runs 0.55 V (-40 C) to 0.71 V (125 C) at tt.
+     - Replica of half rsil and half rppd. The rail runs 0.54 V (-40 C) to 0.70 V (125 C) at tt.
        Taps at one half of the rail suit a PMOS pair. The amplifier has a class-A output stage,
        because a single stage could not drive the pass gate over the supply range.
      - ``regulator_loop`` bench at -40 and 125 C at every corner; ``channel`` runs at ss, 125 C
@@ -54,7 +55,8 @@ First review
      - Driver on-resistance r shifts the bridge phase by about r/(6 R_s), 5 K at r = 0.1 R_s.
      - serious
      - Wide pull-down and a PMOS plus NMOS pull-up. The budget of 0.3 % of R_s is not met on the
-       high side (4.2 % at -40 C), where the rail's own impedance adds to the switch.
+       high side (5.2 % at tt and 14 % at ss, at -40 C), where the rail's own impedance adds to
+       the switch.
      - ``bridge`` bench prints the on-resistance ratio both ways at both ends; the miss is in
        ``signoff/pending`` as ``driver_on_resistance``
    * - DR6

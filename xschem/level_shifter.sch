@@ -14,7 +14,7 @@ C {sg13g2_pr/rppd.sym} 0 -330 0 0 {name=R1 w=0.5e-6 l=40e-6 model=rppd body=vss 
 C {lab_pin.sym} 0 -360 0 1 {name=l1 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 0 -300 0 1 {name=l2 sig_type=std_logic lab=tail_gate}
 T {low-pass with the M1 gate, keeps ring-rate ripple on vbp off the tail} -60 -285 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=M1 l=2u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=M1 l=2u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -300 0 0 {name=l3 sig_type=std_logic lab=tail_gate}
 C {lab_pin.sym} 220 -330 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -270 0 1 {name=l5 sig_type=std_logic lab=tail}

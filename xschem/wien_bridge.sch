@@ -33,23 +33,23 @@ C {lab_pin.sym} 1580 0 0 0 {name=l_M5_G lab=drive}
 C {lab_pin.sym} 1620 30 0 1 {name=l_M5_S lab=d}
 C {lab_pin.sym} 1620 0 0 1 {name=l_M5_B lab=vss}
 T {nmos half of the pull-up, carries low rails} 1540 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2000 0 0 0 {name=RS w=0.5u l=1449u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2000 0 0 0 {name=RS w=0.5u l=1148.7u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -30 0 1 {name=l_RS_P lab=d}
 C {lab_pin.sym} 2000 30 0 1 {name=l_RS_M lab=xs}
-T {R_s = 0.6 R_p (20.3 k)} 1940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CS w=52.75u l=52.75u model=cap_cmim spiceprefix=X m=1}
+T {R_s = 0.5 R_p (16.1 k), a wider window than 0.6} 1940 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CS w=59.1u l=59.1u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 0 270 0 1 {name=l_CS_c0 lab=xs}
 C {lab_pin.sym} 0 330 0 1 {name=l_CS_c1 lab=x}
-T {C_s = 4.18 pF, centres the window at 2 MHz} -60 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=CP w=40.85u l=40.85u model=cap_cmim spiceprefix=X m=1}
+T {C_s = 5.25 pF, centres the window at 2 MHz over the corners} -60 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=CP w=41.8u l=41.8u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 400 270 0 1 {name=l_CP_c0 lab=x}
 C {lab_pin.sym} 400 330 0 1 {name=l_CP_c1 lab=vss}
-T {C_p = 0.6 C_s} 340 350 0 0 0.2 0.2 {}
+T {C_p = 0.5 C_s} 340 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 800 300 0 0 {name=RP w=0.5u l=2284u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 270 0 1 {name=l_RP_P lab=x}
 C {lab_pin.sym} 800 330 0 1 {name=l_RP_M lab=out}
 T {R_p = 32 k, the buffer input adds 0.2 k} 740 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M6 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M6 w=16u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 1 {name=l_M6_D lab=reft}
 C {lab_pin.sym} 1180 300 0 0 {name=l_M6_G lab=vbp}
 C {lab_pin.sym} 1220 270 0 1 {name=l_M6_S lab=vdd}
@@ -70,7 +70,7 @@ T {rail tap at one half, matched pair} -60 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RD2 w=0.5u l=153.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 570 0 1 {name=l_RD2_P lab=railt}
 C {lab_pin.sym} 400 630 0 1 {name=l_RD2_M lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=M7 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=M7 w=16u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 630 0 1 {name=l_M7_D lab=tail}
 C {lab_pin.sym} 780 600 0 0 {name=l_M7_G lab=vbp}
 C {lab_pin.sym} 820 570 0 1 {name=l_M7_S lab=vdd}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 380 900 0 0 {name=l_M12_G lab=s1}
 C {lab_pin.sym} 420 930 0 1 {name=l_M12_S lab=vss}
 C {lab_pin.sym} 420 900 0 1 {name=l_M12_B lab=vss}
 T {class-a output, sinks the excess} 340 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=M13 w=16u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=M13 w=64u l=2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 930 0 1 {name=l_M13_D lab=rail}
 C {lab_pin.sym} 780 900 0 0 {name=l_M13_G lab=vbp}
 C {lab_pin.sym} 820 870 0 1 {name=l_M13_S lab=vdd}

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 
@@ -10,7 +11,6 @@ SETTLE_PERIODS = 8
 MEASURE_PERIODS = 4
 SHIFTS = np.round(np.arange(-1.2, 1.21, 0.2), 2)
 TEMPS = (-40.0, 125.0)
-R_SERIES_COPY = "XRCOPY rcopy 0 0 rsil w=0.5u l=1449u m=1 b=0"
 VCCO = 0.6
 
 
@@ -44,6 +44,16 @@ wrdata bridge.txt i(vcco) v(xbridge.rail) v(xbridge.d)
     return body, period
 
 
+def series_copy(corner):
+    # a copy of R_s on its own, to read its value at the bench's temperature
+    cell = re.search(r"^\.subckt wien_bridge .*?^\.ends", corner.netlist.read_text(), re.S | re.M | re.I)
+    lines = [line.split() for line in (cell.group(0).splitlines() if cell else [])]
+    found = [fields for fields in lines if fields and fields[0].upper() == "XRS"]
+    if len(found) != 1:
+        raise ValueError("no single XRS in the wien_bridge subcircuit")
+    return "XRCOPY rcopy 0 0 " + " ".join(found[0][4:])
+
+
 def on_resistance(corner, temp, level):
     body = common.prologue(corner, temp) + f"""
 vdd vdd 0 {{vdd}}
@@ -53,7 +63,7 @@ xbuffer vdd 0 ibias bout vcco vbp vbn current_buffer
 vcco vcco 0 {VCCO}
 vdrive drive 0 {level}
 itest 0 xbridge.d dc 0 ac 1
-{R_SERIES_COPY}
+{series_copy(corner)}
 vcopy rcopy 0 1
 .control
 op

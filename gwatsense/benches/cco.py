@@ -6,6 +6,7 @@ from gwatsense.benches import bridge, channel, common
 LEVELS = 9
 STEP = 40e-9
 SETTLE = 12e-9
+START = 3
 
 
 def current_range(corner):
@@ -20,10 +21,11 @@ def current_range(corner):
 
 
 def curve_deck(corner, code, low, high):
-    # current steps across the bridge's range, then the centre with every dither unit off and on,
-    # then the top current with every dither unit on
+    # the ring starts at the centre, then current steps across the bridge's range, the centre with
+    # every dither unit off and on, and the top current with every dither unit on
     currents = np.linspace(low, high, LEVELS)
-    steps = [(current, False) for current in currents] + [(0.0, False), (0.0, True), (high, True)]
+    steps = [(0.0, False)] * START + [(current, False) for current in currents]
+    steps += [(0.0, False), (0.0, True), (high, True)]
     source, dither = [], []
     for index, (current, dithered) in enumerate(steps):
         start = index * STEP
@@ -46,7 +48,7 @@ xshifter vdd 0 vbp tap_a tap_b clk level_shifter
 cclock clk 0 10f
 {trims}
 {dithers}
-istep 0 vcco pwl(0 {low:.6g} {' '.join(source)})
+istep 0 vcco pwl(0 0 {' '.join(source)})
 {common.TRANSIENT_OPTIONS}
 .control
 save v(clk)
@@ -69,7 +71,7 @@ def main():
     data = spiceio.read_wrdata(folder / "curve.txt")
     t, clock = data["time"], data["v(clk)"]
     frequencies = [measure.frequency(t, clock, 0.5 * corner.vdd, start=index * STEP + SETTLE, stop=(index + 1) * STEP)
-                   for index in range(count)]
+                   for index in range(START, count)]
     fit = measure.cco_fit(currents, frequencies[:LEVELS])
     centre_off, centre_on, top_on = frequencies[LEVELS:]
     common.report({

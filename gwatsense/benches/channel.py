@@ -1,6 +1,4 @@
-import os
 import resource
-import time
 
 import numpy as np
 
@@ -17,9 +15,9 @@ TRIM_SETTLE = 0.5e-6
 TRIM_WINDOW = 0.7e-6
 TRIM_TARGET = 500e6
 TRIM_TEMP = 27.0
-PERIODS = int(os.environ.get("GWATSENSE_PERIODS", "16"))
+PERIODS = 8
 SYNC = 2
-DISCARD = 8
+DISCARD = 2
 LIBRARY = common.ROOT / "build" / "cosim" / "conversion_loop_cosim.so"
 CELLS = ("spice/channel.spice",)
 PORTS = ("vdd 0 drive ref_early ref_late ibias trim0 trim1 trim2 trim3 trim4 trim5 reset_n trim_mode "
@@ -75,7 +73,7 @@ def centre_frequency(folder, vdd):
     keep = t >= TRIM_SETTLE
     edges = np.sort(np.concatenate([measure.crossings(t[keep], bits[keep], 0.5 * vdd, rising=rising)
                                     for rising in (True, False)]))
-    if len(edges) < 2:
+    if len(edges) < 3:
         raise ValueError(f"{len(edges)} bitstream edges in the trim window of {folder}")
     return (DIVIDER / 2) * (len(edges) - 1) / (edges[-1] - edges[0])
 

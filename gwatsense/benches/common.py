@@ -82,8 +82,10 @@ def run(folder, title, body, files=None, links=None):
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
+    # a d_cosim library that does not load leaves ngspice running without the logic, exit 0
     problems = [line for line in log.splitlines()
-                if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+                if line.lower().startswith(("error", "fatal"))
+                or "timestep too small" in line.lower() or "failed to load" in line.lower()]
     if result.returncode != 0 or problems:
         tail = "\n".join((problems or log.splitlines())[-10:])
         raise RuntimeError(f"ngspice failed in {folder} (exit {result.returncode}):\n{tail}")

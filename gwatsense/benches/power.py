@@ -2,7 +2,7 @@ import numpy as np
 
 from gwatsense.benches import channel, common
 
-PERIODS = 16
+PERIODS = channel.PERIODS
 
 
 def main():

@@ -2,7 +2,7 @@ import re
 
 from gwatsense import measure, spiceio
 from gwatsense.benches import common
-from gwatsense.benches.bridge import PERIOD, R_SERIES_COPY, VCCO, fixture
+from gwatsense.benches.bridge import PERIOD, VCCO, fixture, series_copy
 
 TEMPS = (-40.0, 125.0)
 PERIODS = 8
@@ -31,7 +31,7 @@ def load_current(corner, temp):
     # average current that the bridge takes from the rail: the series-arm current while the drive is high
     start = (PERIODS - 4) * PERIOD
     return common.prologue(corner, temp) + fixture(PERIOD) + f"""
-{R_SERIES_COPY}
+{series_copy(corner)}
 vcopy rcopy 0 1
 .option method=gear reltol=1e-4
 .control

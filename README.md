@@ -55,7 +55,14 @@ whole sign-off as CI does, and `.ci/run` is the CI script.
 | `spice/` | the channel subcircuit above the leaf cells |
 | `rtl/` | the conversion loop and its cosimulation wrapper |
 | `gwatsense/` | the measurements (`measure.py`, `spiceio.py`) and the benches (`benches/`) |
-| `benches/dev/` | development decks of the CCO, level shifter and trim DAC |
+| `benches/dev/` | development decks of the CCO, level shifter and trim DAC, run from a folder that holds the kit's `.spiceinit` and a `corner.inc` with the `.lib` lines and parameters they name |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the datasheet, the design review and the design notes |
 | `tests/` | pytest tests and their cases |
+
+## Plan budgets against the first cut
+
+The plan's budgets were first estimates. Where the first cut contradicts one, the measured figure
+stands here, from the schematic.
+
+BUDGET_TABLE

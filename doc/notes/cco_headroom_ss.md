@@ -11,3 +11,7 @@ A current-fed ring settles at the supply its inverters need for the frequency th
 ## Fix
 
 None in the ring. The swing at ss, 430 MHz over ±5.5 µA, is only 8 % above its 400 MHz floor, so the top frequency at this corner cannot come down. The current buffer and the trim DAC must work with 0.2 V across their outputs at ss and -40 °C, or the 0.75 V budget must be revisited with the buffer design.
+
+## Outcome in the channel
+
+With the trim DAC and the buffer's source on the first bias (master 4 um by 2 um, about 0.3 V of overdrive), the cco bench at ss and -40 C gave 273 MHz of swing and 26 % nonlinearity: as vcco rose with the bridge current, the sources left saturation and gave back current. The bias master is now 32 um by 4 um, so every PMOS source on vbp runs at about 0.1 V of overdrive and keeps its current with 0.2 V across it. Every device on vbp was rescaled by four in W/L to keep its current.

@@ -1,0 +1,13 @@
+# Fixed vcco current of the current buffer
+
+## Failure
+
+The folded-cascode buffer delivered its fixed vcco current as the difference of a 50 uA PMOS source and a 45 uA NMOS sink. The difference came out at 1.6 to 18 uA over the corners and temperatures instead of 5 uA, which the trim DAC's 7.6 uA range could not absorb.
+
+## Cause
+
+The two currents came through different mirror chains with different drain voltages, so each corner moved them by a few percent in opposite ways, and a few percent of 50 uA is several microamperes. The PMOS cascode also needed 0.3 V that the ring's 0.875 V at ss and -40 C does not leave.
+
+## Fix
+
+The common-gate input is gain-boosted by one NMOS stage, which gives an input impedance of 130 to 230 ohm at 15 uA instead of 1.8 kOhm at 45 uA. The sink and source use l = 4 um, and the PMOS cascode is gone. The fixed current is 5.7 uA at tt, 4.8 uA at ss and -40 C and 7.0 uA at ff and 125 C (probe at vcco = 0.6 V).
