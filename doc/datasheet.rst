@@ -116,4 +116,50 @@ waits for the layout.
 Figures
 -------
 
-FIGURES_TABLE
+The figures below come from the schematic, in the CI job's ``signoff run`` of
+``signoff/gwatsense.toml`` (CCO, channel, regulator and power) and from the ``bridge`` bench run
+with ``signoff sim``. The README carries the full table by corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - CCO swing over the bridge's current range (MHz)
+     - 502
+     - 425
+     - 578
+   * - CCO nonlinearity (% of the swing)
+     - 1.7
+     - 0.5
+     - 2.9
+   * - highest CCO frequency, dither on (MHz)
+     - 838
+     - 829
+     - 890
+   * - trim code for 500 MHz at 27 C
+     - 37
+     - 28
+     - 46
+   * - bitstream density at -40 / 125 C (6 periods)
+     - 0.33 / 0.83
+     - 0.50 / 0.83
+     - 0.00 / 0.50
+   * - regulator phase margin, worst of -40 and 125 C (degrees)
+     - 58.3
+     - 58.5
+     - 58.3
+   * - density window in ln(RC), worst margin
+     - 0.318
+     - 0.102
+     - 0.078
+   * - analog power at 27 C (mW)
+     - 0.180
+     -
+     -
+
+Not yet known: the resolution, the inaccuracy after trim, the supply sensitivity, the logic power,
+the area and every figure of the extracted core. They wait for the model, the supply bench, the
+flow and the layout.

@@ -1,5 +1,6 @@
 import concurrent.futures
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -109,7 +110,10 @@ def run_all(jobs):
 
 
 def report(figures):
-    # signoff reads each figure under the bench's own name
+    # signoff reads each figure under the bench's own name; the last one is the bench's own CPU,
+    # every ngspice run included
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures = dict(figures, cpu_total_s=usage.ru_utime + usage.ru_stime)
     for name, value in figures.items():
         print(f"{name.split('.', 1)[-1]} = {value:.6g}")
     sys.stdout.flush()

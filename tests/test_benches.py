@@ -1,0 +1,84 @@
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from gwatsense.benches.bridge import series_copy, window
+from gwatsense.benches.regulator_loop import open_loop
+
+CELL = """.subckt wien_bridge vdd vss drive vbp out
+XRS d xs vss rsil w=0.5u l=1148.7u m=1 b=0
+XM8 da railt tail vdd sg13_lv_pmos w=8u l=0.5u ng=2 m=1
+XM9 s1 reft tail vdd sg13_lv_pmos w=8u l=0.5u ng=2 m=1
+.ends
+"""
+
+
+def test_window_edges_from_linear_counts():
+    shifts = np.linspace(-1.0, 1.0, 11)
+    early = shifts + 0.4
+    late = shifts - 0.7
+    low, high = window(shifts, early, late)
+    assert low == pytest.approx(-0.4)
+    assert high == pytest.approx(0.7)
+
+
+def test_window_needs_a_phase_inside():
+    shifts = np.linspace(-1.0, 1.0, 11)
+    with pytest.raises(ValueError, match="inside"):
+        window(shifts, -np.ones(11), -np.ones(11))
+
+
+def test_window_rejects_an_edge_found_twice():
+    shifts = np.linspace(-1.0, 1.0, 11)
+    early = np.array([1, -1, 1, 1, 1, 1, 1, 1, 1, 1, 1], float)
+    late = shifts - 0.7
+    with pytest.raises(ValueError, match="low edge"):
+        window(shifts, early, late)
+
+
+def test_open_loop_brings_out_the_amplifier_input():
+    text = open_loop(CELL)
+    assert text.startswith(".subckt wien_bridge_open vdd vss drive vbp out railt_open")
+    assert "XM8 da railt_open tail vdd" in text
+    assert "XM9 s1 reft tail vdd" in text
+
+
+def test_open_loop_rejects_a_cell_without_its_input():
+    with pytest.raises(ValueError, match="XM8"):
+        open_loop(CELL.replace("XM8 da railt", "XM8 da other"))
+    with pytest.raises(ValueError, match="no wien_bridge"):
+        open_loop("* nothing here\n")
+
+
+def test_series_copy_takes_the_cell_geometry(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELL)
+    copy = series_copy(SimpleNamespace(netlist=netlist))
+    assert copy == "XRCOPY rcopy 0 0 rsil w=0.5u l=1148.7u m=1 b=0"
+    netlist.write_text(CELL.replace("XRS ", "XRX "))
+    with pytest.raises(ValueError, match="XRS"):
+        series_copy(SimpleNamespace(netlist=netlist))
+
+
+def write_trim(folder, frequency, stop):
+    from gwatsense.benches import channel
+    t = np.linspace(0, stop, 20001)
+    level = 1.2 * (np.floor(2 * t * frequency / channel.DIVIDER) % 2)
+    rows = "\n".join(f"{a:.9e} {b:.6e}" for a, b in zip(t, level))
+    (folder / "trim.txt").write_text("time v(bitstream)\n" + rows + "\n")
+
+
+def test_centre_frequency_counts_half_periods(tmp_path):
+    from gwatsense.benches import channel
+    write_trim(tmp_path, 500e6, channel.TRIM_SETTLE + channel.TRIM_WINDOW)
+    assert channel.centre_frequency(tmp_path, 1.2) == pytest.approx(500e6, rel=2e-3)
+    write_trim(tmp_path, 330e6, channel.TRIM_SETTLE + channel.TRIM_WINDOW)
+    assert channel.centre_frequency(tmp_path, 1.2) == pytest.approx(330e6, rel=2e-3)
+
+
+def test_centre_frequency_needs_three_edges(tmp_path):
+    from gwatsense.benches import channel
+    write_trim(tmp_path, 100e6, channel.TRIM_SETTLE + channel.TRIM_WINDOW)
+    with pytest.raises(ValueError, match="edges"):
+        channel.centre_frequency(tmp_path, 1.2)
