@@ -51,7 +51,7 @@ tt) and take process and supply from the corner.
 | bitstream density at -40 C | 0.33 | 0.50 | 0.00 |
 | bitstream density at 27 C | 0.50 | | |
 | bitstream density at 125 C | 0.83 | 0.83 | 0.50 |
-| CPU of one run (s) | 507 to 523 | 466 to 491 | 538 to 541 |
+| CPU of one run (s) | 538 to 548 | 515 to 516 | 560 to 571 |
 | dither step, ring cycles a period (cco bench) | 1.38 | 1.08 | 1.66 |
 
 Each density is taken over the 6 periods that follow the 2 discarded ones. At ff and -40 C the
@@ -67,7 +67,24 @@ density of 0.088, so 0 ones in 6 periods is what such a short run can show.
 | drive rail, V, -40 / 125 C | 0.540 / 0.703 | 0.599 / 0.784 | 0.481 / 0.622 |
 | driver high-side resistance, % of R_s, -40 / 125 C | 5.2 / 2.1 | 14.0 / 1.8 | 2.9 / 2.2 |
 
-CPU_TABLE
+## CPU
+
+The CI job on a clean clone (8 cores) took 21 minutes 8 seconds, 147 CPU minutes, of which
+signoff's spec check took 19.7 minutes with every bench and corner side by side. Each bench prints
+its own CPU, every ngspice run included, as `cpu_total_s`.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| cco (trim search, bridge run, curve) | 669 s | 623 s | 697 s |
+| channel (trim search and every temperature) | 2249 s | 1607 s | 1791 s |
+| one channel run of 8 periods | 538 to 548 s | 515 to 516 s | 560 to 571 s |
+| regulator_loop | 9.3 s | 8.5 s | 8.5 s |
+| power (trim search and one run) | 1158 s | | |
+
+A channel run of 10 periods after a 2.1 us start was timed first, at 13.5 CPU minutes, and 16
+periods after a 1.2 us start took 14.3 to 15.3 CPU minutes. Eight periods after a 1.2 us start is
+the most that fits in 10 CPU minutes at every corner. The `bridge` bench has no locked row, so
+`signoff run` does not run it. By hand it takes about a minute a corner on 8 cores.
 
 ## Setting up and running
 
