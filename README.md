@@ -86,6 +86,16 @@ periods after a 1.2 us start took 14.3 to 15.3 CPU minutes. Eight periods after 
 the most that fits in 10 CPU minutes at every corner. The `bridge` bench has no locked row, so
 `signoff run` does not run it. By hand it takes about a minute a corner on 8 cores.
 
+## Simulation
+
+The leaf cells give no junction areas of their own. The kit's MOS subcircuit fills in AS, AD, PS
+and PD from w and ng whenever none are given, so every transistor carries its pre-layout
+junctions. An operating point of a lone 2 um NMOS, printed with ngspice's `show`, reads
+AS = AD = 0.68 pm2 and PS = PD = 4.68 um. Wire loads are estimated as separate capacitors (named
+`cw_*`) in the cells and the channel, to be removed once the core is drawn. The transient benches
+use trapezoidal integration at reltol 2e-3, one thread per ngspice run, and count drive periods and
+ring cycles, never seconds.
+
 ## Setting up and running
 
 The project needs the `signoff` command, the machine's EDA tools (ngspice 45 with XSPICE and
