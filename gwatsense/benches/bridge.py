@@ -1,5 +1,4 @@
 import math
-import re
 
 import numpy as np
 
@@ -46,9 +45,8 @@ wrdata bridge.txt i(vcco) v(xbridge.rail) v(xbridge.d)
 
 def series_copy(corner):
     # a copy of R_s on its own, to read its value at the bench's temperature
-    cell = re.search(r"^\.subckt wien_bridge .*?^\.ends", corner.netlist.read_text(), re.S | re.M | re.I)
-    lines = [line.split() for line in (cell.group(0).splitlines() if cell else [])]
-    found = [fields for fields in lines if fields and fields[0].upper() == "XRS"]
+    _, body = common.subcircuit(corner.netlist.read_text(), "wien_bridge")
+    found = [fields for fields in map(str.split, body) if fields and fields[0].upper() == "XRS"]
     if len(found) != 1:
         raise ValueError("no single XRS in the wien_bridge subcircuit")
     return "XRCOPY rcopy 0 0 " + " ".join(found[0][4:])
@@ -110,7 +108,7 @@ def main():
     margins = {}
     ron = {}
     for temp in TEMPS:
-        tag = "m40" if temp < 0 else f"{temp:g}"
+        tag = common.tag(temp)
         early, late = [], []
         for shift in SHIFTS:
             period = PERIOD * math.exp(-shift)

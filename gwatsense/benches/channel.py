@@ -139,7 +139,7 @@ def main():
 
     figures = {"channel.trim_code": code, "channel.centre_mhz": centre / 1e6, "channel.periods": PERIODS}
     for temp, (density, seconds, _) in results.items():
-        tag = "m40" if temp < 0 else f"{temp:g}"
+        tag = common.tag(temp)
         figures[f"channel.density_{tag}"] = density
         figures[f"channel.cpu_s_{tag}"] = seconds
     if 27.0 in results:

@@ -1,5 +1,6 @@
 import concurrent.futures
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -107,6 +108,18 @@ def _run(job):
 
 def run_all(jobs):
     return parallel(_run, jobs)
+
+
+def subcircuit(netlist_text, name):
+    # ports and body lines of one subcircuit in a netlist
+    match = re.search(rf"^\.subckt {name} (.*?)$(.*?)^\.ends", netlist_text, re.S | re.M | re.I)
+    if not match:
+        raise ValueError(f"no {name} subcircuit in the netlist")
+    return match.group(1).split(), match.group(2).splitlines()
+
+
+def tag(temp):
+    return "m40" if temp < 0 else f"{temp:g}"
 
 
 def report(figures):

@@ -1,5 +1,3 @@
-import re
-
 from gwatsense import measure, spiceio
 from gwatsense.benches import common
 from gwatsense.benches.bridge import PERIOD, VCCO, fixture, series_copy
@@ -10,10 +8,7 @@ PERIODS = 8
 
 def open_loop(netlist_text):
     # copy of the bridge cell with the amplifier's rail-tap input (XM8 gate) brought out
-    match = re.search(r"^\.subckt wien_bridge (.*?)$(.*?)^\.ends", netlist_text, re.S | re.M | re.I)
-    if not match:
-        raise ValueError("no wien_bridge subcircuit in the netlist")
-    ports, body = match.group(1).split(), match.group(2).splitlines()
+    ports, body = common.subcircuit(netlist_text, "wien_bridge")
     for index, line in enumerate(body):
         fields = line.split()
         if fields and fields[0].upper() == "XM8":
@@ -80,7 +75,7 @@ def main():
     figures = {}
     loop_jobs = {}
     for temp in TEMPS:
-        tag = "m40" if temp < 0 else f"{temp:g}"
+        tag = common.tag(temp)
         load = spiceio.read_measures(logs[temp], ["iload"])["iload"]
         if not load > 0:
             raise ValueError(f"bridge load current {load:.3g} A at {temp:g} C is not positive")
@@ -91,7 +86,7 @@ def main():
 
     margins = {}
     for temp, job in loop_jobs.items():
-        tag = "m40" if temp < 0 else f"{temp:g}"
+        tag = common.tag(temp)
         data = spiceio.read_wrdata(job[0] / "loop.txt")
         margin, unity = measure.phase_margin(data["frequency"].real, data["gain"])
         margins[tag] = margin
