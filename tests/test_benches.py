@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from gwatsense.benches.bridge import series_copy, window
-from gwatsense.benches.regulator_loop import open_loop
+from gwatsense.benches.common import open_loop
 
 CELL = """.subckt wien_bridge vdd vss drive vbp out
 XRS d xs vss rsil w=0.5u l=1148.7u m=1 b=0
@@ -37,18 +37,42 @@ def test_window_rejects_an_edge_found_twice():
         window(shifts, early, late)
 
 
+# the same cell as a flat extraction writes it: devices renumbered, fingers split, a line continued
+EXTRACTED = """.subckt wien_bridge vdd vss drive vbp out
+X0 s1 reft tail vdd sg13_lv_pmos w=4u l=0.5u
+X1 tail railt da vdd sg13_lv_pmos w=4u l=0.5u
+X2 da railt tail vdd
++ sg13_lv_pmos w=4u l=0.5u
+X3 railt vss vss rppd w=0.5u l=153.6u
+C0 railt vss 1.2f
+.ends
+"""
+
+
 def test_open_loop_brings_out_the_amplifier_input():
-    text = open_loop(CELL)
-    assert text.startswith(".subckt wien_bridge_open vdd vss drive vbp out railt_open")
+    text = open_loop(CELL, "wien_bridge", "railt")
+    assert text.startswith(".subckt wien_bridge_open vdd vss drive vbp out railt_open\n")
     assert "XM8 da railt_open tail vdd" in text
     assert "XM9 s1 reft tail vdd" in text
 
 
+def test_open_loop_finds_the_gates_of_a_renumbered_netlist():
+    text = open_loop(EXTRACTED, "wien_bridge", "railt")
+    assert "X1 tail railt_open da vdd sg13_lv_pmos" in text
+    assert "X2 da railt_open tail vdd sg13_lv_pmos" in text
+    assert "X0 s1 reft tail vdd" in text
+    # the tap resistor and the wiring stay on the closed side
+    assert "X3 railt vss vss rppd" in text
+    assert "C0 railt vss 1.2f" in text
+
+
 def test_open_loop_rejects_a_cell_without_its_input():
-    with pytest.raises(ValueError, match="XM8"):
-        open_loop(CELL.replace("XM8 da railt", "XM8 da other"))
+    with pytest.raises(ValueError, match="no MOS gate on railt"):
+        open_loop(CELL.replace("XM8 da railt", "XM8 da other"), "wien_bridge", "railt")
     with pytest.raises(ValueError, match="no wien_bridge"):
-        open_loop("* nothing here\n")
+        open_loop("* nothing here\n", "wien_bridge", "railt")
+    with pytest.raises(ValueError, match="port"):
+        open_loop(CELL, "wien_bridge", "vbp")
 
 
 def test_series_copy_takes_the_cell_geometry(tmp_path):

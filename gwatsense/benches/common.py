@@ -95,8 +95,10 @@ def run(folder, title, body, files=None, links=None):
 
 
 def parallel(function, jobs):
-    # one worker a run folder, each ngspice single-threaded
-    workers = min(len(jobs), os.cpu_count() or 1)
+    # one worker a run folder, each ngspice single-threaded; GWATSENSE_WORKERS caps the workers
+    # where several benches share the machine
+    cap = int(os.environ.get("GWATSENSE_WORKERS") or os.cpu_count() or 1)
+    workers = max(1, min(len(jobs), cap))
     with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
         futures = {key: pool.submit(function, job) for key, job in jobs.items()}
         return {key: future.result() for key, future in futures.items()}
@@ -116,6 +118,43 @@ def subcircuit(netlist_text, name):
     if not match:
         raise ValueError(f"no {name} subcircuit in the netlist")
     return match.group(1).split(), match.group(2).splitlines()
+
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def _logical_lines(body):
+    lines = []
+    for line in body:
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def open_loop(netlist_text, cell, net):
+    # the cell again, as CELL_open with one more port NET_open, where every MOS gate on NET now
+    # sits; found by net name, so it works on the schematic and on a flat extracted netlist whose
+    # devices are renumbered
+    ports, body = subcircuit(netlist_text, cell)
+    opened = f"{net}_open"
+    if net.lower() in (port.lower() for port in ports) or opened in ports:
+        raise ValueError(f"{net} is a port of {cell}, so the loop cannot be opened inside it")
+    lines, count = [], 0
+    for line in _logical_lines(body):
+        fields = line.split()
+        if fields and fields[0][0] in "xXmM":
+            nodes = [field for field in fields[1:] if "=" not in field]
+            model = nodes[-1].lower() if nodes else ""
+            if model in MOS_MODELS and len(nodes) == 5 and nodes[1].lower() == net.lower():
+                fields[2] = opened
+                line = " ".join(fields)
+                count += 1
+        lines.append(line)
+    if count == 0:
+        raise ValueError(f"no MOS gate on {net} in {cell}")
+    return "\n".join([f".subckt {cell}_open {' '.join(ports)} {opened}", *lines, ".ends"]) + "\n"
 
 
 def tag(temp):

@@ -6,22 +6,6 @@ TEMPS = (-40.0, 125.0)
 PERIODS = 8
 
 
-def open_loop(netlist_text):
-    # copy of the bridge cell with the amplifier's rail-tap input (XM8 gate) brought out
-    ports, body = common.subcircuit(netlist_text, "wien_bridge")
-    for index, line in enumerate(body):
-        fields = line.split()
-        if fields and fields[0].upper() == "XM8":
-            if fields[2] != "railt":
-                raise ValueError(f"XM8 gate is {fields[2]}, expected railt")
-            fields[2] = "railt_open"
-            body[index] = " ".join(fields)
-            break
-    else:
-        raise ValueError("no XM8 in wien_bridge")
-    return "\n".join([f".subckt wien_bridge_open {' '.join(ports)} railt_open", *body, ".ends"]) + "\n"
-
-
 def load_current(corner, temp):
     # average current that the bridge takes from the rail: the series-arm current while the drive is high
     start = (PERIODS - 4) * PERIOD
@@ -66,7 +50,7 @@ wrdata loop.txt gain
 
 def main():
     corner = common.corner_from_environment()
-    cell = open_loop(corner.netlist.read_text())
+    cell = common.open_loop(corner.netlist.read_text(), "wien_bridge", "railt")
 
     jobs = {temp: (corner.folder / f"t{temp:g}_load", "bridge load current", load_current(corner, temp))
             for temp in TEMPS}
