@@ -4,8 +4,8 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS = wien_bridge current_buffer trim_dac cco level_shifter
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist cosim venv test typical signoff clean
-all: netlist cosim
+.PHONY: all netlist cosim layout venv test typical signoff clean
+all: netlist cosim layout
 
 VENV = .venv
 PYTHON = $(VENV)/bin/python
@@ -50,6 +50,20 @@ $(COSIM): rtl/conversion_loop_cosim.v $(RTL)
 	cd build/cosim && HOME=$(CURDIR)/build/cosim/home ngspice vlnggen -- \
 	  --top-module conversion_loop_cosim $(addprefix ../../,$^)
 	@test -f $@ || { echo "vlnggen did not build $@"; exit 1; }
+
+# drawn core (magic tcl)
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+DRAWN = $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
+
+layout: $(DRAWN)
+
+# each script paints into a fresh cell of its own name in build/layout
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	printf 'source ../../%s\nsave %s\nquit -noprompt\n' $< $* > build/layout/$*.run.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $*.run.tcl > $*.log 2>&1
+	@test -f $@ || { echo "magic did not write $@"; tail -20 build/layout/$*.log; exit 1; }
 
 clean:
 	rm -rf build $(VENV)

@@ -1,8 +1,10 @@
+import json
 import resource
+from typing import NamedTuple
 
 import numpy as np
 
-from gwatsense import measure, spiceio
+from gwatsense import counter, measure, spiceio
 from gwatsense.benches import common
 
 PERIOD = 500e-9
@@ -18,6 +20,8 @@ TRIM_TEMP = 27.0
 PERIODS = 8
 SYNC = 2
 DISCARD = 2
+STATE_SETTLE = 60e-12
+DITHER_DELAY = 100e-9
 LIBRARY = common.ROOT / "build" / "cosim" / "conversion_loop_cosim.so"
 CELLS = ("spice/channel.spice",)
 PORTS = ("vdd 0 drive ref_early ref_late ibias trim0 trim1 trim2 trim3 trim4 trim5 reset_n trim_mode "
@@ -94,14 +98,20 @@ def trim(corner):
 
 def run_deck(corner, temp, code, periods):
     stop = RELEASE + (periods + SYNC + 1) * PERIOD
+    high = f"{0.5 * corner.vdd:.4g}"
+    state = " + ".join(f"{1 << bit}*(v(xchannel.state{bit}) gt {high})" for bit in range(7))
+    dither = " + ".join(f"{1 << bit}*(v(xchannel.dither_cell{bit}) gt {high})" for bit in range(3))
+    nodes = " ".join([f"v(xchannel.state{bit})" for bit in range(7)] + [f"v(xchannel.dither_cell{bit})" for bit in range(3)])
     return common.prologue(corner, temp, extra=CELLS) + fixture(code, False) + f"""
 {common.TRANSIENT_OPTIONS}
 .control
-save v(drive) v(bitstream) v(vdd) i(vsupply) v(xchannel.state6)
+save v(drive) v(bitstream) v(vdd) i(vsupply) v(xchannel.cco_clk) {nodes}
 tran 50p {stop:g} uic
+let state = {state}
+let dither = {dither}
 set wr_singlescale
 set wr_vecnames
-wrdata channel.txt v(drive) v(bitstream) i(vsupply) v(xchannel.state6)
+wrdata channel.txt v(drive) v(bitstream) i(vsupply) v(xchannel.cco_clk) state dither
 .endc
 """
 
@@ -110,6 +120,38 @@ def timed_run(job):
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     common.run(*job)
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
+
+
+class Run(NamedTuple):
+    density: float
+    seconds: float
+    data: dict
+    record: counter.PeriodCounts
+    ring_phase: float
+
+
+def replay_record(folder, corner, temp, code, data):
+    # counter state at every sampling instant, the dither word of every period and the ring's
+    # phase at the release, kept in the run folder for a replay of the same periods
+    t, drive, clock = data["time"], data["v(drive)"], data["v(xchannel.cco_clk)"]
+    level = 0.5 * corner.vdd
+    drive_edges = measure.crossings(t, drive, level)
+    clock_edges = measure.crossings(t, clock, level)
+    # the counter leaves 64 after the SYNC-th drive edge past the reset release
+    release = drive_edges[drive_edges > RELEASE][SYNC - 1]
+    instants = drive_edges[drive_edges >= release]
+    states = counter.codes_at(t, data["state"], clock_edges, instants[1:], STATE_SETTLE)
+    states = np.concatenate([[counter.MIDDLE], states])
+    words = counter.codes_at(t, data["dither"], drive_edges, instants + DITHER_DELAY, STATE_SETTLE, bits=3)
+    record = counter.period_counts(states)
+    phase = counter.ring_phase(release, clock_edges)
+    (folder / "replay.json").write_text(json.dumps({
+        "corner": corner.name, "temp": temp, "trim_code": code, "period": PERIOD,
+        "release": float(release), "ring_phase": phase,
+        "drive_edges": instants.tolist(), "states": states.tolist(), "dither": words.tolist(),
+        "clock_edges": clock_edges[clock_edges >= release].tolist(),
+    }, indent=1) + "\n")
+    return states, record, phase
 
 
 def densities(corner, code, temps, periods):
@@ -127,7 +169,11 @@ def densities(corner, code, temps, periods):
         sampled = sampled[SYNC:SYNC + periods]
         if len(sampled) < periods:
             raise ValueError(f"{len(sampled)} periods sampled at {temp:g} C, expected {periods}")
-        results[temp] = (measure.density(sampled, discard=DISCARD), seconds[temp], data)
+        states, record, phase = replay_record(job[0], corner, temp, code, data)
+        msb = (states[1:periods + 1] >= counter.MIDDLE).astype(int)
+        if not np.array_equal(msb, sampled):
+            raise ValueError(f"bitstream and counter msb disagree at {temp:g} C: {sampled} against {msb}")
+        results[temp] = Run(measure.density(sampled, discard=DISCARD), seconds[temp], data, record, phase)
     return results
 
 
@@ -138,13 +184,20 @@ def main():
     results = densities(corner, code, temps, PERIODS)
 
     figures = {"channel.trim_code": code, "channel.centre_mhz": centre / 1e6, "channel.periods": PERIODS}
-    for temp, (density, seconds, _) in results.items():
+    for temp, run in results.items():
         tag = common.tag(temp)
-        figures[f"channel.density_{tag}"] = density
-        figures[f"channel.cpu_s_{tag}"] = seconds
+        figures[f"channel.density_{tag}"] = run.density
+        figures[f"channel.counts_early_{tag}"] = run.record.early_mean
+        figures[f"channel.counts_late_{tag}"] = run.record.late_mean
+        figures[f"channel.loop_density_{tag}"] = run.record.density
+        figures[f"channel.excursion_{tag}"] = run.record.excursion
+        figures[f"channel.ring_phase_{tag}"] = run.ring_phase
+        figures[f"channel.cpu_s_{tag}"] = run.seconds
     if 27.0 in results:
-        figures["channel.density_room"] = results[27.0][0]
-    figures["channel.density_rise"] = results[125.0][0] - results[-40.0][0]
+        figures["channel.density_room"] = results[27.0].density
+    figures["channel.density_rise"] = results[125.0].density - results[-40.0].density
+    figures["channel.loop_density_rise"] = results[125.0].record.density - results[-40.0].record.density
+    figures["channel.excursion_counts"] = max(run.record.excursion for run in results.values())
     common.report(figures)
 
 

@@ -8,8 +8,9 @@ PERIODS = channel.PERIODS
 def main():
     corner = common.corner_from_environment()
     code, _ = channel.trim(corner)
-    _, seconds, data = channel.densities(corner, code, [27.0], PERIODS)[27.0]
-    t, current = data["time"], data["i(vsupply)"]
+    run = channel.densities(corner, code, [27.0], PERIODS)[27.0]
+    seconds = run.seconds
+    t, current = run.data["time"], run.data["i(vsupply)"]
     keep = t >= channel.RELEASE + channel.DISCARD * channel.PERIOD
     if np.count_nonzero(keep) < 2:
         raise ValueError("no supply current after the discarded periods")
