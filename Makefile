@@ -23,8 +23,11 @@ test: venv cosim
 typical: venv netlist cosim
 	$(RUN) signoff sim signoff/gwatsense.toml channel --corner tt_1p20V_27C
 
-signoff: venv netlist cosim
-	$(RUN) signoff run signoff/gwatsense.toml
+# every configuration in signoff/, the drawn blocks first
+CONFIGS = $(filter-out signoff/gwatsense.toml,$(filter-out %.limits.toml,$(wildcard signoff/*.toml))) signoff/gwatsense.toml
+
+signoff: venv netlist cosim layout
+	@for config in $(CONFIGS); do $(RUN) signoff run $$config || exit 1; done
 
 netlist: $(NETLISTS)
 
