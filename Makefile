@@ -56,17 +56,20 @@ $(COSIM): rtl/conversion_loop_cosim.v $(RTL)
 
 # drawn core (magic tcl)
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-DRAWN = $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
+DRAWN = $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+KLAYOUT_PYTHON = $(or $(PYTHON_EXE),python3)
 
 layout: $(DRAWN)
 
-# each script paints into a fresh cell of its own name in build/layout
-build/layout/%.mag: layout/%.tcl
+# each script paints into a fresh cell of its own name in build/layout; magic leaves EXTBlock off
+# rppd in its GDS, so extblock.py adds it
+build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p build/layout
-	@rm -f $@
-	printf 'source ../../%s\nsave %s\nquit -noprompt\n' $< $* > build/layout/$*.run.tcl
+	@rm -f $@ build/layout/$*.mag
+	printf 'source ../../%s\nsave %s\ngds write %s\nquit -noprompt\n' $< $* $* > build/layout/$*.run.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $*.run.tcl > $*.log 2>&1
 	@test -f $@ || { echo "magic did not write $@"; tail -20 build/layout/$*.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 clean:
 	rm -rf build $(VENV)
