@@ -13,7 +13,8 @@ RAMP = 0.5e-6
 RELEASE = 1.2e-6
 DIVIDER = 128
 TRIM_RAMP = 0.2e-6
-TRIM_SETTLE = 0.5e-6
+# vbp and the bridge arms settle for about 2 us after the supply ramp, and the pin is read after that
+TRIM_SETTLE = 2.0e-6
 TRIM_WINDOW = 0.7e-6
 TRIM_TARGET = 500e6
 TRIM_TEMP = 27.0
