@@ -363,3 +363,161 @@ def worst(values, sense):
     pick = max if sense == "max" else min
     name = pick(checked, key=checked.get)
     return name, checked[name]
+
+
+class TrimSteps(NamedTuple):
+    lsb: float
+    dnl: dict
+    worst_code: int
+    worst: float
+
+
+def trim_steps(values):
+    # values maps consecutive codes to the ring frequency; dnl[code] is the step from code to
+    # code + 1 against the mean step, and the mean step takes the sign of the trim
+    if not isinstance(values, Mapping) or len(values) < 3:
+        raise ValueError("trim steps need a mapping of at least three codes")
+    codes = sorted(_integer("code", code, 0) for code in values)
+    if codes[-1] - codes[0] != len(codes) - 1:
+        raise ValueError(f"codes are not consecutive: {codes}")
+    frequencies = np.array([_number(f"value of code {code}", values[code]) for code in codes])
+    steps = np.diff(frequencies)
+    lsb = (frequencies[-1] - frequencies[0]) / (len(codes) - 1)
+    if lsb == 0:
+        raise ValueError("the frequency does not change over the codes")
+    dnl = steps / lsb - 1
+    index = int(np.argmax(np.abs(dnl)))
+    return TrimSteps(float(lsb), {code: float(value) for code, value in zip(codes, dnl)}, codes[index],
+                     float(abs(dnl[index])))
+
+
+def trim_error(frequency, target, lsb):
+    # signed distance from the target in trim steps, positive above it
+    lsb = _number("lsb", lsb)
+    if lsb == 0:
+        raise ValueError("lsb must not be zero")
+    return (_number("frequency", frequency) - _number("target", target)) / abs(lsb)
+
+
+class Transfer(NamedTuple):
+    gain: float
+    phase_deg: float
+    change_pct: dict
+
+
+def harmonic_transfer(t, current_in, current_out, period, t0, orders=(1, 3, 5, 7, 9)):
+    # gain and phase of the fundamental from in to out, and for each higher order the change of its
+    # share of the fundamental, in percent of the share at the input; a lag is a negative phase
+    orders = _orders(orders)
+    if orders[0] != 1:
+        raise ValueError(f"the first order must be the fundamental, got {orders[0]}")
+    amplitudes_in, phases_in = harmonics(t, current_in, period, t0, orders)
+    amplitudes_out, phases_out = harmonics(t, current_out, period, t0, orders)
+    if amplitudes_in[0] == 0 or amplitudes_out[0] == 0:
+        raise ValueError("a trace has no fundamental")
+    share_in = amplitudes_in[1:] / amplitudes_in[0]
+    share_out = amplitudes_out[1:] / amplitudes_out[0]
+    if np.any(share_in == 0):
+        raise ValueError("the input holds none of some order, so its change has no scale")
+    change = 100 * (share_out / share_in - 1)
+    phase = (phases_out[0] - phases_in[0] + 180) % 360 - 180
+    return Transfer(float(amplitudes_out[0] / amplitudes_in[0]), float(phase),
+                    {int(order): float(value) for order, value in zip(orders[1:], change)})
+
+
+def corner_frequency(frequencies, response):
+    # first frequency where the magnitude falls 3 dB below its value at the lowest frequency
+    frequencies = _vector("frequencies", frequencies)
+    magnitude = np.abs(_vector("response", response, complex))
+    if frequencies.size != magnitude.size:
+        raise ValueError(f"{frequencies.size} frequencies against {magnitude.size} response points")
+    if frequencies.size < 2:
+        raise ValueError("need at least two frequencies")
+    if frequencies[0] <= 0 or np.any(np.diff(frequencies) <= 0):
+        raise ValueError("frequencies must be positive and increasing")
+    if magnitude[0] == 0:
+        raise ValueError("the response is zero at the lowest frequency")
+    level = magnitude[0] / math.sqrt(2)
+    below = np.flatnonzero(magnitude <= level)
+    if below.size == 0:
+        raise ValueError("the response never falls 3 dB inside the sweep")
+    i = below[0] - 1
+    fraction = (magnitude[i] - level) / (magnitude[i] - magnitude[i + 1])
+    return float(math.exp(math.log(frequencies[i]) + fraction * math.log(frequencies[i + 1] / frequencies[i])))
+
+
+def exact_harmonics(t, x, period, t0, orders=(1, 3, 5, 7, 9)):
+    # as harmonics, but integrated exactly over the record as drawn between its points, so an
+    # edge shorter than the time step keeps its place to a small fraction of a picosecond
+    t, x = _trace(t, x, "t", "x")
+    period, t0, count = _periods(t, period, t0)
+    orders = _orders(orders)
+    end = t0 + count * period
+    inside = (t > t0) & (t < end)
+    times = np.concatenate(([t0], t[inside], [end])) - t0
+    values = np.concatenate(([np.interp(t0, t, x)], x[inside], [np.interp(end, t, x)]))
+
+    width = np.diff(times)
+    keep = width > 0
+    slope = np.diff(values)[keep] / width[keep]
+    start, width = times[:-1][keep], width[keep]
+
+    # each straight piece against exp(-j w t), with exp(-j w dt) - 1 written without cancellation
+    omega = 2 * np.pi * orders[:, None] / period
+    s = -1j * omega
+    angle = omega * width[None, :]
+    step = -2 * np.sin(angle / 2) ** 2 - 1j * np.sin(angle)
+    ends = (np.exp(s[:, 0] * times[-1]) * values[-1] - values[0]) / s[:, 0]
+    pieces = (slope[None, :] * np.exp(s * start[None, :]) * step).sum(axis=1) / s[:, 0] ** 2
+    coefficient = 2 * (ends - pieces) / (count * period)
+    in_phase, quadrature = -coefficient.imag, coefficient.real
+    return np.hypot(in_phase, quadrature), np.degrees(np.arctan2(quadrature, in_phase))
+
+
+def fundamental_lag(t, x, reference, period, t0):
+    # phase of x's fundamental less the reference's, in degrees within (-180, 180]
+    t, x = _trace(t, x, "t", "x")
+    _, reference = _trace(t, reference, "t", "reference")
+    _, phase = exact_harmonics(t, x, period, t0, (1,))
+    _, phase_reference = exact_harmonics(t, reference, period, t0, (1,))
+    lag = (phase[0] - phase_reference[0]) % 360
+    return float(lag - 360 if lag > 180 else lag)
+
+
+class StepResponse(NamedTuple):
+    dip: float
+    overshoot: float
+    settle: float
+
+
+def step_response(t, v, start, stop, band):
+    # a supply that sags after a load step at start: the dip below its value at start, the
+    # overshoot above its value at stop after the lowest point, and the time from start until it
+    # last leaves the band around its value at stop
+    t, v = _trace(t, v)
+    start, stop, band = _number("start", start), _number("stop", stop), _number("band", band)
+    if band <= 0:
+        raise ValueError(f"band must be positive, got {band}")
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"start {start:.6g} and stop {stop:.6g} must lie in order inside the record")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    if times.size < 4:
+        raise ValueError("fewer than two points between start and stop")
+
+    lowest = int(np.argmin(values))
+    outside = np.flatnonzero(np.abs(values - values[-1]) > band)
+    settle = times[outside[-1] + 1] - start if outside.size else 0.0
+    return StepResponse(float(values[0] - values[lowest]), float(values[lowest:].max() - values[-1]),
+                        float(settle))
+
+
+def line_residual(x0, y0, x1, y1, x, y):
+    # y less the straight line through (x0, y0) and (x1, y1), taken at x
+    x0, y0, x1, y1 = (_number(name, value) for name, value in
+                      (("x0", x0), ("y0", y0), ("x1", x1), ("y1", y1)))
+    x, y = _number("x", x), _number("y", y)
+    if x0 == x1:
+        raise ValueError("the line needs two different x")
+    return y - (y0 + (y1 - y0) * (x - x0) / (x1 - x0))

@@ -17,19 +17,19 @@ C {ipin.sym} -300 -30 0 0 {name=p10 lab=dither0}
 C {ipin.sym} -300 0 0 0 {name=p11 lab=dither1}
 C {ipin.sym} -300 30 0 0 {name=p12 lab=dither2}
 C {opin.sym} -300 60 0 0 {name=p13 lab=out}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=8u w=1.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1 l=8u w=0.58u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l1 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -130 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -70 0 1 {name=l3 sig_type=std_logic lab=source0}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {unit finger 1.15u x 8u, 200 nA, fingers keep the bits in ratio; short enough that vbp settles in 30 ns} -60 -55 0 0 0.25 0.25 {}
+T {unit finger 0.58u x 8u, 0.11 uA (1.4 % of the 9 uA centre at ff), fingers keep the bits in ratio} -60 -55 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 50 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 50 0 0 {name=l5 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 20 20 0 1 {name=l6 sig_type=std_logic lab=source0}
 C {lab_pin.sym} 20 80 0 1 {name=l7 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 50 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {switch, on while its pin is low} -60 95 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -100 0 0 {name=M3 l=8u w=2.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -100 0 0 {name=M3 l=8u w=1.16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 230 -100 0 0 {name=l9 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 270 -130 0 1 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 270 -70 0 1 {name=l11 sig_type=std_logic lab=source1}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 230 50 0 0 {name=l13 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 270 20 0 1 {name=l14 sig_type=std_logic lab=source1}
 C {lab_pin.sym} 270 80 0 1 {name=l15 sig_type=std_logic lab=out}
 C {lab_pin.sym} 270 50 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=M5 l=8u w=4.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -100 0 0 {name=M5 l=8u w=2.32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -100 0 0 {name=l17 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 520 -130 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 -70 0 1 {name=l19 sig_type=std_logic lab=source2}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 480 50 0 0 {name=l21 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 520 20 0 1 {name=l22 sig_type=std_logic lab=source2}
 C {lab_pin.sym} 520 80 0 1 {name=l23 sig_type=std_logic lab=out}
 C {lab_pin.sym} 520 50 0 1 {name=l24 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 -100 0 0 {name=M7 l=8u w=9.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -100 0 0 {name=M7 l=8u w=4.64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 730 -100 0 0 {name=l25 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 770 -130 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 770 -70 0 1 {name=l27 sig_type=std_logic lab=source3}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 730 50 0 0 {name=l29 sig_type=std_logic lab=trim3}
 C {lab_pin.sym} 770 20 0 1 {name=l30 sig_type=std_logic lab=source3}
 C {lab_pin.sym} 770 80 0 1 {name=l31 sig_type=std_logic lab=out}
 C {lab_pin.sym} 770 50 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=M9 l=8u w=18.4u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -100 0 0 {name=M9 l=8u w=9.28u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -100 0 0 {name=l33 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1020 -130 0 1 {name=l34 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 -70 0 1 {name=l35 sig_type=std_logic lab=source4}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 980 50 0 0 {name=l37 sig_type=std_logic lab=trim4}
 C {lab_pin.sym} 1020 20 0 1 {name=l38 sig_type=std_logic lab=source4}
 C {lab_pin.sym} 1020 80 0 1 {name=l39 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1020 50 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -100 0 0 {name=M11 l=8u w=36.8u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -100 0 0 {name=M11 l=8u w=18.56u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1230 -100 0 0 {name=l41 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1270 -130 0 1 {name=l42 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1270 -70 0 1 {name=l43 sig_type=std_logic lab=source5}
