@@ -11,6 +11,12 @@ MEASURE_PERIODS = 4
 SHIFTS = np.round(np.arange(-1.2, 1.21, 0.2), 2)
 TEMPS = (-40.0, 125.0)
 VCCO = 0.6
+DRIVE_PERIODS = 6
+DRIVE_MEASURED = 2
+SUPPLIES = (1.08, 1.20, 1.32)
+ROOM = 27.0
+ORDERS = (1, 3, 5, 7, 9)
+BAND = 2e-3
 
 
 def fixture(period):
@@ -75,6 +81,47 @@ print zd
     return body
 
 
+def drive_transient(corner, temp, vdd=None):
+    # the bridge, its driver and regulator with the buffer as load; no ring, so a drive period
+    # costs about a quarter of a CPU second
+    return common.prologue(corner, temp, vdd=vdd) + fixture(PERIOD) + f"""
+.option method=gear reltol=1e-4
+.control
+set numdgt=12
+tran {PERIOD / 500:.4g} {DRIVE_PERIODS * PERIOD:.6g}
+set wr_singlescale
+set wr_vecnames
+wrdata drive.txt v(drive) v(xbridge.d) v(xbridge.rail) i(vcco)
+.endc
+"""
+
+
+class Drive:
+    def __init__(self, folder):
+        data = spiceio.read_wrdata(folder / "drive.txt")
+        t = data["time"]
+        start = (DRIVE_PERIODS - DRIVE_MEASURED) * PERIOD
+        drive, node = data["v(drive)"], data["v(xbridge.d)"]
+        self.phase_deg = measure.fundamental_lag(t, node, drive, PERIOD, start)
+        self.current_deg = measure.fundamental_lag(t, data["i(vcco)"], drive, PERIOD, start)
+
+        # harmonics of the drive node, each phase against its order times the pin's fundamental
+        amplitudes, phases = measure.exact_harmonics(t, node, PERIOD, start, ORDERS)
+        _, pin = measure.exact_harmonics(t, drive, PERIOD, start, (1,))
+        self.harmonic_pct = 100 * amplitudes / amplitudes[0]
+        self.harmonic_deg = (phases - np.array(ORDERS) * pin[0] + 180) % 360 - 180
+
+        # rail after the last measured rising edge, up to 2 ns before the falling edge disturbs it
+        rising = measure.crossings(t, drive, 0.5 * drive.max())
+        rising = rising[(rising >= start) & (rising + PERIOD / 2 <= t[-1])]
+        if rising.size == 0:
+            raise ValueError(f"no rising drive edge with a half period after it in {folder}")
+        edge = rising[-1]
+        rail = data["v(xbridge.rail)"]
+        self.rail_v = float(np.interp(edge, t, rail))
+        self.step = measure.step_response(t, rail, edge, edge + PERIOD / 2 - 2e-9, BAND)
+
+
 def window(shifts, early, late):
     shifts, early, late = map(np.asarray, (shifts, early, late))
     inside = (early > 0) & (late < 0)
@@ -92,6 +139,45 @@ def window(shifts, early, late):
     return edge(early, "low"), edge(late, "high")
 
 
+def supply_tag(vdd):
+    return f"{vdd:.2f}".replace(".", "p")
+
+
+def drive_figures(corner, jobs, figures):
+    # the drive phase in kelvin of the bridge's own slope, from its current at the two ends
+    cold, hot = (figures[f"bridge.phase_deg_{common.tag(temp)}"] for temp in TEMPS)
+    slope = abs(hot - cold) / (TEMPS[1] - TEMPS[0])
+    if not slope > 0:
+        raise ValueError("the bridge phase does not move with temperature")
+    result = {"bridge.slope_deg_per_k": slope}
+
+    nominal = {}
+    moves = {}
+    for temp in TEMPS:
+        tag = common.tag(temp)
+        phases = {}
+        for vdd in SUPPLIES:
+            phases[vdd] = Drive(jobs[("drive", temp, vdd)][0]).phase_deg
+            result[f"bridge.drive_phase_deg_{tag}_{supply_tag(vdd)}"] = phases[vdd]
+        drive = Drive(jobs[("drive", temp, corner.vdd)][0])
+        nominal[temp] = drive.phase_deg
+        result[f"bridge.drive_phase_deg_{tag}"] = drive.phase_deg
+        result[f"bridge.drive_phase_c_{tag}"] = drive.phase_deg / slope
+        result[f"bridge.rail_dip_mv_{tag}"] = 1e3 * drive.step.dip
+        result[f"bridge.rail_overshoot_mv_{tag}"] = 1e3 * drive.step.overshoot
+        result[f"bridge.rail_settle_ns_{tag}"] = 1e9 * drive.step.settle
+        moves[tag] = (max(phases.values()) - min(phases.values())) / slope
+        result[f"bridge.drive_supply_c_{tag}"] = moves[tag]
+    result["bridge.drive_supply_c"] = measure.worst(moves, "max")[1]
+
+    room = Drive(jobs[("drive", ROOM, corner.vdd)][0]).phase_deg
+    result["bridge.drive_phase_deg_27"] = room
+    result["bridge.drive_phase_c_27"] = room / slope
+    residual = measure.line_residual(TEMPS[0], nominal[TEMPS[0]], TEMPS[1], nominal[TEMPS[1]], ROOM, room)
+    result["bridge.drive_residual_c_27"] = residual / slope
+    return result
+
+
 def main():
     corner = common.corner_from_environment()
     jobs = {}
@@ -102,6 +188,12 @@ def main():
         for level, name in ((0, "low"), (corner.vdd, "high")):
             jobs[("ron", temp, name)] = (corner.folder / f"t{temp:g}_ron_{name}", "driver on-resistance",
                                         on_resistance(corner, temp, level))
+    for temp in TEMPS:
+        for vdd in sorted({*SUPPLIES, corner.vdd}):
+            jobs[("drive", temp, vdd)] = (corner.folder / f"t{temp:g}_drive_{vdd:.2f}", "drive phase",
+                                          drive_transient(corner, temp, vdd))
+    jobs[("drive", ROOM, corner.vdd)] = (corner.folder / f"t{ROOM:g}_drive", "drive phase",
+                                         drive_transient(corner, ROOM))
     logs = common.run_all(jobs)
 
     figures = {}
@@ -140,6 +232,7 @@ def main():
             figures[f"bridge.ron_pct_{tag}_{name}"] = ron[f"{tag}_{name}"]
     figures["bridge.margin_lnrc"] = measure.worst(margins, "min")[1]
     figures["bridge.ron_pct"] = measure.worst(ron, "max")[1]
+    figures.update(drive_figures(corner, jobs, figures))
     common.report(figures)
 
 
