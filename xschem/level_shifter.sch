@@ -31,13 +31,13 @@ C {lab_pin.sym} 280 -150 0 0 {name=l11 sig_type=std_logic lab=tap_b}
 C {lab_pin.sym} 320 -180 0 1 {name=l12 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 320 -120 0 1 {name=l13 sig_type=std_logic lab=amp}
 C {lab_pin.sym} 320 -150 0 1 {name=l14 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 50 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 50 0 0 {name=M4 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 50 0 0 {name=l15 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 120 20 0 1 {name=l16 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 120 80 0 1 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 50 0 1 {name=l18 sig_type=std_logic lab=vss}
-T {mirror load, fast at 30 uA} 40 95 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 50 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror load, fast at 30 uA, four times the minimum area so its mismatch keeps the duty cycle within 40 to 60 % at ss} 40 95 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 50 0 0 {name=M5 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 50 0 0 {name=l19 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 320 20 0 1 {name=l20 sig_type=std_logic lab=amp}
 C {lab_pin.sym} 320 80 0 1 {name=l21 sig_type=std_logic lab=vss}

@@ -1,12 +1,13 @@
 import numpy as np
 
 from gwatsense import measure, spiceio
-from gwatsense.benches import bridge, channel, common
+from gwatsense.benches import bridge, common, ring
 
 LEVELS = 9
 STEP = 40e-9
 SETTLE = 12e-9
-START = 3
+START = 8
+PERIOD = 500e-9
 
 
 def current_range(corner):
@@ -21,8 +22,9 @@ def current_range(corner):
 
 
 def curve_deck(corner, code, low, high):
-    # the ring starts at the centre, then current steps across the bridge's range, the centre with
-    # every dither unit off and on, and the top current with every dither unit on
+    # the ring runs at the centre until vbp has recovered from the start, then the bridge current
+    # steps across its range into the buffer input, then the centre with every dither unit off and
+    # on, and the top current with every dither unit on
     currents = np.linspace(low, high, LEVELS)
     steps = [(0.0, False)] * START + [(current, False) for current in currents]
     steps += [(0.0, False), (0.0, True), (high, True)]
@@ -32,23 +34,11 @@ def curve_deck(corner, code, low, high):
         level = "0" if dithered else "{vdd}"
         source += [f"{start + 10e-12:.6g} {current:.6g}", f"{start + STEP:.6g} {current:.6g}"]
         dither += [f"{start + 10e-12:.6g} {level}", f"{start + STEP:.6g} {level}"]
-    trims = "\n".join(f"vtrim{bit} trim{bit} 0 {'{vdd}' if (code >> bit) & 1 else '0'}" for bit in range(6))
-    dithers = "\n".join(f"vdither{bit} dither{bit} 0 pwl(0 {{vdd}} {' '.join(dither)})" for bit in range(3))
+    feed = f"pwl(0 0 {' '.join(source)})"
+    pins = [f"pwl(0 {{vdd}} {' '.join(dither)})"] * 3
     stop = len(steps) * STEP
-    body = common.prologue(corner) + f"""
-vdd vdd 0 {{vdd}}
-ibias ibias 0 10u
-rbias ibias 0 10meg
-cbias ibias 0 50f
-xbuffer vdd 0 ibias bout vcco vbp vbn current_buffer
-rbridge bout 0 1g
-xdac vdd 0 vbp trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 dither2 vcco trim_dac
-xcco 0 vcco tap_a tap_b cco
-xshifter vdd 0 vbp tap_a tap_b clk level_shifter
-cclock clk 0 10f
-{trims}
-{dithers}
-istep 0 vcco pwl(0 0 {' '.join(source)})
+    body = common.prologue(corner) + ring.fixture(corner, code, pins, feed) + f"""
+.ic v(tap_a)=0
 {common.TRANSIENT_OPTIONS}
 .control
 save v(clk)
@@ -63,9 +53,11 @@ wrdata curve.txt v(clk)
 
 def main():
     corner = common.corner_from_environment()
-    code, centre = channel.trim(corner)
+    found = ring.trim(corner)
+    near = ring.steps(corner, found)
+    dac = measure.trim_steps(near)
     low, high = current_range(corner)
-    body, currents, count = curve_deck(corner, code, low, high)
+    body, currents, count = curve_deck(corner, found.code, low, high)
     folder = corner.folder / "curve"
     common.run(folder, "cco curve", body)
     data = spiceio.read_wrdata(folder / "curve.txt")
@@ -74,18 +66,32 @@ def main():
                    for index in range(START, count)]
     fit = measure.cco_fit(currents, frequencies[:LEVELS])
     centre_off, centre_on, top_on = frequencies[LEVELS:]
-    common.report({
-        "cco.trim_code": code,
-        "cco.centre_mhz": centre / 1e6,
+
+    figures = {
+        "cco.trim_code": found.code,
+        "cco.centre_mhz": found.frequency / 1e6,
+        "cco.trim_lsb_mhz": abs(dac.lsb) / 1e6,
+        "cco.trim_dnl_lsb": dac.worst,
+        "cco.trim_dnl_code": dac.worst_code,
+        "cco.trim_error_steps": measure.trim_error(found.frequency, ring.TARGET, dac.lsb),
+        "cco.probes": len(found.frequencies),
+        "cco.probe_bias_pct": 100 * (1 / found.scale - 1),
+    }
+    for code, frequency in near.items():
+        offset = code - found.code
+        figures[f"cco.trim_mhz_{'m' if offset < 0 else 'p'}{abs(offset)}"] = frequency / 1e6
+    figures.update({
         "cco.range_low_ua": 1e6 * low,
         "cco.range_high_ua": 1e6 * high,
+        "cco.centre_run_mhz": centre_off / 1e6,
         "cco.gain_mhz_per_ua": fit.gain / 1e12,
         "cco.swing_mhz": fit.swing / 1e6,
         "cco.nonlinearity_pct": fit.nonlinearity,
-        # seven dither steps in all (weights 1, 2 and 4), in cco cycles per drive period
-        "cco.dither_step_cycles": (centre_on - centre_off) / 7 * channel.PERIOD,
+        # seven dither steps in all (weights 1, 2 and 4), in ring cycles a drive period
+        "cco.dither_step_cycles": (centre_on - centre_off) / 7 * PERIOD,
         "cco.fmax_mhz": max(frequencies) / 1e6,
     })
+    common.report(figures)
 
 
 if __name__ == "__main__":

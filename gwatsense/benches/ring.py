@@ -1,0 +1,164 @@
+from typing import NamedTuple
+
+from gwatsense import measure, spiceio
+from gwatsense.benches import common
+
+TARGET = 500e6
+TEMP = 27.0
+BITS = 6
+PROBE = 100e-9
+SETTLE = 30e-9
+SETTLED = 700e-9
+SETTLED_WINDOW = 200e-9
+SPAN = 4
+# dither pin levels in trim mode (the logic holds dither at 3'b100), 1 for vdd
+TRIM_DITHER = (0, 0, 1)
+ARMS = ("XRS", "XCS", "XCP", "XRP")
+# bridge nets at rest: the driver holds d low
+REST = {"d": "0", "vss": "0", "xs": "arm_xs", "x": "arm_x", "out": "bout"}
+WIRES = ("cw_bridge_out bout 0 20f", "cw_vcco vcco 0 20f", "cw_tap_a tap_a 0 0.5f", "cw_tap_b tap_b 0 0.5f",
+         "cw_vbp vbp 0 30f", "cw_vbn vbn 0 10f", "cw_dither0 dither0 0 5f", "cw_dither1 dither1 0 5f",
+         "cw_dither2 dither2 0 5f")
+
+
+class Trim(NamedTuple):
+    code: int
+    frequency: float
+    frequencies: dict
+    scale: float
+
+
+def _nodes(fields):
+    kind = fields[0][0].lower()
+    if kind == "x":
+        return [field for field in fields[1:] if "=" not in field][:-1]
+    if kind in "rc":
+        return fields[1:3]
+    return None
+
+
+def bridge_load(netlist_text):
+    # a copy of every passive element of the bridge that sits only on its arms, with the driver's
+    # output at ground as it rests while the drive is low
+    _, body = common.subcircuit(netlist_text, "wien_bridge")
+    joined = []
+    for line in body:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            joined.append(line)
+    lines, found = [], set()
+    for line in joined:
+        fields = line.split()
+        nodes = _nodes(fields)
+        if not nodes or any(node.lower() not in REST for node in nodes):
+            continue
+        mapped = [REST[node.lower()] for node in nodes]
+        if all(node == "0" for node in mapped):
+            continue
+        found.add(fields[0].upper())
+        name = f"{fields[0][0]}arm_{fields[0][1:]}".lower()
+        lines.append(" ".join([name, *mapped, *fields[1 + len(nodes):]]))
+    missing = [name for name in ARMS if name not in found]
+    if missing:
+        raise ValueError(f"wien_bridge has no {', '.join(missing)} on its arms")
+    return lines
+
+
+def fixture(corner, code, dither=TRIM_DITHER, feed="0"):
+    # the ring, trim dac and current buffer as the channel wires them, the shifter and the clock pin
+    # as the ring's load; feed is the bridge current into the buffer input, with the bridge arms as
+    # its source impedance, and each dither entry is a pin level (0 or 1) or a source value
+    if not 0 <= code < 2**BITS:
+        raise ValueError(f"trim code {code} outside 0 to {2**BITS - 1}")
+    if len(dither) != 3:
+        raise ValueError(f"three dither pins, got {len(dither)}")
+    lines = ["vdd vdd 0 {vdd}", "ibias ibias 0 10u", "rbias ibias 0 10meg", "cbias ibias 0 50f",
+             "xbuffer vdd 0 ibias bout vcco vbp vbn current_buffer",
+             *bridge_load(corner.netlist.read_text()),
+             f"ifeed 0 bout {feed}",
+             "xdac vdd 0 vbp trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 dither2 vcco trim_dac",
+             "xcco 0 vcco tap_a tap_b cco",
+             "xshifter vdd 0 vbp tap_a tap_b clk level_shifter",
+             "cclock clk 0 10f", *WIRES]
+    for bit in range(BITS):
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        lines += [f"vtrim{bit} trim{bit}_source 0 {level}", f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
+    for bit, level in enumerate(dither):
+        if level in (0, 1):
+            level = "{vdd}" if level else "0"
+        lines += [f"vdither{bit} dither{bit}_source 0 {level}", f"rdither{bit} dither{bit}_source dither{bit} 2k"]
+    return "\n".join(lines) + "\n"
+
+
+def probe_deck(corner, code, temp=TEMP, stop=PROBE, vdd=None):
+    # the ring starts from the operating point with one tap pulled low, so it swings in its first cycle
+    return common.prologue(corner, temp, vdd) + fixture(corner, code) + f"""
+.ic v(tap_a)=0
+{common.TRANSIENT_OPTIONS}
+.control
+save v(clk)
+tran 20p {stop:g}
+set wr_singlescale
+set wr_vecnames
+wrdata probe.txt v(clk)
+.endc
+"""
+
+
+def probe(corner, codes, temp=TEMP, stop=PROBE, start=SETTLE, label="probe", vdd=None):
+    supply = "" if vdd is None else f"_{vdd:.2f}V"
+    jobs = {code: (corner.folder / f"ring_{label}_{common.tag(temp)}C{supply}_code{code:02d}", f"ring {label}",
+                   probe_deck(corner, code, temp, stop, vdd)) for code in codes}
+    common.run_all(jobs)
+    frequencies = {}
+    for code, job in jobs.items():
+        data = spiceio.read_wrdata(job[0] / "probe.txt")
+        level = 0.5 * (corner.vdd if vdd is None else vdd)
+        frequencies[code] = measure.frequency(data["time"], data["v(clk)"], level, start=start, stop=stop)
+    return frequencies
+
+
+def settled(corner, code, temp=TEMP, vdd=None):
+    return probe(corner, [code], temp, SETTLED, SETTLED - SETTLED_WINDOW, "settled", vdd)[code]
+
+
+def trim(corner, temp=TEMP, target=TARGET, vdd=None):
+    raw = {}
+
+    def search(codes):
+        raw.update(probe(corner, codes, temp, vdd=vdd))
+        return [raw[code] for code in codes]
+
+    code, _ = measure.trim_interpolate(search, target, bits=BITS, falling=True)
+
+    # vbp steps as the ring starts and recovers over about 0.2 us, so every probe is off by up to
+    # 1 %; a settled run at the chosen code scales them all, and the choice is made again
+    top = 2**BITS - 1
+    scale = settled(corner, code, temp, vdd) / raw[code]
+    while True:
+        missing = [near for near in (code - 1, code + 1) if 0 <= near <= top and near not in raw]
+        if missing:
+            search(missing)
+        values = {near: frequency * scale for near, frequency in raw.items()}
+        best = min((near for near in (code - 1, code, code + 1) if near in values),
+                   key=lambda near: abs(values[near] - target))
+        if best == code:
+            break
+        code = best
+    if code in (0, top):
+        inner = 1 if code == 0 else top - 1
+        if abs(values[code] - target) > abs(values[code] - values[inner]) / 2:
+            raise ValueError(f"target {target:.6g} lies outside the trim range, code {code} gives {values[code]:.6g}")
+    return Trim(code, values[code], values, scale)
+
+
+def steps(corner, found, span=SPAN, temp=TEMP, vdd=None):
+    # every code within span of the found one, probing only those the search left out, with the
+    # probes scaled as in the search
+    codes = [code for code in range(found.code - span, found.code + span + 1) if 0 <= code < 2**BITS]
+    missing = [code for code in codes if code not in found.frequencies]
+    if missing:
+        for code, frequency in probe(corner, missing, temp, vdd=vdd).items():
+            found.frequencies[code] = frequency * found.scale
+    return {code: found.frequencies[code] for code in codes}
