@@ -60,20 +60,4 @@ C {lab_pin.sym} 780 100 0 0 {name=l37 sig_type=std_logic lab=ring4}
 C {lab_pin.sym} 820 70 0 1 {name=l38 sig_type=std_logic lab=ring5}
 C {lab_pin.sym} 820 130 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 100 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {capa.sym} 100 300 0 0 {name=cw_tap_a m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 100 270 0 1 {name=l41 sig_type=std_logic lab=tap_a}
-C {lab_pin.sym} 100 330 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {wire load estimate, removed once drawn} 40 345 0 0 0.25 0.25 {}
-C {capa.sym} 300 300 0 0 {name=cw_tap_b m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 270 0 1 {name=l43 sig_type=std_logic lab=tap_b}
-C {lab_pin.sym} 300 330 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {capa.sym} 500 300 0 0 {name=cw_ring3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 500 270 0 1 {name=l45 sig_type=std_logic lab=ring3}
-C {lab_pin.sym} 500 330 0 1 {name=l46 sig_type=std_logic lab=vss}
-C {capa.sym} 700 300 0 0 {name=cw_ring4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 700 270 0 1 {name=l47 sig_type=std_logic lab=ring4}
-C {lab_pin.sym} 700 330 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {capa.sym} 900 300 0 0 {name=cw_ring5 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 270 0 1 {name=l49 sig_type=std_logic lab=ring5}
-C {lab_pin.sym} 900 330 0 1 {name=l50 sig_type=std_logic lab=vss}
 T {ring supplied only by the current into vcco, pmos bulks on vcco} -300 -420 0 0 0.25 0.25 {}

@@ -64,16 +64,3 @@ C {lab_pin.sym} 780 50 0 0 {name=l35 sig_type=std_logic lab=clk_b}
 C {lab_pin.sym} 820 20 0 1 {name=l36 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 820 80 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 50 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {capa.sym} 100 250 0 0 {name=cw_tail m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 100 220 0 1 {name=l39 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 100 280 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {wire load estimate, removed once drawn} 40 295 0 0 0.25 0.25 {}
-C {capa.sym} 300 250 0 0 {name=cw_mirror m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 220 0 1 {name=l41 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 300 280 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {capa.sym} 500 250 0 0 {name=cw_amp m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 500 220 0 1 {name=l43 sig_type=std_logic lab=amp}
-C {lab_pin.sym} 500 280 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {capa.sym} 700 250 0 0 {name=cw_clk_b m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 700 220 0 1 {name=l45 sig_type=std_logic lab=clk_b}
-C {lab_pin.sym} 700 280 0 1 {name=l46 sig_type=std_logic lab=vss}
