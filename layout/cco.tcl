@@ -19,61 +19,61 @@ set right [expr {5 * $pitch}]
 
 # rails and taps
 r psubdiff -0.2 0.05 [expr {$right + 0.0}] 0.35
-r nwell -0.5 1.85 [expr {$right + 0.3}] 4.2
-r nsubdiff -0.2 3.55 [expr {$right + 0.0}] 3.85
+r nwell -0.5 2.05 [expr {$right + 0.3}] 4.6
+r nsubdiff -0.2 3.95 [expr {$right + 0.0}] 4.25
 for {set x 0.0} {$x < $right} {set x [expr {$x + 0.65}]} {
     r psubdiffcont $x 0.12 [expr {$x + 0.16}] 0.28
-    r nsubdiffcont $x 3.62 [expr {$x + 0.16}] 3.78
+    r nsubdiffcont $x 4.02 [expr {$x + 0.16}] 4.18
 }
 r m1 -0.2 0.0 [expr {$right + 0.0}] 0.4
-r m1 -0.2 3.5 [expr {$right + 0.0}] 3.9
+r m1 -0.2 3.9 [expr {$right + 0.0}] 4.3
 
 for {set i 0} {$i < 5} {incr i} {
     set x [expr {$i * $pitch}]
 
-    # nmos w 0.4, pmos w 0.8, shared gate
-    r ndiff $x 0.9 [expr {$x + 0.81}] 1.3
-    r pdiff $x 2.2 [expr {$x + 0.81}] 3.0
-    r poly [expr {$x + 0.34}] 0.72 [expr {$x + 0.47}] 3.18
-    r ndiffc [expr {$x + 0.07}] 1.02 [expr {$x + 0.23}] 1.18
-    r ndiffc [expr {$x + 0.58}] 1.02 [expr {$x + 0.74}] 1.18
-    r pdiffc [expr {$x + 0.07}] 2.3 [expr {$x + 0.23}] 2.9
-    r pdiffc [expr {$x + 0.58}] 2.3 [expr {$x + 0.74}] 2.9
+    # nmos w 0.5, pmos w 1.0, shared gate
+    r ndiff $x 0.9 [expr {$x + 0.81}] 1.4
+    r pdiff $x 2.4 [expr {$x + 0.81}] 3.4
+    r poly [expr {$x + 0.34}] 0.72 [expr {$x + 0.47}] 3.58
+    r ndiffc [expr {$x + 0.07}] 1.02 [expr {$x + 0.23}] 1.28
+    r ndiffc [expr {$x + 0.58}] 1.02 [expr {$x + 0.74}] 1.28
+    r pdiffc [expr {$x + 0.07}] 2.5 [expr {$x + 0.23}] 3.3
+    r pdiffc [expr {$x + 0.58}] 2.5 [expr {$x + 0.74}] 3.3
 
     # input contact left of the gate, between the rows
-    r poly [expr {$x + 0.07}] 1.42 [expr {$x + 0.47}] 1.72
-    r polycont [expr {$x + 0.14}] 1.49 [expr {$x + 0.30}] 1.65
-    r m1 [expr {$x + 0.09}] 1.44 [expr {$x + 0.35}] 1.70
+    r poly [expr {$x + 0.07}] 1.55 [expr {$x + 0.47}] 1.85
+    r polycont [expr {$x + 0.14}] 1.62 [expr {$x + 0.30}] 1.78
+    r m1 [expr {$x + 0.09}] 1.57 [expr {$x + 0.35}] 1.83
 
     # sources to the rails, drains joined
-    r m1 [expr {$x + 0.07}] 0.2 [expr {$x + 0.23}] 1.23
-    r m1 [expr {$x + 0.07}] 2.25 [expr {$x + 0.23}] 3.7
-    r m1 [expr {$x + 0.58}] 0.97 [expr {$x + 0.74}] 2.95
+    r m1 [expr {$x + 0.07}] 0.2 [expr {$x + 0.23}] 1.33
+    r m1 [expr {$x + 0.07}] 2.45 [expr {$x + 0.23}] 4.1
+    r m1 [expr {$x + 0.58}] 0.97 [expr {$x + 0.74}] 3.35
 
     # output to the next stage's input
     if {$i < 4} {
-        r m1 [expr {$x + 0.58}] 1.49 [expr {$x + $pitch + 0.2}] 1.65
+        r m1 [expr {$x + 0.58}] 1.62 [expr {$x + $pitch + 0.2}] 1.78
     }
 }
 
 # last stage back to the first
 set last [expr {4 * $pitch}]
-r m1 [expr {$last + 0.555}] 1.85 [expr {$last + 0.765}] 2.15
-r via1 [expr {$last + 0.56}] 1.9 [expr {$last + 0.76}] 2.1
-r via1 0.12 1.47 0.32 1.67
-r m1 0.07 1.42 0.37 1.72
-r m2 0.07 1.42 0.37 2.15
-r m2 0.07 1.85 [expr {$last + 0.765}] 2.15
+r m1 [expr {$last + 0.555}] 1.98 [expr {$last + 0.765}] 2.28
+r via1 [expr {$last + 0.56}] 2.03 [expr {$last + 0.76}] 2.23
+r via1 0.12 1.6 0.32 1.8
+r m1 0.07 1.55 0.37 1.85
+r m2 0.07 1.55 0.37 2.28
+r m2 0.07 1.98 [expr {$last + 0.765}] 2.28
 
 # ports
 pin vss m1 -0.2 0.0 0.4 0.4
-pin vcco m1 -0.2 3.5 0.4 3.9
-pin tap_a m1 0.58 2.3 0.74 2.9
-pin tap_b m1 [expr {$pitch + 0.58}] 2.3 [expr {$pitch + 0.74}] 2.9
+pin vcco m1 -0.2 3.9 0.4 4.3
+pin tap_a m1 0.58 2.5 0.74 3.3
+pin tap_b m1 [expr {$pitch + 0.58}] 2.5 [expr {$pitch + 0.74}] 3.3
 
 # inner nodes named as in the schematic
 foreach {stage name} {2 ring3 3 ring4 4 ring5} {
     set x [expr {$stage * $pitch}]
-    box [expr {$x + 0.58}]um 2.3um [expr {$x + 0.74}]um 2.9um
+    box [expr {$x + 0.58}]um 2.5um [expr {$x + 0.74}]um 3.3um
     label $name c m1
 }
