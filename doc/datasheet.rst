@@ -4,8 +4,8 @@ gwatsense datasheet
 gwatsense converts the temperature of a silicided poly (rsil) resistor into a bitstream and an
 11-bit code at 1 kSa/s. It is one channel of a bank that sits beside the hot spots of a processor
 and accelerator SoC. The bank supplies the 2 MHz drive, the two phase references and the bias
-current. All figures on this page come from the schematic in ngspice unless they say otherwise.
-No layout exists yet.
+current. Each figure on this page names its view: the schematic, or the extracted layout of the drawn
+cells (the ring and the level shifter so far), simulated in ngspice.
 
 Operation
 ---------
@@ -15,8 +15,11 @@ single-ended Wien bridge: R_s and C_s in series from the driver to node x, C_p f
 R_p from x into the current buffer's input, which is held near 0.3 V. The output current leads the
 drive at low temperature and lags it at high temperature, by about 0.1 degree per kelvin.
 
-The buffer adds that current to a fixed current and the trim DAC's current in the supply node vcco
-of a five-stage ring. The ring's frequency therefore swings by about +-240 MHz around its 500 MHz
+The buffer is a gain-boosted common gate whose drain current is folded into a PMOS cascode. The
+cascode carries a fixed current D of 12.2 to 13.8 uA plus the bridge current, so it never cuts off
+at the bridge current's deepest trough (7.8 uA at ff and -40 C). An NMOS bleed takes 6.25 uA of
+D back out of vcco, and the trim DAC supplies the rest of the ring's centre current. The sum
+feeds the supply node vcco of a five-stage ring. The ring's frequency therefore swings by about +-240 MHz around its 500 MHz
 centre at 2 MHz. A 7-bit counter counts the ring's edges up while the selected reference is high
 and down while it is low. The counter state at each drive rising edge holds the integrated phase
 error, and its MSB is the bitstream bit. A bit of 1 selects the late reference (110 degrees) for
@@ -71,8 +74,11 @@ Trim
 Each trim unit sources current into vcco while its pin is low, which saves an inverter a pin. Code
 0 gives the largest current and code 63 the least. The trim is found at 27 C with trim_mode high
 and the drive stopped low, so that no bridge current flows. The frequency on the bitstream pin times
-128 is then the ring's centre, and the code that brings it nearest 500 MHz is kept. The benches find
-their trim in exactly this way, from the bitstream pin alone. While trim_mode is high the dither is
+128 is then the ring's centre, and the code that brings it nearest 500 MHz is kept. The pin must be
+read once the bias and the bridge arms have settled, about 2 us after power-up. Read earlier, the
+ring is still settling, and the code found leaves the ring about 14 % above 500 MHz. The channel bench trims in this
+way, from the bitstream pin alone. The block benches (cco, power) trim on the ring, DAC and buffer
+alone, in 100 ns probes corrected by one settled run. While trim_mode is high the dither is
 held at a fixed value. The release of the counter in trim mode needs no drive edge.
 
 Reset
@@ -91,7 +97,11 @@ Journal of Solid-State Circuits, 2019), sections II to IV. Carried to 1.2 V, thr
 
 Drive swing. A rail-to-rail drive at 1.2 V makes the bridge current follow the supply, and the
 supply was the largest cause of supply sensitivity in the 180 nm design (section IV-D). The drive
-here comes from a rail regulated to ibias times a replica of half rsil and half rppd. The bridge
+here comes from a rail regulated to ibias times a replica of half rsil and half rppd. The driver's
+pull-up is a PMOS whose well sits on the rail, and the gate driver's pull-down has a series rppd
+that delays the drive node's rising edge more at higher vdd, to offset the gate drivers' shorter
+delays there. The drive phase then moves by at most 0.16 C-equivalent from 1.08 to 1.32 V, and
+the rail dips 36 to 55 mV at each rising edge and settles within 2 mV in 81 to 116 ns. The bridge
 current then follows the replica's ratio to the bridge resistor and not the supply or the resistor
 corner. The rail is 0.54 V at -40 C and 0.70 V at 125 C (tt), and the fundamental of the bridge
 current falls from 13.8 to 10.8 uA peak-to-peak over that range, which offsets part of the rise of
@@ -108,9 +118,10 @@ by 1.65 times from -40 to 125 C (3100 ppm/K at 27 C), rppd by 1.03 times (180 pp
 would give a seventeenth of the sensitivity. rsil needs 71 um of 0.5 um track a kilohm against
 1.9 um for rppd, so the two bridge resistors (48 kOhm) take about 3,400 um of track.
 
-Capacitors. C_s is 5.25 pF and C_p 2.63 pF (cap_cmim, 5,240 um2), with R_p 32 kOhm and R_s 16.1
-kOhm. The values centre the density window at 2 MHz over the corners in the schematic, with the
-buffer's input of about 0.2 kOhm. The sizing that keeps the centre once extraction adds wiring capacitance
+Capacitors. C_s is 5.12 pF and C_p 2.56 pF (cap_cmim), with R_p 32 kOhm and R_s 16.1 kOhm. The
+values centre the density window at 2 MHz over the corners in the schematic, with the buffer's
+input of 0.08 to 0.45 kOhm over a period. They were 5.25 and 2.63 pF before the driver was
+re-sized, whose delay moved the bridge phase. The sizing that keeps the centre once extraction adds wiring capacitance
 waits for the layout.
 
 Figures

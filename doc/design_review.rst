@@ -54,9 +54,10 @@ First review
    * - DR5
      - Driver on-resistance r shifts the bridge phase by about r/(6 R_s), 5 K at r = 0.1 R_s.
      - serious
-     - Wide pull-down and a PMOS plus NMOS pull-up. The budget of 0.3 % of R_s is not met on the
-       high side (5.2 % at tt and 14 % at ss, at -40 C), where the rail's own impedance adds to
-       the switch.
+     - Wide pull-down and a PMOS pull-up whose well sits on the rail. The budget of 0.3 % of R_s
+       is not met on the high side (1.2 to 1.8 % at -40 C), where the rail's own impedance adds
+       to the switch. What the resistance does to the reading is judged by the drive phase
+       instead (CR1).
      - ``bridge`` bench prints the on-resistance ratio both ways at both ends; the miss is in
        ``signoff/pending`` as ``driver_on_resistance``
    * - DR6
@@ -144,3 +145,103 @@ Second review
      - serious
      - Dither units of 1, 2 and 4 steps in the trim DAC. The model must take the simulated step.
      - ``cco`` bench ``dither_step_cycles``; model (pending)
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and four channel runs were made from its own netlists, with
+the counter state, vcco and the rail saved. A second pass read the changed plan with the first
+cut's netlists and worked cases by calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - CR1
+     - At tt and -40 C the rail dips 63 mV within 8 ns of each rising drive edge and rings for
+       80 ns. The dip moves the drive's fundamental by about 0.2 degrees (about 2 K), and the
+       move follows supply and mismatch: the first cut's drive phase moved by 4.95, 17.6 and
+       1.77 C from 1.08 to 1.32 V at -40 C (tt, ss, ff).
+     - serious
+     - The NMOS half of the pull-up, whose drive was vdd less the rail, is gone; the PMOS
+       pull-up's well is on the rail; a series rppd in the pull-down of the gate driver makes the
+       rising edge of the drive node later at higher vdd and offsets the gate drivers' shorter
+       delays; the output stage sources 80 uA into a 6.2 pF reservoir. The drive phase now moves
+       by at most 0.159 C over supply and spreads by 0.149 to 0.152 C (3 sigma, 10 samples)
+       after a line through -40 and 125 C.
+     - ``bridge`` bench (``drive_supply_c``, row ``drive_supply``); ``drive`` bench with 10
+       samples (row ``drive_spread``); see the note on the drive phase over supply
+   * - CR2
+     - The buffer's gain-boost loop is a feedback amplifier whose stability was shown nowhere.
+       Measured, its margin was 38 degrees at tt and -40 C.
+     - serious
+     - A 40 fF MIM capacitor on vcg sets the dominant pole. The margin is 58.7 to 64.5 degrees
+       at every corner and both temperature ends.
+     - ``buffer_loop`` bench, opened at the gate on vcg by net name (row buffer_stability);
+       ``test_benches.py`` opens a renumbered netlist
+   * - CR3
+     - The common-gate drain is vcco itself, which moves 0.19 V with the bridge current, and the
+       block differs from the folded-cascode output of the specification.
+     - serious
+     - Folded-cascode output: the common-gate drain feeds a fold node sourced by a PMOS at 25 uA,
+       and a PMOS cascode carries D plus the bridge current into vcco. At ss, -40 C and 1.08 V
+       the fold source keeps 138 mV and the cascode 66 mV at the top of the bridge range.
+     - ``buffer_signal`` and ``cco`` benches at every corner
+   * - CR4
+     - A channel run of 6 counted periods gives densities in steps of 1/6 that the start from
+       64 dominates (at ff and -40 C, six zeros while the loop's own density is 0.12).
+     - serious
+     - The channel bench reads the 7-bit state at every sampling instant and prints the counts a
+       period under each reference, the loop density they imply and the peak excursion from 64.
+       Every density in the docs is named as a start-up figure of its periods.
+     - ``channel`` bench (``counts_early``, ``counts_late``, ``loop_density``, ``excursion``);
+       ``test_counter.py``
+   * - CR5
+     - Every bench was Python writing decks as strings, and the power bench repeated the
+       channel's trim search and a whole run for an average that 4 periods give.
+     - minor
+     - Block benches without a trim search or surgery inside a cell are plain decks
+       (``cco_ring``, ``shifter_block``, ``level_shifter``). The power bench finds its trim on
+       the ring, DAC and buffer in 100 ns probes and runs 4 periods.
+     - CPU of every bench in the README
+   * - CR6
+     - In a folded cascode the cascode carries D plus the bridge current, which reaches -7 uA at
+       -40 C, so a D of 5 uA cuts it off for a quarter of each period.
+     - serious
+     - D is 12.2 to 13.8 uA against a trough of at most 7.8 uA (ff, -40 C); an NMOS bleed of
+       6.25 uA on vcco keeps the buffer's net current low enough for the trim DAC. The least
+       cascode current is 5.1 uA, where the fold node's pole is at 227 MHz or more.
+     - ``buffer_signal`` bench (least cascode current, pole, phase and harmonics at both ends)
+   * - CR7
+     - A plain deck cannot open a loop inside a cell, and an extracted netlist renumbers its
+       devices, so a loop opened by device name fails on a drawn block.
+     - fatal
+     - Both loop benches open their loop by net name, at every MOS gate on railt or vcg.
+     - ``regulator_loop`` and ``buffer_loop`` benches; ``test_benches.py`` with a renumbered,
+       finger-split netlist
+   * - CR8
+     - The plan's new parts would take CI to 45 to 61 minutes.
+     - serious
+     - The cco and power benches trim on the ring, DAC and buffer alone in 100 ns probes; the
+       power bench runs 4 periods; the drive spread runs on a short bench of about 8 s a sample.
+     - CI time and CPU per bench in the README
+   * - CR9
+     - Model agreement within 0.03 over 6 periods means bit-for-bit agreement, which a model off
+       by 100 ppm fails often.
+     - fatal
+     - Each channel run keeps its counter state at every sampling instant, the dither word of
+       every period, every cco_clk edge and the ring's phase at the release in its run folder
+       (``replay.json``), so the model can start from the same state and phase. Each mean
+       density is to be taken where the counts under the two references balance.
+     - ``channel`` bench records; the model replay is not built (pending ``model_agreement``)
+   * - CR10
+     - A fallback that keeps the gain-boosted buffer without the folded cascode leaves a block
+       that the specification does not name.
+     - serious
+     - The folded cascode is built (CR3).
+     - as CR3
