@@ -4,7 +4,7 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS = wien_bridge current_buffer trim_dac cco level_shifter
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist cosim layout venv test typical signoff clean
+.PHONY: all netlist cosim layout plots venv test typical signoff crossings clean
 all: netlist cosim layout
 
 VENV = .venv
@@ -70,6 +70,10 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $*.run.tcl > $*.log 2>&1
 	@test -f $@ || { echo "magic did not write $@"; tail -20 build/layout/$*.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# committed pictures of the drawn cells
+plots: layout
+	$(KLAYOUT_PYTHON) layout/plot.py doc/plots $(DRAWN)
 
 clean:
 	rm -rf build $(VENV)
