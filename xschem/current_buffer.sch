@@ -54,14 +54,6 @@ C {lab_pin.sym} 780 300 0 0 {name=l_M8_G lab=vcg}
 C {lab_pin.sym} 820 330 0 1 {name=l_M8_S lab=in}
 C {lab_pin.sym} 820 300 0 1 {name=l_M8_B lab=vss}
 T {common-gate input, boosted to 0.1 to 0.45 k} 740 350 0 0 0.2 0.2 {}
-C {capa.sym} 1600 300 0 0 {name=CW1 value=10f m=1}
-C {lab_pin.sym} 1600 270 0 1 {name=l_CW1_p lab=in}
-C {lab_pin.sym} 1600 330 0 1 {name=l_CW1_m lab=vss}
-T {wire load estimate, removed once drawn} 1540 350 0 0 0.2 0.2 {}
-C {capa.sym} 2000 300 0 0 {name=CW2 value=3f m=1}
-C {lab_pin.sym} 2000 270 0 1 {name=l_CW2_p lab=vcg}
-C {lab_pin.sym} 2000 330 0 1 {name=l_CW2_m lab=vss}
-T {wire load estimate, removed once drawn} 1940 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M12 w=8u l=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l_M12_D lab=sink}
 C {lab_pin.sym} -20 600 0 0 {name=l_M12_G lab=vbn}
@@ -134,10 +126,6 @@ C {lab_pin.sym} 2380 600 0 0 {name=l_M15_G lab=vbn}
 C {lab_pin.sym} 2420 630 0 1 {name=l_M15_S lab=vss}
 C {lab_pin.sym} 2420 600 0 1 {name=l_M15_B lab=vss}
 T {bleed 6.25 uA, so D clears the trough} 2340 650 0 0 0.2 0.2 {}
-C {capa.sym} 2400 300 0 0 {name=CW3 value=5f m=1}
-C {lab_pin.sym} 2400 270 0 1 {name=l_CW3_p lab=fold}
-C {lab_pin.sym} 2400 330 0 1 {name=l_CW3_m lab=vss}
-T {wire load estimate, removed once drawn} 2340 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 300 0 0 {name=CC w=5.2u l=5.2u model=cap_cmim spiceprefix=X m=1}
 C {lab_pin.sym} 2800 270 0 1 {name=l_CC_c0 lab=vcg}
 C {lab_pin.sym} 2800 330 0 1 {name=l_CC_c1 lab=vss}
