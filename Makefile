@@ -71,6 +71,21 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@test -f $@ || { echo "magic did not write $@"; tail -20 build/layout/$*.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
+# crossings of the specification's ranges, by hand and not in CI; the benches that set their own
+# temperatures run once for each process, passives and supply
+CROSSINGS = ss_1p08V_125C ff_1p08V_125C ff_1p32V_m40C ss_bcs_1p08V_m40C ss_bcs_1p08V_125C \
+  ff_wcs_1p32V_m40C ff_wcs_1p32V_125C
+CROSSINGS_OWN_TEMP = ff_1p08V_125C ss_bcs_1p08V_m40C ff_wcs_1p32V_m40C
+
+crossings: venv netlist cosim layout
+	@for corner in $(CROSSINGS); do for bench in cco level_shifter; do \
+	  $(RUN) signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	    || echo "crossing $$corner: $$bench missed a row or failed"; done; done
+	@for corner in $(CROSSINGS_OWN_TEMP); do \
+	  for bench in regulator_loop buffer_loop bridge buffer_signal drive channel; do \
+	  $(RUN) signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+	    || echo "crossing $$corner: $$bench missed a row or failed"; done; done
+
 # committed pictures of the drawn cells
 plots: layout
 	$(KLAYOUT_PYTHON) layout/plot.py doc/plots $(DRAWN)
