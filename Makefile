@@ -63,7 +63,7 @@ layout: $(DRAWN)
 
 # each script paints into a fresh cell of its own name in build/layout; magic leaves EXTBlock off
 # rppd in its GDS, so extblock.py adds it
-build/layout/%.gds: layout/%.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/lib/paint.tcl layout/extblock.py
 	@mkdir -p build/layout
 	@rm -f $@ build/layout/$*.mag
 	printf 'source ../../%s\nsave %s\ngds write %s\nquit -noprompt\n' $< $* $* > build/layout/$*.run.tcl

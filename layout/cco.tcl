@@ -1,17 +1,9 @@
 # five-stage ring, one inverter a column, nmos row over the vss tap row and pmos row under the
 # vcco tap row; stage n drives stage n+1 in metal1, the last stage returns to the first in metal2
 
-set pitch 1.3
-proc r {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source [file join [file dirname [info script]] lib paint.tcl]
 
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
+set pitch 1.3
 
 load cco -silent
 snap internal

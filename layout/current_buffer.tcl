@@ -7,34 +7,7 @@
 # each strip and gate runs in metal1 to a metal2 track of its net in the channel beside its row,
 # and metal3 trunks join a net's tracks; the mim capacitors and the bias filter stand at the right
 
-proc r {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
-proc net {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-}
-
-proc device {library type args} {
-    set parameters [magic::gencell_defaults $type $library [dict create {*}$args]]
-    set name ${type}_[magic::get_gencell_hash $parameters]
-    load $name -silent
-    box values 0 0 0 0
-    ${library}::${type}_draw $parameters
-    property library $library
-    property gencell $type
-    property parameters $parameters
-    save $name
-    return $name
-}
+source [file join [file dirname [info script]] lib paint.tcl]
 
 proc via1 {x y} {
     r m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]

@@ -2,34 +2,7 @@
 # pair with its shared tail, then the inverters), the vdd tap row, and the tail source above that
 # with its gates across; the bias filter resistor stands in four segments at the left
 
-proc r {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
-proc net {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-}
-
-proc device {library type args} {
-    set parameters [magic::gencell_defaults $type $library [dict create {*}$args]]
-    set name ${type}_[magic::get_gencell_hash $parameters]
-    load $name -silent
-    box values 0 0 0 0
-    ${library}::${type}_draw $parameters
-    property library $library
-    property gencell $type
-    property parameters $parameters
-    save $name
-    return $name
-}
+source [file join [file dirname [info script]] lib paint.tcl]
 
 set segment [device sg13g2 rppd w 0.5 l 10 bar 0 guard 0]
 
