@@ -127,9 +127,10 @@ waits for the layout.
 Figures
 -------
 
-The figures below come from the schematic, in the CI job's ``signoff run`` of
-``signoff/gwatsense.toml`` (CCO, channel, regulator and power) and from the ``bridge`` bench run
-with ``signoff sim``. The README carries the full table by corner.
+The figures below come from ``signoff sim`` runs of the benches of ``signoff/gwatsense.toml``,
+with the ring, the level shifter and the buffer extracted from their layouts (the buffer from its
+schematic in the channel and bridge runs) and the bridge and the trim DAC from their schematics.
+The README names the runs and carries the full tables by corner.
 
 .. list-table::
    :header-rows: 1
@@ -139,38 +140,65 @@ with ``signoff sim``. The README carries the full table by corner.
      - ss
      - ff
    * - CCO swing over the bridge's current range (MHz)
-     - 502
-     - 425
-     - 578
+     - 517
+     - 506
+     - 526
    * - CCO nonlinearity (% of the swing)
-     - 1.7
-     - 0.5
-     - 2.9
+     - 2.1
+     - 1.8
+     - 2.7
    * - highest CCO frequency, dither on (MHz)
-     - 838
-     - 829
-     - 890
-   * - trim code for 500 MHz at 27 C
-     - 37
-     - 28
-     - 46
-   * - bitstream density at -40 / 125 C (6 periods)
-     - 0.33 / 0.83
-     - 0.50 / 0.83
-     - 0.00 / 0.50
+     - 760
+     - 723
+     - 865
+   * - trim code for 500 MHz at 27 C, from the bitstream pin
+     - 39
+     - 26
+     - 51
+   * - trim step (MHz), worst DNL (LSB)
+     - 5.3, 0.009
+     - 4.6, 0.010
+     - 6.3, 0.010
+   * - loop density at -40 / 125 C (from the counts of 8 periods)
+     - 0.34 / 0.75
+     - 0.53 / 0.94
+     - 0.10 / 0.55
+   * - peak counter excursion from 64, -40 / 125 C (counts)
+     - 36 / 35
+     - 23 / 39
+     - 52 / 22
    * - regulator phase margin, worst of -40 and 125 C (degrees)
-     - 58.3
-     - 58.5
-     - 58.3
+     - 60.2
+     - 61.2
+     - 59.2
+   * - buffer gain-boost phase margin, worst of -40 and 125 C (degrees)
+     - 60.3
+     - 61.8
+     - 58.7
+   * - drive phase move from 1.08 to 1.32 V (C-equivalent)
+     - 0.087
+     - 0.159
+     - 0.154
+   * - drive phase spread after a line through -40 and 125 C, 3 sigma of 10 samples (C)
+     - 0.15
+     - 0.15
+     - 0.15
    * - density window in ln(RC), worst margin
      - 0.318
-     - 0.102
-     - 0.078
-   * - analog power at 27 C (mW)
-     - 0.180
-     -
-     -
+     - 0.107
+     - 0.079
+   * - buffer input impedance at 2 MHz, drawn (ohm)
+     - 151
+     - 110
+     - 273
+   * - clock duty cycle at 1.2 GHz, drawn level shifter (%)
+     - 49.2
+     - 55.0
+     - 45.3
 
-Not yet known: the resolution, the inaccuracy after trim, the supply sensitivity, the logic power,
-the area and every figure of the extracted core. They wait for the model, the supply bench, the
-flow and the layout.
+The loop densities are start-up figures of 8 periods after the release, taken where the counts a
+period under the early and the late reference balance.
+
+Not yet known: the resolution, the inaccuracy after trim, the supply sensitivity, the logic power
+and every figure of the drawn bridge. They wait for the model, the supply bench, the flow and the
+bridge's layout.

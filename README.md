@@ -17,74 +17,114 @@ periods gives an 11-bit code at 1 kSa/s. The target is 0.3 C rms from -40 to 125
  bitstream, code[10:0], code_valid ◄── sinc1 decimator ◄── quantizer          dither LFSR ──► trim DAC
 ```
 
-The first cut is built: every analog block as transistors, the conversion loop in SystemVerilog
+The channel is built: every analog block as transistors, the conversion loop in SystemVerilog
 running inside the ngspice channel through d_cosim and Verilator, the Python measurements, and the
-benches for the CCO, the whole channel, the regulator loop, power and the bridge. The real-number
-model, the supply bench, the logic bench, the flow, the layout and the planted faults are not built
-yet. `signoff/pending` lists everything that is open, with its reason.
+benches for the ring, the whole channel, both feedback loops, the buffer's signal path, the drive,
+power, the bridge and the level shifter. The ring, the level shifter and the current buffer are
+drawn in Magic Tcl, pass DRC and LVS in their own configurations, and are simulated from their
+extracted layouts everywhere above them. The Wien bridge is not drawn yet. The real-number model,
+the supply bench, the logic bench and the flow are not built. `signoff/pending` lists everything
+that is open, with its reason.
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists yet). The rows of the specification
-and the channel figures come from the CI job's `signoff run signoff/gwatsense.toml` on a clean
-clone, and the bridge figures from `signoff sim signoff/gwatsense.toml bridge --corner NAME`. The
-corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C, resistors and capacitors wcs) and ff (1.32 V,
-125 C, bcs). The channel and the regulator set their own temperatures (-40 and 125 C, and 27 C at
-tt) and take process and supply from the corner.
+The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C, resistors and capacitors wcs) and ff (1.32 V,
+125 C, bcs). The channel, the loops, the bridge, the drive and the buffer's signal bench set their
+own temperatures (-40 and 125 C, and 27 C where named) and take process and supply from the
+corner. The view of every figure below is the ring, the level shifter and the buffer extracted
+from their layouts, with the bridge and the trim DAC from their schematics, except where a row
+says otherwise. The figures come from `signoff sim signoff/gwatsense.toml BENCH --corner NAME`
+runs of commit 7652d76 in a clean clone (the buffer then still from its schematic), and the block
+rows from `signoff run signoff/CELL.toml` of the drawn cells; the CI job's `signoff run` of every
+configuration judges the same rows on the final commit.
 
-| row or figure | limit | tt | ss | ff | verdict |
+| row | limit | tt | ss | ff | verdict |
 |---|---|---|---|---|---|
-| cco.swing_mhz | at least 400 MHz | 502.1 | 425.2 | 578.3 | met on the schematic |
-| cco.nonlinearity_pct | at most 8 % | 1.69 | 0.55 | 2.92 | met on the schematic |
-| cco.fmax_mhz | at most 1200 MHz | 838.1 | 828.9 | 890.1 | met on the schematic |
-| channel.density_room | 0.05 to 0.95 | 0.50 | | | met on the schematic |
-| channel.density_rise | at least 0.1 | 0.50 | 0.33 | 0.50 | met on the schematic |
-| regulator_loop.phase_margin_deg | at least 45 degrees | 58.3 | 58.5 | 58.3 | met on the schematic |
-| power.analog_mw | (part of power.total_mw, at most 1.2 mW) | 0.180 | | | analog part only; pending |
+| cco_swing, cco.swing_mhz | at least 400 MHz | 517.4 | 505.6 | 526.4 | met |
+| cco_nonlinearity, cco.nonlinearity_pct | at most 8 % | 2.08 | 1.78 | 2.72 | met |
+| cco_highest, cco.fmax_mhz | at most 1200 MHz | 759.7 | 723.5 | 865.3 | met |
+| function_typical, channel.density_room | 0.05 to 0.95 | 0.50 | | | met |
+| function_corners, channel.density_rise | at least 0.1 | 0.33 | 0.50 | 0.50 | met |
+| regulator_stability, regulator_loop.phase_margin_deg | at least 45 degrees | 60.2 | 61.2 | 59.2 | met (schematic bridge) |
+| buffer_stability, buffer_loop.phase_margin_deg | at least 45 degrees | 60.3 | 61.8 | 58.7 | met |
+| drive_supply (own row), bridge.drive_supply_c | at most 0.2 C | 0.087 | 0.159 | 0.154 | met (schematic bridge) |
+| drive_spread (own row), drive.residual_c_27, one sigma of 10 samples | at most 0.1 C | 0.050 | 0.050 | 0.051 | met (schematic bridge) |
+| ring_frequency (cco), cco_ring.freq_mhz at 11 uA | 300 to 900 MHz | 635.6 | 566.3 | 761.7 | met, extracted ring |
+| clock_duty (level_shifter), shifter_block.duty_pct at 1.2 GHz | 40 to 60 % | 49.2 | 55.0 | 45.3 | met, extracted |
+| clock_duty_mismatch (level_shifter), the same in 10 samples at tt | 40 to 60 % | 45.7 to 52.6 | | | met, extracted |
+| input_impedance (current_buffer), buffer_block.zin_ohm at 2 MHz | at most 1500 ohm | 150.9 | 110.2 | 273.1 | met, extracted |
+| power.analog_mw (part of power.total_mw, at most 1.2 mW) | | see CI | | | analog part only; pending |
 | counter excursion, monotonicity, resolution, inaccuracy, supply sensitivity, model agreement | see the specification | | | | pending: the model and the supply bench are not built |
 | logic bench, reset test, flow rows | see the specification | | | | pending: not built |
 
-| channel figure | tt | ss | ff |
-|---|---|---|---|
-| trim code found from the bitstream pin | 37 | 28 | 46 |
-| ring centre at that code (MHz) | 507.3 | 499.0 | 499.8 |
-| bitstream density at -40 C | 0.33 | 0.50 | 0.00 |
-| bitstream density at 27 C | 0.50 | | |
-| bitstream density at 125 C | 0.83 | 0.83 | 0.50 |
-| CPU of one run (s) | 538 to 548 | 515 to 516 | 560 to 571 |
-| dither step, ring cycles a period (cco bench) | 1.38 | 1.08 | 1.66 |
+Each channel density is a start-up figure: the bits of the 6 periods that follow the release and
+2 discarded periods. The counts a period under each reference, read from the 7-bit counter state at
+every sampling instant, give the density at which the loop balances, which is far steadier.
 
-Each density is taken over the 6 periods that follow the 2 discarded ones. At ff and -40 C the
-bridge bench places the phase 0.078 in ln(RC) inside the window's low end, where it predicts a
-density of 0.088, so 0 ones in 6 periods is what such a short run can show.
-
-| bridge figure (`bridge` bench) | tt | ss | ff |
+| channel figure (`channel` bench) | tt | ss | ff |
 |---|---|---|---|
-| density window, ln(RC), at -40 / 125 C | 1.13 / 1.15 | 1.12 / 1.15 | 1.11 / 1.14 |
-| margin to the nearer edge, ln(RC) | 0.318 | 0.102 | 0.078 |
-| fundamental of the bridge current, uA peak-to-peak, -40 / 125 C | 13.8 / 10.8 | 13.3 / 10.3 | 14.0 / 11.2 |
-| third harmonic, % of the fundamental, -40 / 125 C | 29.5 / 23.7 | 26.2 / 21.0 | 32.4 / 26.7 |
-| drive rail, V, -40 / 125 C | 0.540 / 0.703 | 0.599 / 0.784 | 0.481 / 0.622 |
-| driver high-side resistance, % of R_s, -40 / 125 C | 5.2 / 2.1 | 14.0 / 1.8 | 2.9 / 2.2 |
+| trim code found from the bitstream pin | 39 | 26 | 51 |
+| ring centre at that code (MHz) | 499.8 | 498.4 | 502.8 |
+| counts a period, early / late reference, -40 C | +19.5 / -37.3 | +27.8 / -24.8 | +5.5 / -52.0 |
+| counts a period, early / late reference, 125 C | +35.3 / -11.8 | +40.0 / -2.4 | +29.3 / -24.4 |
+| loop density at -40 / 125 C (27 C at tt: 0.532) | 0.343 / 0.749 | 0.528 / 0.944 | 0.096 / 0.545 |
+| start-up bit density (6 periods) at -40 / 125 C | 0.33 / 0.67 | 0.50 / 1.00 | 0.00 / 0.50 |
+| peak excursion from 64 (counts), -40 / 125 C | 36 / 35 | 23 / 39 | 52 / 22 |
+| CPU of one run of 8 periods (s) | 287 / 306 (345 at 27 C) | 271 / 280 | 334 / 372 |
+
+Two cases sit near the ends of the loop's range: ss at 125 C balances at a density of 0.944, and ff
+at -40 C at 0.096, where the first period after the release takes the counter down by 52 counts,
+4 short of the 56 at which it would wrap. The model's rows on excursion and monotonicity will
+judge these over RC spread.
+
+| bridge figure (`bridge` bench, schematic bridge) | tt | ss | ff |
+|---|---|---|---|
+| density window, ln(RC), at -40 / 125 C | 1.097 / 1.134 | 1.112 / 1.141 | 1.071 / 1.116 |
+| margin to the nearer edge, ln(RC) | 0.318 | 0.107 | 0.079 |
+| fundamental of the bridge current, uA peak-to-peak, -40 / 125 C | 13.6 / 10.7 | 13.3 / 10.2 | 13.7 / 11.0 |
+| third harmonic, % of the fundamental, -40 / 125 C | 29.8 / 24.1 | 27.4 / 21.5 | 32.5 / 27.1 |
+| drive rail, V, -40 / 125 C | 0.553 / 0.715 | 0.613 / 0.797 | 0.492 / 0.632 |
+| rail dip at a rising edge, mV, -40 / 125 C | 38 / 50 | 36 / 46 | 41 / 55 |
+| rail settling to 2 mV, ns, -40 / 125 C | 93 / 104 | 81 / 116 | 89 / 116 |
+| driver high-side resistance, % of R_s, -40 / 125 C | 1.43 / 0.65 | 1.19 / 0.56 | 1.76 / 0.78 |
+| bridge slope, degrees of fundamental a kelvin | 0.0886 | 0.0898 | 0.0898 |
+
+The window is measured by sweeping the drive frequency, so the driver's fixed delay of about
+1.2 ns reads as a phase that grows with frequency and makes the window look 0.04 to 0.05 narrower
+than at a fixed 2 MHz. The margins near 2 MHz move by about 0.002.
+
+| buffer figure (`buffer_signal` bench, schematic buffer) | tt | ss | ff |
+|---|---|---|---|
+| fixed cascode current D, uA, -40 / 125 C | 12.6 / 13.2 | 12.3 / 12.7 | 12.8 / 13.8 |
+| least cascode current over a period, uA, -40 C | 5.72 | 6.09 | 5.40 |
+| output phase against the input, degrees, -40 / 125 C | -0.75 / -0.80 | -0.81 / -0.95 | -1.22 / -0.85 |
+| headroom of the fold source, mV, -40 C | 152 | 147 | 146 |
+
+CROSSINGS_SECTION
+
+## Drawn core
+
+Each drawn cell is one Magic Tcl script in `layout/` that paints its devices and wiring with the
+helpers of `layout/lib/paint.tcl` and takes resistors and MIM capacitors from the kit's generators.
+`make layout` writes each cell's GDS to `build/layout/`, and `layout/extblock.py` adds the
+EXTBlock that Magic leaves off rppd. Each cell has its own configuration of kind analog with one
+row on that cell, and the main configuration simulates the extracted cell in its place.
+
+| cell | area (um2) | matching | own row |
+|---|---|---|---|
+| cco | 33.6 | five identical columns, one inverter each, the return wire in metal2 | ring_frequency |
+| level_shifter | 328.7 | input pair with a shared tail and dummy poly at both ends; mirror in ABBA, two fingers each; bias filter in four segments | clock_duty |
+| current_buffer | 4537 | master and bias mirrors, fold source and its replica in common centroid, dummy poly on every island | input_impedance |
+
+The pictures in `doc/plots/layout_*.png` are made from the built GDS by `make plots`
+(`layout/plot.py`). A planted fault in the ring's layout (`tests/faults/cco_return_via.patch`, the
+return via left out) is caught by LVS, and one in the drive regulator
+(`tests/faults/regulator_no_compensation.patch`, its compensation capacitor left out) by the
+regulator_stability row, whose margin falls to -12.7 degrees.
 
 ## CPU
 
-The CI job on a clean clone (8 cores) took 21 minutes 8 seconds, 147 CPU minutes, of which
-signoff's spec check took 19.7 minutes with every bench and corner side by side. Each bench prints
-its own CPU, every ngspice run included, as `cpu_total_s`.
-
-| bench | tt | ss | ff |
-|---|---|---|---|
-| cco (trim search, bridge run, curve) | 669 s | 623 s | 697 s |
-| channel (trim search and every temperature) | 2249 s | 1607 s | 1791 s |
-| one channel run of 8 periods | 538 to 548 s | 515 to 516 s | 560 to 571 s |
-| regulator_loop | 9.3 s | 8.5 s | 8.5 s |
-| power (trim search and one run) | 1158 s | | |
-
-A channel run of 10 periods after a 2.1 us start was timed first, at 13.5 CPU minutes, and 16
-periods after a 1.2 us start took 14.3 to 15.3 CPU minutes. Eight periods after a 1.2 us start is
-the most that fits in 10 CPU minutes at every corner. The `bridge` bench has no locked row, so
-`signoff run` does not run it. By hand it takes about a minute a corner on 8 cores.
+CPU_SECTION
 
 ## Simulation
 
