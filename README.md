@@ -131,8 +131,10 @@ CPU_SECTION
 The leaf cells give no junction areas of their own. The kit's MOS subcircuit fills in AS, AD, PS
 and PD from w and ng whenever none are given, so every transistor carries its pre-layout
 junctions. An operating point of a lone 2 um NMOS, printed with ngspice's `show`, reads
-AS = AD = 0.68 pm2 and PS = PD = 4.68 um. Wire loads are estimated as separate capacitors (named
-`cw_*`) in the cells and the channel, to be removed once the core is drawn. The transient benches
+AS = AD = 0.68 pm2 and PS = PD = 4.68 um. A drawn cell is simulated from Magic's extraction of
+its layout, with its own junctions and wiring capacitance, and its schematic has lost its wire-load
+estimates. Estimates remain, as separate capacitors named `cw_*`, in the bridge, the trim DAC and
+the channel's wiring between the cells. The transient benches
 use trapezoidal integration at reltol 2e-3, one thread per ngspice run, and count drive periods and
 ring cycles, never seconds.
 
@@ -152,8 +154,11 @@ Pass the tests:
     make test
 
 Both commands build what they need (a Python virtual environment with numpy, scipy and pytest in
-`.venv`, the netlists of the leaf cells, and the cosimulation library). `make signoff` runs the
-whole sign-off as CI does, and `.ci/run` is the CI script.
+`.venv`, the netlists of the leaf cells, the drawn cells' GDS, and the cosimulation library).
+`make signoff` runs the whole sign-off of every configuration in `signoff/` as CI does, and
+`.ci/run` is the CI script. `make crossings` runs the block benches at the crossings of the
+specification's ranges (about two CPU hours, not part of CI), and `make plots` redraws the layout
+pictures.
 
 ## Layout of the repository
 
@@ -163,26 +168,28 @@ whole sign-off as CI does, and `.ci/run` is the CI script.
 | `spice/` | the channel subcircuit above the leaf cells |
 | `rtl/` | the conversion loop and its cosimulation wrapper |
 | `gwatsense/` | the measurements (`measure.py`, `spiceio.py`) and the benches (`benches/`) |
+| `benches/` | the plain decks of the benches, and `crossings.toml`, the configuration of the crossings |
 | `benches/dev/` | development decks of the CCO, level shifter and trim DAC, run from a folder that holds the kit's `.spiceinit` and a `corner.inc` with the `.lib` lines and parameters they name |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the datasheet, the design review and the design notes |
-| `tests/` | pytest tests and their cases |
+| `layout/` | one Magic Tcl script a drawn cell, their shared helpers, the EXTBlock step and the picture script |
+| `signoff/` | the configurations (the channel's, which includes the locked limits, and one a drawn cell) and the pending list |
+| `doc/` | the datasheet, the design review, the design notes and the layout pictures |
+| `tests/` | pytest tests, their cases, and the planted faults |
 
-## Plan budgets against the first cut
+## Plan budgets against the design
 
-The plan's budgets were first estimates. Where the first cut contradicts one, the measured figure
-stands here, from the schematic.
+The plan's budgets were first estimates. Where the design contradicts one, the measured figure
+stands here, from the runs named in Results.
 
-| quantity | plan | first cut | run |
+| quantity | plan | now | run |
 |---|---|---|---|
 | arm ratio R_s/R_p = C_p/C_s | 0.6 | 0.5, because 0.6 gave a window of only 1.04 | `bridge` |
-| density window in ln(RC) | at least 1.10, 0.05 to spare at each end | 1.11 to 1.15, at least 0.078 to spare (ff, -40 C) | `bridge` at the three corners |
+| density window in ln(RC) | at least 1.10, 0.05 to spare at each end | 1.07 to 1.14 as swept in frequency, at least 0.079 to spare (ff, -40 C) | `bridge` at the three corners |
 | bridge sensitivity | at least 1.3e-3 rad/K at 125 C | 14.8 degrees of fundamental phase from -40 to 125 C at tt, 1.6e-3 rad/K on average | `bridge`, tt |
-| drive rail | 0.5 to 0.85 V | 0.48 V (ff, -40 C) to 0.78 V (ss, 125 C) | `bridge` |
-| rail droop at the drive edge | not budgeted | 49 to 73 mV | `bridge` |
-| driver on-resistance | at most 0.3 % of R_s | 0.4 to 0.55 % low side, 1.8 to 14 % high side | `bridge` |
-| vcco at ss and -40 C | at most 0.75 V | about 0.875 V at the top of the bridge range | `benches/dev/cco_curve.sp` (development deck of the ring) |
-| CCO fundamental swing F0 | 430 to 510 MHz | 425 MHz (ss) to 578 MHz (ff) over the bridge's whole current range | `cco` |
-| analog power at tt | 0.30 mW | 0.18 mW | `power` |
+| drive rail | 0.5 to 0.85 V | 0.49 V (ff, -40 C) to 0.80 V (ss, 125 C) | `bridge` |
+| rail dip at the drive edge | not budgeted; the drive phase moves at most 0.2 C over supply | 36 to 55 mV, settled to 2 mV in 81 to 116 ns; drive phase within 0.16 C | `bridge` |
+| driver on-resistance | at most 0.3 % of R_s | 0.12 % low side, 0.56 to 1.76 % high side | `bridge` |
+| vcco at ss and -40 C | at most 0.75 V | 0.65 to 0.86 V over a period; the fold source keeps 147 mV and the cascode 80 to 100 mV | `buffer_signal` |
+| CCO fundamental swing F0 | 430 to 510 MHz | 506 MHz (ss) to 526 MHz (ff) over the bridge's whole current range, extracted ring | `cco` |
+| buffer's fixed cascode current D | above the bridge current's deepest trough | 12.3 to 13.8 uA against a trough of 7.8 uA | `buffer_signal` |
 | channel run | 96 periods in 10 CPU minutes | 8 periods in about 8 CPU minutes | `channel` |
 | periods discarded at the start | 8 | 2 | `channel` |
