@@ -100,7 +100,53 @@ than at a fixed 2 MHz. The margins near 2 MHz move by about 0.002.
 | output phase against the input, degrees, -40 / 125 C | -0.75 / -0.80 | -0.81 / -0.95 | -1.22 / -0.85 |
 | headroom of the fold source, mV, -40 C | 152 | 147 | 146 |
 
-CROSSINGS_SECTION
+### Crossings
+
+Each block bench was run once outside CI at the crossings of the specification's ranges, with
+`make crossings` (`signoff sim benches/crossings.toml BENCH --corner NAME`), on commit 7652d76 in
+a clean clone: the ring and the level shifter drawn, the buffer, the bridge and the trim DAC from
+their schematics. The cco and level_shifter benches run at the crossing's own temperature, the
+others at both ends, so these run once for each process, passives and supply.
+
+| crossing | cco trim code, swing (MHz), nonlinearity (%), fmax (MHz) | level shifter top frequency (MHz), duty (%) | loops, degrees (regulator / buffer) | drive move over supply (C), spread (C, 1 sigma) | channel loop density -40 / 125 C, excursion |
+|---|---|---|---|---|---|
+| ss, wcs, 1.08 V, 125 C | 26, **368**, 1.73, 734 | 885, 49.5 | as ss | as ss | as ss |
+| ff, bcs, 1.08 V, 125 C | 50, 521, 2.70, 861 | 1147, 46.6 | 59.4 / 59.7 | 0.154, 0.050 | 0.096 / 0.537, 53 |
+| ff, bcs, 1.32 V, -40 C | 51, 753, 3.48, 825 | 1020, 43.6 | as ff | as ff | as ff |
+| ss, bcs, 1.08 V, -40 C | 26, 605, 2.25, 767 | 808, 48.6 | 59.9 / 60.2 | **1.82**, **2.13** | 0.186 / 0.553, 39 |
+| ss, bcs, 1.08 V, 125 C | 26, 432, 2.06, 762 | 885, 49.5 | as above | as above | as above |
+| ff, wcs, 1.32 V, -40 C | 51, 615, 2.60, 769 | 1020, 43.6 | 60.7 / 60.3 | 0.136, 0.011 | 0.516 / 0.934, 45 |
+| ff, wcs, 1.32 V, 125 C | 51, 449, 2.34, 830 | 1156, 43.5 | as above | as above | as above |
+
+Two crossings miss. At ss, 1.08 V and 125 C the swing is 368 MHz against 400, because the
+bridge's current range there is only +-4.4 uA; it is now a row of the project's own configuration
+(cco_swing_slow_hot, at ss with `at` 125 C) and stands in the pending list. With slow transistors
+and bcs passives at 1.08 V and -40 C the rail falls to 0.49 V, where the driver's PMOS pull-up has
+only the rail for gate drive: its resistance reaches 6.8 % of R_s and the drive phase moves by
+1.82 C over supply and spreads by 2.13 C (1 sigma), so this crossing stands in the pending list
+too. The buffer's least cascode current stays at 4.9 uA or more at every crossing, and the channel
+works at all three crossings that it was run at. The ring's swing at ff and -40 C (753 MHz) and
+the counter's 53-count start-up excursion at ff, 1.08 V and -40 C bear on the model's excursion
+row.
+
+### Mismatch
+
+Ten samples at each corner (`signoff sim signoff/gwatsense.toml BENCH --corner NAME --samples 10`):
+
+| figure | tt | ss | ff | cells |
+|---|---|---|---|---|
+| drive phase at 27 C after a line through -40 and 125 C, 3 sigma (C) | 0.15 | 0.15 | 0.15 | schematic bridge and buffer (`drive` bench; the row drive_spread runs it at tt in CI) |
+| rail at -40 C, 1 sigma (mV) | 3.5 | 3.7 | 3.3 | the same |
+| trim error, steps of the trim DAC | -0.46 to +0.42 | -0.21 to +0.44 | -0.48 to +0.50 | schematic ring and buffer before the ring was widened, DAC as now (`cco` bench) |
+| worst DNL of the trim DAC near the trim (LSB) | 0.03 to 0.17 | 0.02 to 0.11 | 0.02 to 0.09 | the same |
+| level shifter duty at the ring's top frequency (%) | 44.3 to 50.9 | 45.9 to 55.6 | 42.0 to 47.9 | schematic shifter with the larger mirror (`level_shifter` bench) |
+| drawn level shifter duty at 1.2 GHz (%) | 45.7 to 52.6 | 46.6 to 62.0 | 43.1 to 48.0 | extracted (`shifter_block` of its own configuration) |
+
+The trim landed within half a step of 500 MHz in every sample. At ss one sample of the drawn level
+shifter reached 62.0 % at 1.2 GHz, a frequency that the ring does not reach at ss (723 MHz); the
+row clock_duty_mismatch judges the spread at tt. The buffer's phase and gain over mismatch, and the
+cco and level-shifter spreads on the cells as now drawn, have not been run yet.
+
 
 ## Drawn core
 
@@ -190,6 +236,7 @@ stands here, from the runs named in Results.
 | driver on-resistance | at most 0.3 % of R_s | 0.12 % low side, 0.56 to 1.76 % high side | `bridge` |
 | vcco at ss and -40 C | at most 0.75 V | 0.65 to 0.86 V over a period; the fold source keeps 147 mV and the cascode 80 to 100 mV | `buffer_signal` |
 | CCO fundamental swing F0 | 430 to 510 MHz | 506 MHz (ss) to 526 MHz (ff) over the bridge's whole current range, extracted ring | `cco` |
+| analog power at tt | 0.30 mW | POWER_MW mW | `power` |
 | buffer's fixed cascode current D | above the bridge current's deepest trough | 12.3 to 13.8 uA against a trough of 7.8 uA | `buffer_signal` |
 | channel run | 96 periods in 10 CPU minutes | 8 periods in about 8 CPU minutes | `channel` |
 | periods discarded at the start | 8 | 2 | `channel` |
