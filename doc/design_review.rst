@@ -114,10 +114,10 @@ Second review
        the benches found the trim by probing the ring.
      - serious
      - A trim_mode pin releases the counter without drive edges, forces it up and puts its MSB
-       (cco_clk/128) on the bitstream pin. Every bench trims through that pin alone, with the
-       drive stopped.
-     - ``test_cosim.py`` trim-mode tests; the trim search of the ``cco``, ``channel`` and
-       ``power`` benches
+       (cco_clk/128) on the bitstream pin. The channel bench trims through that pin alone, with
+       the drive stopped, once the bias has settled 2 us after power-up. The block benches trim
+       on the ring, DAC and buffer alone, which is faster (CR8).
+     - ``test_cosim.py`` trim-mode tests; the trim search of the ``channel`` bench
    * - SR2
      - A coarse counter clocked at cco_clk/4 loses a borrow when the direction reverses at a
        carry.
