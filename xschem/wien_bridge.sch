@@ -31,19 +31,19 @@ T {pull-up alone, well on the rail so vdd sets no body bias, 0.18 um for matchin
 C {sg13g2_pr/rsil.sym} 2000 0 0 0 {name=RS w=0.5u l=1148.7u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -30 0 1 {name=l_RS_P lab=d}
 C {lab_pin.sym} 2000 30 0 1 {name=l_RS_M lab=xs}
-T {R_s = 0.5 R_p (16.1 k), a wider window than 0.6} 1940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CS w=58.39u l=58.39u model=cap_cmim spiceprefix=X m=1}
+T {R_s = 0.5 R_p (16.1 k), a wider window than 0.6; drawn as 23 units of 49.96 um} 1940 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CS w=20.48u l=20.48u model=cap_cmim spiceprefix=X m=8}
 C {lab_pin.sym} 0 270 0 1 {name=l_CS_c0 lab=xs}
 C {lab_pin.sym} 0 330 0 1 {name=l_CS_c1 lab=x}
-T {C_s = 5.12 pF, centres the window at 2 MHz over the corners} -60 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=CP w=41.29u l=41.29u model=cap_cmim spiceprefix=X m=1}
+T {C_s = 5.16 pF in 8 units, centres the window at 2 MHz over the corners} -60 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=CP w=20.48u l=20.48u model=cap_cmim spiceprefix=X m=4}
 C {lab_pin.sym} 400 270 0 1 {name=l_CP_c0 lab=x}
 C {lab_pin.sym} 400 330 0 1 {name=l_CP_c1 lab=vss}
-T {C_p = 0.5 C_s} 340 350 0 0 0.2 0.2 {}
+T {C_p = 0.5 C_s, 4 units in common centroid with C_s} 340 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 800 300 0 0 {name=RP w=0.5u l=2284u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 270 0 1 {name=l_RP_P lab=x}
 C {lab_pin.sym} 800 330 0 1 {name=l_RP_M lab=out}
-T {R_p = 32 k, the buffer input adds 0.2 k} 740 350 0 0 0.2 0.2 {}
+T {R_p = 32 k, the buffer input adds 0.2 k; drawn as 46 units of 49.96 um} 740 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M6 w=32u l=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 1 {name=l_M6_D lab=reft}
 C {lab_pin.sym} 1180 300 0 0 {name=l_M6_G lab=vbp}
@@ -53,7 +53,7 @@ T {replica current, the master's size, long for a flat rail over vdd} 1140 350 0
 C {sg13g2_pr/rsil.sym} 1600 300 0 0 {name=RR1 w=0.5u l=1105.9u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 270 0 1 {name=l_RR1_P lab=reft}
 C {lab_pin.sym} 1600 330 0 1 {name=l_RR1_M lab=rr}
-T {replica, half rsil} 1540 350 0 0 0.2 0.2 {}
+T {replica, half rsil; drawn as 22 units of 49.96 um among R_s and R_p} 1540 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=RR2 w=0.5u l=29.54u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 270 0 1 {name=l_RR2_P lab=rr}
 C {lab_pin.sym} 2000 330 0 1 {name=l_RR2_M lab=vss}
@@ -109,22 +109,10 @@ C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=CC w=22u l=22u model=cap_cmim spic
 C {lab_pin.sym} 1200 870 0 1 {name=l_CC_c0 lab=rail}
 C {lab_pin.sym} 1200 930 0 1 {name=l_CC_c1 lab=s1}
 T {Miller compensation, 59 deg worst margin} 1140 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 900 0 0 {name=CR w=64u l=64u model=cap_cmim spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 1600 900 0 0 {name=CR w=21.16u l=21.16u model=cap_cmim spiceprefix=X m=9}
 C {lab_pin.sym} 1600 870 0 1 {name=l_CR_c0 lab=rail}
 C {lab_pin.sym} 1600 930 0 1 {name=l_CR_c1 lab=vss}
-T {rail reservoir 6 pF, larger gains little supply and costs margin} 1540 950 0 0 0.2 0.2 {}
-C {capa.sym} 2000 900 0 0 {name=CW1 value=5f m=1}
-C {lab_pin.sym} 2000 870 0 1 {name=l_CW1_p lab=rail}
-C {lab_pin.sym} 2000 930 0 1 {name=l_CW1_m lab=vss}
-T {wire load estimate, removed once drawn} 1940 950 0 0 0.2 0.2 {}
-C {capa.sym} 0 1200 0 0 {name=CW2 value=5f m=1}
-C {lab_pin.sym} 0 1170 0 1 {name=l_CW2_p lab=d}
-C {lab_pin.sym} 0 1230 0 1 {name=l_CW2_m lab=vss}
-T {wire load estimate, removed once drawn} -60 1250 0 0 0.2 0.2 {}
-C {capa.sym} 400 1200 0 0 {name=CW3 value=5f m=1}
-C {lab_pin.sym} 400 1170 0 1 {name=l_CW3_p lab=out}
-C {lab_pin.sym} 400 1230 0 1 {name=l_CW3_m lab=vss}
-T {wire load estimate, removed once drawn} 340 1250 0 0 0.2 0.2 {}
+T {rail reservoir 6.2 pF in 9 units, larger gains little supply and costs margin} 1540 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 1200 0 0 {name=RSLOW w=2u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1170 0 1 {name=l_RSLOW_P lab=pulled}
 C {lab_pin.sym} 800 1230 0 1 {name=l_RSLOW_M lab=driven}

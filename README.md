@@ -22,7 +22,9 @@ running inside the ngspice channel through d_cosim and Verilator, the Python mea
 benches for the ring, the whole channel, both feedback loops, the buffer's signal path, the drive,
 power, the bridge and the level shifter. The ring, the level shifter and the current buffer are
 drawn in Magic Tcl, pass DRC and LVS in their own configurations, and are simulated from their
-extracted layouts everywhere above them. The Wien bridge is not drawn yet. The real-number model,
+extracted layouts everywhere above them. The Wien bridge is drawn and passes its own
+configuration, but its capacitors must be re-centred for its wiring before the channel takes it,
+so the channel still simulates its schematic. The real-number model,
 the supply bench, the logic bench and the flow are not built. `signoff/pending` lists everything
 that is open, with its reason.
 
@@ -161,6 +163,14 @@ row on that cell, and the main configuration simulates the extracted cell in its
 | cco | 33.6 | five identical columns, one inverter each, the return wire in metal2 | ring_frequency |
 | level_shifter | 328.7 | input pair with a shared tail and dummy poly at both ends; mirror in ABBA, two fingers each; bias filter in four segments | clock_duty |
 | current_buffer | 4537 | master and bias mirrors, fold source and its replica in common centroid, dummy poly on every island | input_impedance |
+| wien_bridge | 53835 | R_s, R_p and the replica's rsil in one array of 93 units of 0.5 by 49.96 um, interdigitated with a dummy at each end; C_s and C_p in 8 and 4 units of 20.48 um in common centroid inside 18 dummies; input pair 8 9 9 8 8 9 9 8, mirror 11 10 10 11; rail taps D A B B A D | drive_rail |
+
+The drawn bridge sits 0.07 to 0.12 higher in ln(RC) than its schematic (166 fF from x to vss,
+48 fF across C_s, 47 fF on xs, and about 2.5 % more resistance from the unit segments' contacts),
+which leaves the density window's margin at ss and 125 C at 0.007. A unit of 19.76 um (C_s
+4.81 pF, C_p 2.40 pF) was simulated to bring the binding margins back to 0.077 (ss) and 0.080
+(ff); it is not adopted yet. The regulator's phase margin on the drawn bridge is 51.4, 52.4 and
+50.5 degrees (tt, ss, ff) against 60.3, 61.4 and 59.4 on the schematic.
 
 The pictures in `doc/plots/layout_*.png` are made from the built GDS by `make plots`
 (`layout/plot.py`). A planted fault in the ring's layout (`tests/faults/cco_return_via.patch`, the
