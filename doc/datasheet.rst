@@ -118,11 +118,17 @@ by 1.65 times from -40 to 125 C (3100 ppm/K at 27 C), rppd by 1.03 times (180 pp
 would give a seventeenth of the sensitivity. rsil needs 71 um of 0.5 um track a kilohm against
 1.9 um for rppd, so the two bridge resistors (48 kOhm) take about 3,400 um of track.
 
-Capacitors. C_s is 5.12 pF and C_p 2.56 pF (cap_cmim), with R_p 32 kOhm and R_s 16.1 kOhm. The
-values centre the density window at 2 MHz over the corners in the schematic, with the buffer's
-input of 0.08 to 0.45 kOhm over a period. They were 5.25 and 2.63 pF before the driver was
-re-sized, whose delay moved the bridge phase. The sizing that keeps the centre once extraction adds wiring capacitance
-waits for the layout.
+Capacitors. C_s is eight cap_cmim units of 20.48 um square and C_p four (about 5.16 and 2.58 pF),
+drawn in common centroid inside a ring of dummies, with R_p 32 kOhm and R_s 16.1 kOhm. The values
+centre the density window at 2 MHz over the corners in the schematic, with the buffer's input of
+0.08 to 0.45 kOhm over a period. They were 5.25 and 2.63 pF before the driver was re-sized, whose
+delay moved the bridge phase. Extraction of the drawn bridge adds 166 fF from x to ground (6.4 %
+of C_p, mostly the bottom plates of C_s and their straps), 48 fF across C_s and 47 fF on xs, and
+the contacts of the unit resistor segments add about 2.5 %, so the drawn bridge sits 0.07 to 0.12
+higher in ln(RC). Its worst window margin is then 0.007 (ss, 125 C) against 0.108 in the schematic.
+Units of 19.76 um (4.81 and 2.40 pF) bring the binding margins back to 0.077 (ss) and 0.080 (ff)
+in a simulation of that drawing; they are not adopted yet, and the channel still simulates the
+schematic bridge (bridge bench of each view, ``signoff sim`` with and without ``--schematic``).
 
 Figures
 -------
