@@ -9,24 +9,7 @@
 
 source [file join [file dirname [info script]] lib paint.tcl]
 
-proc via1 {x y} {
-    r m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    r via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc via2 {x y} {
-    r m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    r via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    r m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-
 # metal1 rail down to a metal3 trunk
-proc railvia {x y} {
-    via1 $x $y
-    r m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    via2 $x $y
-}
-
 # metal5 (and with top, metal6 through TopVia1) down to metal2
 proc mimstack {x y top} {
     if {$top} {
@@ -44,31 +27,7 @@ proc mimstack {x y top} {
 
 # channels: named groups of metal2 tracks at a 0.6 um pitch, stacked upwards from y
 set tracks [dict create]
-proc channel {y groups} {
-    global tracks
-    set i 0
-    foreach {name nets} $groups {
-        foreach n $nets {
-            incr i
-            dict set tracks $name:$n [list [expr {$y + 0.6 * $i}] 1e9 -1e9]
-        }
-    }
-    return [expr {$y + 0.6 * ($i + 1)}]
-}
-
 # y of the track of net n in the first of the channels that holds it; x widens its extent
-proc track {channels n x} {
-    global tracks
-    foreach c $channels {
-        if {[dict exists $tracks $c:$n]} {
-            lassign [dict get $tracks $c:$n] y low high
-            dict set tracks $c:$n [list $y [expr {min($low, $x)}] [expr {max($high, $x)}]]
-            return $y
-        }
-    }
-    error "no track for $n in $channels"
-}
-
 # one diffusion island; y is its edge on the gate side, where the gate pads sit unless a gate is
 # marked flip; items are {s NET} strips and {g L NET ?flip?} fingers; returns the right edge
 proc island {type x y w side sdch gch items} {
@@ -153,14 +112,6 @@ proc row {type x y side sdch gch islands} {
 }
 
 # n fingers of one gate net between strips that alternate from the first net
-proc fingers {length gate nets} {
-    set items [list [list s [lindex $nets 0]]]
-    foreach n [lrange $nets 1 end] {
-        lappend items [list g $length $gate] [list s $n]
-    }
-    return $items
-}
-
 set filter [device sg13g2 rppd w 0.5 l 9.35 bar 0 guard 0]
 set filter_cap [device sg13g2 cap_cmim w 20 l 20 guard 0]
 set loop_cap [device sg13g2 cap_cmim w 5.2 l 5.2 guard 0]

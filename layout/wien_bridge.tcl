@@ -9,34 +9,7 @@
 # bridge array at the right) stand above a bus of metal2 lines, one a net, that joins the trunks,
 # the resistors' ends and the capacitor drops
 
-proc r {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
-proc net {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-}
-
-proc device {library type args} {
-    set parameters [magic::gencell_defaults $type $library [dict create {*}$args]]
-    set name ${type}_[magic::get_gencell_hash $parameters]
-    load $name -silent
-    box values 0 0 0 0
-    ${library}::${type}_draw $parameters
-    property library $library
-    property gencell $type
-    property parameters $parameters
-    save $name
-    return $name
-}
+source [file join [file dirname [info script]] lib paint.tcl]
 
 # metal2 over a resistor end that takes no joint, to its minimum area
 proc pad {x y} {
@@ -48,17 +21,6 @@ proc place {cell x y} {
     getcell $cell child 0 0
 }
 
-proc via1 {x y} {
-    r m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    r via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc via2 {x y} {
-    r m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    r via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    r m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-
 proc via3 {x y} {
     r m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     r via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -66,12 +28,6 @@ proc via3 {x y} {
 }
 
 # metal1 rail down to a metal3 trunk
-proc railvia {x y} {
-    via1 $x $y
-    r m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    via2 $x $y
-}
-
 # TopMetal1 down to metal4
 proc topvia {x y} {
     r m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
@@ -83,31 +39,7 @@ proc topvia {x y} {
 
 # channels: named groups of metal2 tracks at a 0.6 um pitch, stacked upwards from y
 set tracks [dict create]
-proc channel {y groups} {
-    global tracks
-    set i 0
-    foreach {name nets} $groups {
-        foreach n $nets {
-            incr i
-            dict set tracks $name:$n [list [expr {$y + 0.6 * $i}] 1e9 -1e9]
-        }
-    }
-    return [expr {$y + 0.6 * ($i + 1)}]
-}
-
 # y of the track of net n in the first of the channels that holds it; x widens its extent
-proc track {channels n x} {
-    global tracks
-    foreach c $channels {
-        if {[dict exists $tracks $c:$n]} {
-            lassign [dict get $tracks $c:$n] y low high
-            dict set tracks $c:$n [list $y [expr {min($low, $x)}] [expr {max($high, $x)}]]
-            return $y
-        }
-    }
-    error "no track for $n in $channels"
-}
-
 # one diffusion island; y is its edge on the gate side, where the gate pads sit; items are
 # {s NET} strips and {g L NET} fingers; returns the right edge
 # the gate pads stand 0.2 um off the diffusion, so that a 0.13 um finger's pad clears the strips
@@ -184,14 +116,6 @@ proc row {type x y side sdch gch islands} {
 }
 
 # n fingers of one gate net between strips that alternate from the first net
-proc fingers {length gate nets} {
-    set items [list [list s [lindex $nets 0]]]
-    foreach n [lrange $nets 1 end] {
-        lappend items [list g $length $gate] [list s $n]
-    }
-    return $items
-}
-
 # strips of n alternating nets, starting and ending on the first
 proc strips {first second n} {
     set nets [list $first]

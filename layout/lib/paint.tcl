@@ -29,3 +29,54 @@ proc device {library type args} {
     save $name
     return $name
 }
+
+# routing channels and vias of the row-built cells
+
+proc via1 {x y} {
+    r m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    r via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc via2 {x y} {
+    r m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    r via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    r m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+proc railvia {x y} {
+    via1 $x $y
+    r m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via2 $x $y
+}
+
+proc channel {y groups} {
+    global tracks
+    set i 0
+    foreach {name nets} $groups {
+        foreach n $nets {
+            incr i
+            dict set tracks $name:$n [list [expr {$y + 0.6 * $i}] 1e9 -1e9]
+        }
+    }
+    return [expr {$y + 0.6 * ($i + 1)}]
+}
+
+proc track {channels n x} {
+    global tracks
+    foreach c $channels {
+        if {[dict exists $tracks $c:$n]} {
+            lassign [dict get $tracks $c:$n] y low high
+            dict set tracks $c:$n [list $y [expr {min($low, $x)}] [expr {max($high, $x)}]]
+            return $y
+        }
+    }
+    error "no track for $n in $channels"
+}
+
+proc fingers {length gate nets} {
+    set items [list [list s [lindex $nets 0]]]
+    foreach n [lrange $nets 1 end] {
+        lappend items [list g $length $gate] [list s $n]
+    }
+    return $items
+}
