@@ -206,8 +206,11 @@ cut's netlists and worked cases by calculation.
        channel's trim search and a whole run for an average that 4 periods give.
      - minor
      - Block benches without a trim search or surgery inside a cell are plain decks
-       (``cco_ring``, ``shifter_block``, ``level_shifter``). The power bench finds its trim on
-       the ring, DAC and buffer in 100 ns probes and runs 4 periods.
+       (``level_shifter``, and the drawn cells' own ``cco_ring``, ``shifter_block``,
+       ``buffer_block`` and ``bridge_block``). ``buffer_signal`` and ``drive`` stay commands,
+       because a deck under signoff runs only at its corner's temperature and these need both
+       ends, and ``buffer_signal`` also trims the ring. The power bench finds its trim on the
+       ring, DAC and buffer in 100 ns probes and runs 4 periods.
      - CPU of every bench in the README
    * - CR6
      - In a folded cascode the cascode carries D plus the bridge current, which reaches -7 uA at
