@@ -33,29 +33,32 @@ that is open, with its reason.
 The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C, resistors and capacitors wcs) and ff (1.32 V,
 125 C, bcs). The channel, the loops, the bridge, the drive and the buffer's signal bench set their
 own temperatures (-40 and 125 C, and 27 C where named) and take process and supply from the
-corner. The view of every figure below is the ring, the level shifter and the buffer extracted
-from their layouts, with the bridge and the trim DAC from their schematics, except where a row
-says otherwise. The figures come from `signoff sim signoff/gwatsense.toml BENCH --corner NAME`
-runs of commit 7652d76 in a clean clone (the buffer then still from its schematic), and the block
-rows from `signoff run signoff/CELL.toml` of the drawn cells; the CI job's `signoff run` of every
-configuration judges the same rows on the final commit.
+corner. The view of every figure is the ring, the level shifter and the buffer extracted from their
+layouts, with the bridge and the trim DAC from their schematics, except where a row says
+otherwise. The rows' figures come from the CI job's `signoff run` of every configuration in
+`signoff/` on a clean clone of commit ff1345c (drawn cells' rows from their own configurations).
+The detail tables below them come from `signoff sim signoff/gwatsense.toml BENCH --corner NAME`
+runs of commit 7652d76 in a clean clone, where the buffer was still simulated from its schematic
+and the bridge still had its single capacitors.
 
 | row | limit | tt | ss | ff | verdict |
 |---|---|---|---|---|---|
-| cco_swing, cco.swing_mhz | at least 400 MHz | 517.4 | 505.6 | 526.4 | met |
-| cco_nonlinearity, cco.nonlinearity_pct | at most 8 % | 2.08 | 1.78 | 2.72 | met |
-| cco_highest, cco.fmax_mhz | at most 1200 MHz | 759.7 | 723.5 | 865.3 | met |
+| cco_swing, cco.swing_mhz | at least 400 MHz | 519.5 | 507.9 | 528.4 | met |
+| cco_nonlinearity, cco.nonlinearity_pct | at most 8 % | 2.12 | 1.82 | 2.76 | met |
+| cco_highest, cco.fmax_mhz | at most 1200 MHz | 760.6 | 723.9 | 866.4 | met |
+| cco_swing_slow_hot (own row), cco.swing_mhz at ss and 125 C | at least 400 MHz | | 369.3 | | missed; pending |
 | function_typical, channel.density_room | 0.05 to 0.95 | 0.50 | | | met |
-| function_corners, channel.density_rise | at least 0.1 | 0.33 | 0.50 | 0.50 | met |
-| regulator_stability, regulator_loop.phase_margin_deg | at least 45 degrees | 60.2 | 61.2 | 59.2 | met (schematic bridge) |
-| buffer_stability, buffer_loop.phase_margin_deg | at least 45 degrees | 60.3 | 61.8 | 58.7 | met |
-| drive_supply (own row), bridge.drive_supply_c | at most 0.2 C | 0.087 | 0.159 | 0.154 | met (schematic bridge) |
-| drive_spread (own row), drive.residual_c_27, one sigma of 10 samples | at most 0.1 C | 0.050 | 0.050 | 0.051 | met (schematic bridge) |
+| function_corners, channel.density_rise | at least 0.1 | 0.50 | 0.50 | 0.50 | met |
+| regulator_stability, regulator_loop.phase_margin_deg | at least 45 degrees | 60.3 | 61.4 | 59.4 | met (schematic bridge) |
+| buffer_stability, buffer_loop.phase_margin_deg | at least 45 degrees | 63.4 | 64.4 | 62.1 | met |
+| drive_supply (own row), bridge.drive_supply_c | at most 0.2 C | 0.088 | 0.154 | 0.154 | met (schematic bridge) |
+| drive_spread (own row), drive.residual_c_27, one sigma of 10 samples | at most 0.1 C | 0.044 | 0.050 (sim) | 0.051 (sim) | met (schematic bridge); CI runs it at tt |
 | ring_frequency (cco), cco_ring.freq_mhz at 11 uA | 300 to 900 MHz | 635.6 | 566.3 | 761.7 | met, extracted ring |
 | clock_duty (level_shifter), shifter_block.duty_pct at 1.2 GHz | 40 to 60 % | 49.2 | 55.0 | 45.3 | met, extracted |
 | clock_duty_mismatch (level_shifter), the same in 10 samples at tt | 40 to 60 % | 45.7 to 52.6 | | | met, extracted |
 | input_impedance (current_buffer), buffer_block.zin_ohm at 2 MHz | at most 1500 ohm | 150.9 | 110.2 | 273.1 | met, extracted |
-| power.analog_mw (part of power.total_mw, at most 1.2 mW) | | see CI | | | analog part only; pending |
+| drive_rail (wien_bridge), bridge_block.rail_v | 0.5 to 0.85 V | 0.619 | 0.615 | 0.634 | met, extracted bridge |
+| power.analog_mw (part of power.total_mw, at most 1.2 mW) | | 0.247 | | | analog part only; pending |
 | counter excursion, monotonicity, resolution, inaccuracy, supply sensitivity, model agreement | see the specification | | | | pending: the model and the supply bench are not built |
 | logic bench, reset test, flow rows | see the specification | | | | pending: not built |
 
@@ -63,26 +66,26 @@ Each channel density is a start-up figure: the bits of the 6 periods that follow
 2 discarded periods. The counts a period under each reference, read from the 7-bit counter state at
 every sampling instant, give the density at which the loop balances, which is far steadier.
 
-| channel figure (`channel` bench) | tt | ss | ff |
+| channel figure (`channel` bench, CI) | tt | ss | ff |
 |---|---|---|---|
 | trim code found from the bitstream pin | 39 | 26 | 51 |
-| ring centre at that code (MHz) | 499.8 | 498.4 | 502.8 |
-| counts a period, early / late reference, -40 C | +19.5 / -37.3 | +27.8 / -24.8 | +5.5 / -52.0 |
-| counts a period, early / late reference, 125 C | +35.3 / -11.8 | +40.0 / -2.4 | +29.3 / -24.4 |
-| loop density at -40 / 125 C (27 C at tt: 0.532) | 0.343 / 0.749 | 0.528 / 0.944 | 0.096 / 0.545 |
-| start-up bit density (6 periods) at -40 / 125 C | 0.33 / 0.67 | 0.50 / 1.00 | 0.00 / 0.50 |
-| peak excursion from 64 (counts), -40 / 125 C | 36 / 35 | 23 / 39 | 52 / 22 |
-| CPU of one run of 8 periods (s) | 287 / 306 (345 at 27 C) | 271 / 280 | 334 / 372 |
+| ring centre at that code (MHz) | 499.7 | 498.4 | 502.8 |
+| counts a period, early / late reference, -40 C | +18.8 / -36.7 | +27.3 / -24.4 | +5.3 / -52.0 |
+| counts a period, early / late reference, 125 C | +35.0 / -11.7 | +39.0 / -2.3 | +28.5 / -25.0 |
+| loop density at -40 / 125 C (27 C at tt: 0.524) | 0.339 / 0.749 | 0.528 / 0.945 | 0.092 / 0.533 |
+| start-up bit density (6 periods) at -40 / 125 C | 0.33 / 0.83 | 0.50 / 1.00 | 0.00 / 0.50 |
+| peak excursion from 64 (counts), -40 / 125 C | 36 / 26 | 23 / 36 | 52 / 23 |
+| CPU of one run of 8 periods (s), -40 / 125 C | 350 / 384 (372 at 27 C) | 321 / 329 | 398 / 434 |
 
-Two cases sit near the ends of the loop's range: ss at 125 C balances at a density of 0.944, and ff
-at -40 C at 0.096, where the first period after the release takes the counter down by 52 counts,
+Two cases sit near the ends of the loop's range: ss at 125 C balances at a density of 0.945, and ff
+at -40 C at 0.092, where the first period after the release takes the counter down by 52 counts,
 4 short of the 56 at which it would wrap. The model's rows on excursion and monotonicity will
 judge these over RC spread.
 
 | bridge figure (`bridge` bench, schematic bridge) | tt | ss | ff |
 |---|---|---|---|
 | density window, ln(RC), at -40 / 125 C | 1.097 / 1.134 | 1.112 / 1.141 | 1.071 / 1.116 |
-| margin to the nearer edge, ln(RC) | 0.318 | 0.107 | 0.079 |
+| margin to the nearer edge, ln(RC) | 0.318 | 0.107 | 0.079 (0.312, 0.118, 0.068 in CI with the unit capacitors) |
 | fundamental of the bridge current, uA peak-to-peak, -40 / 125 C | 13.6 / 10.7 | 13.3 / 10.2 | 13.7 / 11.0 |
 | third harmonic, % of the fundamental, -40 / 125 C | 29.8 / 24.1 | 27.4 / 21.5 | 32.5 / 27.1 |
 | drive rail, V, -40 / 125 C | 0.553 / 0.715 | 0.613 / 0.797 | 0.492 / 0.632 |
@@ -180,7 +183,24 @@ regulator_stability row, whose margin falls to -12.7 degrees.
 
 ## CPU
 
-CPU_SECTION
+The CI job on a clean clone (8 cores) took 25 minutes 52 seconds and 145.6 CPU minutes, of which
+the channel configuration's spec check took 21.2 minutes with every bench and corner side by side.
+Each command bench prints its own CPU, every ngspice run included, as `cpu_total_s`.
+
+| bench (CI) | tt | ss | ff |
+|---|---|---|---|
+| cco (ring trim in 100 ns probes, bridge range, curve) | 252 s | 249 s, and 211 s at 125 C | 250 s |
+| channel (pin trim and every temperature) | 2214 s | 1696 s | 2082 s |
+| one channel run of 8 periods | 350 to 384 s | 321 to 329 s | 398 to 434 s |
+| bridge (window sweep, on-resistance, drive phase at three supplies) | 273 s | 273 s | 237 s |
+| drive, one mismatch sample | 12 s (10 samples) | | |
+| power (ring trim and 4 periods) | 402 s, of which 266 s the run | | |
+| regulator_loop | 11 s | 11 s | 11 s |
+| buffer_loop | 1 s | 1 s | 1 s |
+| own configurations' spec checks (wall) | cco 5 s, level_shifter 7 s, current_buffer 2 s, wien_bridge 146 s | | |
+
+`buffer_signal` (about 300 to 440 s a corner on the drawn buffer) and `level_shifter` (about 20 s)
+have no row, so `signoff run` does not run them; `make crossings` takes about two CPU hours.
 
 ## Simulation
 
@@ -246,7 +266,7 @@ stands here, from the runs named in Results.
 | driver on-resistance | at most 0.3 % of R_s | 0.12 % low side, 0.56 to 1.76 % high side | `bridge` |
 | vcco at ss and -40 C | at most 0.75 V | 0.65 to 0.86 V over a period; the fold source keeps 147 mV and the cascode 80 to 100 mV | `buffer_signal` |
 | CCO fundamental swing F0 | 430 to 510 MHz | 506 MHz (ss) to 526 MHz (ff) over the bridge's whole current range, extracted ring | `cco` |
-| analog power at tt | 0.30 mW | POWER_MW mW | `power` |
+| analog power at tt | 0.30 mW | 0.247 mW | `power` |
 | buffer's fixed cascode current D | above the bridge current's deepest trough | 12.3 to 13.8 uA against a trough of 7.8 uA | `buffer_signal` |
 | channel run | 96 periods in 10 CPU minutes | 8 periods in about 8 CPU minutes | `channel` |
 | periods discarded at the start | 8 | 2 | `channel` |
