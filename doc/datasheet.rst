@@ -133,10 +133,12 @@ schematic bridge (bridge bench of each view, ``signoff sim`` with and without ``
 Figures
 -------
 
-The figures below come from ``signoff sim`` runs of the benches of ``signoff/gwatsense.toml``,
-with the ring, the level shifter and the buffer extracted from their layouts (the buffer from its
-schematic in the channel and bridge runs) and the bridge and the trim DAC from their schematics.
-The README names the runs and carries the full tables by corner.
+The figures below come from the CI job's ``signoff run`` of every configuration, on a clean clone
+of commit ff1345c, except the trim step and DNL and the ss and ff drive spread, which come from
+``signoff sim`` runs of the same benches. The ring, the level shifter and the buffer are simulated
+from their extracted layouts, the bridge and the trim DAC from their schematics, and the rows of
+the drawn cells' own configurations from the cells alone. The README carries the full tables by
+corner, the crossings and the mismatch spreads.
 
 .. list-table::
    :header-rows: 1
@@ -146,17 +148,17 @@ The README names the runs and carries the full tables by corner.
      - ss
      - ff
    * - CCO swing over the bridge's current range (MHz)
-     - 517
-     - 506
-     - 526
+     - 520
+     - 508
+     - 528
    * - CCO nonlinearity (% of the swing)
      - 2.1
      - 1.8
-     - 2.7
+     - 2.8
    * - highest CCO frequency, dither on (MHz)
-     - 760
-     - 723
-     - 865
+     - 761
+     - 724
+     - 866
    * - trim code for 500 MHz at 27 C, from the bitstream pin
      - 39
      - 26
@@ -167,32 +169,36 @@ The README names the runs and carries the full tables by corner.
      - 6.3, 0.010
    * - loop density at -40 / 125 C (from the counts of 8 periods)
      - 0.34 / 0.75
-     - 0.53 / 0.94
-     - 0.10 / 0.55
+     - 0.53 / 0.95
+     - 0.09 / 0.53
    * - peak counter excursion from 64, -40 / 125 C (counts)
-     - 36 / 35
-     - 23 / 39
-     - 52 / 22
+     - 36 / 26
+     - 23 / 36
+     - 52 / 23
    * - regulator phase margin, worst of -40 and 125 C (degrees)
-     - 60.2
-     - 61.2
-     - 59.2
-   * - buffer gain-boost phase margin, worst of -40 and 125 C (degrees)
      - 60.3
-     - 61.8
-     - 58.7
+     - 61.4
+     - 59.4
+   * - buffer gain-boost phase margin, worst of -40 and 125 C (degrees)
+     - 63.4
+     - 64.4
+     - 62.1
    * - drive phase move from 1.08 to 1.32 V (C-equivalent)
-     - 0.087
-     - 0.159
+     - 0.088
+     - 0.154
      - 0.154
    * - drive phase spread after a line through -40 and 125 C, 3 sigma of 10 samples (C)
+     - 0.13
      - 0.15
      - 0.15
-     - 0.15
-   * - density window in ln(RC), worst margin
-     - 0.318
-     - 0.107
-     - 0.079
+   * - density window in ln(RC), worst margin, schematic bridge
+     - 0.312
+     - 0.118
+     - 0.068
+   * - analog power at 27 C (mW)
+     - 0.247
+     - 
+     - 
    * - buffer input impedance at 2 MHz, drawn (ohm)
      - 151
      - 110
@@ -201,6 +207,10 @@ The README names the runs and carries the full tables by corner.
      - 49.2
      - 55.0
      - 45.3
+   * - drive rail, drawn bridge (V)
+     - 0.619
+     - 0.615
+     - 0.634
 
 The loop densities are start-up figures of 8 periods after the release, taken where the counts a
 period under the early and the late reference balance.
