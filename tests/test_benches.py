@@ -106,3 +106,17 @@ def test_centre_frequency_needs_three_edges(tmp_path):
     write_trim(tmp_path, 100e6, channel.TRIM_SETTLE + channel.TRIM_WINDOW)
     with pytest.raises(ValueError, match="edges"):
         channel.centre_frequency(tmp_path, 1.2)
+
+
+def test_pin_sources_levels_follow_the_code_bits():
+    from gwatsense.benches.common import pin_sources
+    lines = pin_sources(5, (1, 0, "pwl(0 0 1n 1)"))
+    assert "vtrim0 trim0_source 0 {vdd}" in lines
+    assert "vtrim1 trim1_source 0 0" in lines
+    assert "vtrim2 trim2_source 0 {vdd}" in lines
+    assert "vtrim5 trim5_source 0 0" in lines
+    assert "vdither0 dither0_source 0 {vdd}" in lines
+    assert "vdither1 dither1_source 0 0" in lines
+    assert "vdither2 dither2_source 0 pwl(0 0 1n 1)" in lines
+    assert "rdither2 dither2_source dither2 2k" in lines
+    assert len(lines) == 18

@@ -16,12 +16,7 @@ def loop_gain(corner, temp, code):
              "xbuffer vdd 0 ibias bout vcco vbp vbn vcg_open current_buffer_open",
              "xdac vdd 0 vbp trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 dither2 vcco trim_dac",
              "xcco 0 vcco tap_a tap_b cco"]
-    for bit in range(6):
-        level = "{vdd}" if (code >> bit) & 1 else "0"
-        lines += [f"vtrim{bit} trim{bit}_source 0 {level}", f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
-    for bit, high in enumerate(DITHER):
-        lines += [f"vdither{bit} dither{bit}_source 0 {'{vdd}' if high else '0'}",
-                  f"rdither{bit} dither{bit}_source dither{bit} 2k", f"cw_dither{bit} dither{bit} 0 5f"]
+    lines += common.pin_sources(code, DITHER) + [f"cw_dither{bit} dither{bit} 0 5f" for bit in range(3)]
     lines += ["cw_bridge_out bout 0 20f", "cw_vcco vcco 0 20f", "cw_vbp vbp 0 30f", "cw_vbn vbn 0 10f",
               "cw_tap_a tap_a 0 0.5f", "cw_tap_b tap_b 0 0.5f"]
     # note that the opened gate takes the common gate's own gate capacitance off vcg

@@ -71,12 +71,7 @@ def fixture(code, drive):
              "xbuffer vdd 0 ibias bin bufout vbp vbn current_buffer_probed",
              "vsense_out bufout vcco 0",
              "xdac vdd 0 vbp trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 dither2 vcco trim_dac"]
-    for bit in range(6):
-        level = "{vdd}" if (code >> bit) & 1 else "0"
-        lines += [f"vtrim{bit} trim{bit}_source 0 {level}", f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
-    for bit, high in enumerate(DITHER):
-        lines += [f"vdither{bit} dither{bit}_source 0 {'{vdd}' if high else '0'}",
-                  f"rdither{bit} dither{bit}_source dither{bit} 2k", f"cw_dither{bit} dither{bit} 0 5f"]
+    lines += common.pin_sources(code, DITHER) + [f"cw_dither{bit} dither{bit} 0 5f" for bit in range(3)]
     lines += ["cw_bridge_out bin 0 20f", "cw_vcco vcco 0 20f", "cw_vbp vbp 0 30f", "cw_vbn vbn 0 10f"]
     return "\n".join(lines) + "\n"
 

@@ -157,6 +157,20 @@ def open_loop(netlist_text, cell, net):
     return "\n".join([f".subckt {cell}_open {' '.join(ports)} {opened}", *lines, ".ends"]) + "\n"
 
 
+def pin_sources(code, dither, bits=6):
+    # static trim pins through 1 kOhm and the dither pins through the logic's 2 kOhm; a dither
+    # entry is a pin level (0 or 1) or a source value
+    lines = []
+    for bit in range(bits):
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        lines += [f"vtrim{bit} trim{bit}_source 0 {level}", f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
+    for bit, level in enumerate(dither):
+        if level in (0, 1):
+            level = "{vdd}" if level else "0"
+        lines += [f"vdither{bit} dither{bit}_source 0 {level}", f"rdither{bit} dither{bit}_source dither{bit} 2k"]
+    return lines
+
+
 def tag(temp):
     return "m40" if temp < 0 else f"{temp:g}"
 

@@ -81,13 +81,7 @@ def fixture(corner, code, dither=TRIM_DITHER, feed="0"):
              "xcco 0 vcco tap_a tap_b cco",
              "xshifter vdd 0 vbp tap_a tap_b clk level_shifter",
              "cclock clk 0 10f", *WIRES]
-    for bit in range(BITS):
-        level = "{vdd}" if (code >> bit) & 1 else "0"
-        lines += [f"vtrim{bit} trim{bit}_source 0 {level}", f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
-    for bit, level in enumerate(dither):
-        if level in (0, 1):
-            level = "{vdd}" if level else "0"
-        lines += [f"vdither{bit} dither{bit}_source 0 {level}", f"rdither{bit} dither{bit}_source dither{bit} 2k"]
+    lines += common.pin_sources(code, dither, BITS)
     return "\n".join(lines) + "\n"
 
 
