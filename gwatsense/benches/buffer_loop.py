@@ -20,18 +20,8 @@ def loop_gain(corner, temp, code):
     lines += ["cw_bridge_out bout 0 20f", "cw_vcco vcco 0 20f", "cw_vbp vbp 0 30f", "cw_vbn vbn 0 10f",
               "cw_tap_a tap_a 0 0.5f", "cw_tap_b tap_b 0 0.5f"]
     # note that the opened gate takes the common gate's own gate capacitance off vcg
-    return common.prologue(corner, temp) + ".include loop_cell.sp\n" + "\n".join(lines) + """
-lbreak xbuffer.vcg vcg_open 1e6
-cbreak vcg_open inject 1
-vinject inject 0 dc 0 ac 1
-.control
-ac dec 40 1e3 1e11
-let gain = -v(xbuffer.vcg)/v(vcg_open)
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt gain
-.endc
-"""
+    return (common.prologue(corner, temp) + ".include loop_cell.sp\n" + "\n".join(lines)
+            + common.loop_sweep("xbuffer.vcg", "vcg_open", "1e11"))
 
 
 def main():

@@ -157,6 +157,23 @@ def open_loop(netlist_text, cell, net):
     return "\n".join([f".subckt {cell}_open {' '.join(ports)} {opened}", *lines, ".ends"]) + "\n"
 
 
+def loop_sweep(closed, opened, stop):
+    # a large inductor holds the opened gate at the closed node's operating point, and 1 F couples
+    # the test signal in; the loop gain is written to loop.txt
+    return f"""
+lbreak {closed} {opened} 1e6
+cbreak {opened} inject 1
+vinject inject 0 dc 0 ac 1
+.control
+ac dec 40 1e3 {stop}
+let gain = -v({closed})/v({opened})
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt gain
+.endc
+"""
+
+
 def pin_sources(code, dither, bits=6):
     # static trim pins through 1 kOhm and the dither pins through the logic's 2 kOhm; a dither
     # entry is a pin level (0 or 1) or a source value

@@ -34,18 +34,7 @@ xbridge vdd 0 drive vbp bout railt_open wien_bridge_open
 xbuffer vdd 0 ibias bout vcco vbp vbn current_buffer
 vcco vcco 0 {VCCO}
 vdrive drive 0 {{vdd}}
-iload xbridge.rail 0 {load:.6g}
-lbreak xbridge.railt railt_open 1e6
-cbreak railt_open inject 1
-vinject inject 0 dc 0 ac 1
-.control
-ac dec 40 1e3 1e10
-let gain = -v(xbridge.railt)/v(railt_open)
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt gain
-.endc
-"""
+iload xbridge.rail 0 {load:.6g}""" + common.loop_sweep("xbridge.railt", "railt_open", "1e10")
 
 
 def main():
