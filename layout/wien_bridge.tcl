@@ -129,7 +129,7 @@ set rsil_unit [device sg13g2 rsil w 0.5 l 49.96 bar 0 guard 0]
 set tap_unit [device sg13g2 rppd w 0.5 l 38.4 bar 0 guard 0]
 set replica_rppd [device sg13g2 rppd w 0.5 l 29.54 bar 0 guard 0]
 set edge_rppd [device sg13g2 rppd w 2 l 12 bar 0 guard 0]
-set unit 20.48
+set unit 19.76
 set bridge_cap [device sg13g2 cap_cmim w $unit l $unit guard 0]
 set reservoir_cap [device sg13g2 cap_cmim w 21.16 l 21.16 guard 0]
 set miller_cap [device sg13g2 cap_cmim w 22 l 22 guard 0]

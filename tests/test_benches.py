@@ -80,9 +80,28 @@ def test_series_copy_takes_the_cell_geometry(tmp_path):
     netlist.write_text(CELL)
     copy = series_copy(SimpleNamespace(netlist=netlist))
     assert copy == "XRCOPY rcopy 0 0 rsil w=0.5u l=1148.7u m=1 b=0"
-    netlist.write_text(CELL.replace("XRS ", "XRX "))
-    with pytest.raises(ValueError, match="XRS"):
+    netlist.write_text(CELL.replace("XRS d xs", "XRS d other"))
+    with pytest.raises(ValueError, match="between d and xs"):
         series_copy(SimpleNamespace(netlist=netlist))
+
+
+def test_series_copy_follows_a_drawn_arm_by_net(tmp_path):
+    # R_s as the extraction writes it: three units in a chain, renumbered, with a capacitor on a
+    # joint, and R_p's unit beside it
+    drawn = """.subckt wien_bridge vdd vss drive vbp out
+X7 net_2 net_1 vss rsil l=49.96u w=0.5u
+X3 d net_1 vss rsil l=49.96u w=0.5u
+X9 xs net_2 vss rsil l=49.96u w=0.5u
+X4 x out vss rsil l=49.96u w=0.5u
+C0 net_1 vss 1f
+.ends
+"""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(drawn)
+    copy = series_copy(SimpleNamespace(netlist=netlist))
+    assert copy.splitlines() == ["XRCOPY rcopy rcopy_1 0 rsil l=49.96u w=0.5u",
+                                 "XRCOPY1 rcopy_1 rcopy_2 0 rsil l=49.96u w=0.5u",
+                                 "XRCOPY2 rcopy_2 0 0 rsil l=49.96u w=0.5u"]
 
 
 def write_trim(folder, frequency, stop):

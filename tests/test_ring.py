@@ -92,7 +92,7 @@ def test_bridge_load_copies_the_arms_at_rest():
 
 
 def test_bridge_load_needs_every_arm():
-    with pytest.raises(ValueError, match="XCP"):
+    with pytest.raises(ValueError, match="C_p"):
         ring.bridge_load(BRIDGE.replace("XCP x vss", "XCP x other"))
     with pytest.raises(ValueError, match="no wien_bridge"):
         ring.bridge_load("* no bridge here\n")

@@ -32,11 +32,11 @@ C {sg13g2_pr/rsil.sym} 2000 0 0 0 {name=RS w=0.5u l=1148.7u model=rsil body=vss 
 C {lab_pin.sym} 2000 -30 0 1 {name=l_RS_P lab=d}
 C {lab_pin.sym} 2000 30 0 1 {name=l_RS_M lab=xs}
 T {R_s = 0.5 R_p (16.1 k), a wider window than 0.6; drawn as 23 units of 49.96 um} 1940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CS w=20.48u l=20.48u model=cap_cmim spiceprefix=X m=8}
+C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CS w=19.76u l=19.76u model=cap_cmim spiceprefix=X m=8}
 C {lab_pin.sym} 0 270 0 1 {name=l_CS_c0 lab=xs}
 C {lab_pin.sym} 0 330 0 1 {name=l_CS_c1 lab=x}
-T {C_s = 5.16 pF in 8 units, centres the window at 2 MHz over the corners} -60 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=CP w=20.48u l=20.48u model=cap_cmim spiceprefix=X m=4}
+T {C_s = 4.81 pF in 8 units of 19.76 um, centres the window at 2 MHz over the corners on the extracted bridge} -60 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=CP w=19.76u l=19.76u model=cap_cmim spiceprefix=X m=4}
 C {lab_pin.sym} 400 270 0 1 {name=l_CP_c0 lab=x}
 C {lab_pin.sym} 400 330 0 1 {name=l_CP_c1 lab=vss}
 T {C_p = 0.5 C_s, 4 units in common centroid with C_s} 340 350 0 0 0.2 0.2 {}

@@ -2,8 +2,8 @@ import math
 
 import numpy as np
 
-from gwatsense import measure, spiceio
-from gwatsense.benches import common
+from gwatsense import measure, reduce, spiceio
+from gwatsense.benches import common, reduced
 
 PERIOD = 500e-9
 SETTLE_PERIODS = 8
@@ -19,8 +19,8 @@ ORDERS = (1, 3, 5, 7, 9)
 BAND = 2e-3
 
 
-def fixture(period):
-    edge = 100e-12
+def load():
+    # the bridge with the buffer as its load, the buffer's output on a fixed vcco
     return f"""
 vdd vdd 0 {{vdd}}
 ibias ibias 0 10u
@@ -29,7 +29,12 @@ cbias ibias 0 50f
 xbridge vdd 0 drive vbp bout wien_bridge
 xbuffer vdd 0 ibias bout vcco vbp vbn current_buffer
 vcco vcco 0 {VCCO}
-vdrive drive_source 0 pulse(0 {{vdd}} 0 {edge} {edge} {period / 2 - edge} {period})
+"""
+
+
+def fixture(period):
+    edge = 100e-12
+    return load() + f"""vdrive drive_source 0 pulse(0 {{vdd}} 0 {edge} {edge} {period / 2 - edge} {period})
 rdrive drive_source drive 500
 """
 
@@ -50,12 +55,17 @@ wrdata bridge.txt i(vcco) v(xbridge.rail) v(xbridge.d)
 
 
 def series_copy(corner):
-    # a copy of R_s on its own, to read its value at the bench's temperature
-    _, body = common.subcircuit(corner.netlist.read_text(), "wien_bridge")
-    found = [fields for fields in map(str.split, body) if fields and fields[0].upper() == "XRS"]
-    if len(found) != 1:
-        raise ValueError("no single XRS in the wien_bridge subcircuit")
-    return "XRCOPY rcopy 0 0 " + " ".join(found[0][4:])
+    # a copy of R_s on its own, to read its value at the bench's temperature: the chain of rsil
+    # units from d to xs, found by net, so one unit on the schematic and every unit of the drawn arm
+    # with its joints on the extracted netlist
+    units, _ = reduce.chain_between(corner.netlist.read_text(), "wien_bridge", "d", "xs")
+    nets = ["rcopy", *(f"rcopy_{number}" for number in range(1, len(units))), "0"]
+    lines = []
+    for number, unit in enumerate(units):
+        fields = unit.line.split()
+        name = "XRCOPY" if number == 0 else f"XRCOPY{number}"
+        lines.append(" ".join([name, nets[number], nets[number + 1], "0", *fields[4:]]))
+    return "\n".join(lines)
 
 
 def on_resistance(corner, temp, level):
@@ -180,6 +190,8 @@ def drive_figures(corner, jobs, figures):
 
 def main():
     corner = common.corner_from_environment()
+    # the drawn bridge's fingers and units merged (gwatsense.reduce; checked by the reduction bench)
+    corner, _ = reduced.reduced_corner(corner)
     jobs = {}
     for temp in TEMPS:
         for shift in SHIFTS:

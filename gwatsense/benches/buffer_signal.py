@@ -1,7 +1,7 @@
 import numpy as np
 
 from gwatsense import measure, spiceio
-from gwatsense.benches import common
+from gwatsense.benches import common, reduced
 
 PERIOD = 500e-9
 EDGE = 100e-12
@@ -159,6 +159,8 @@ wrdata point{index}.txt transfer impedance
 
 def main():
     corner = common.corner_from_environment()
+    # the drawn bridge's fingers and units merged (gwatsense.reduce; checked by the reduction bench)
+    corner, _ = reduced.reduced_corner(corner)
     cell = probe(corner.netlist.read_text(), "current_buffer", "fold", "out")
     files = {"probed_cell.sp": cell}
 

@@ -1,7 +1,7 @@
 import numpy as np
 
 from gwatsense import measure, spiceio
-from gwatsense.benches import bridge, common, ring
+from gwatsense.benches import bridge, common, reduced, ring
 
 LEVELS = 9
 STEP = 40e-9
@@ -53,6 +53,8 @@ wrdata curve.txt v(clk)
 
 def main():
     corner = common.corner_from_environment()
+    # the drawn bridge's fingers and units merged (gwatsense.reduce; checked by the reduction bench)
+    corner, _ = reduced.reduced_corner(corner)
     found = ring.trim(corner)
     near = ring.steps(corner, found)
     dac = measure.trim_steps(near)

@@ -5,7 +5,7 @@ from typing import NamedTuple
 import numpy as np
 
 from gwatsense import counter, measure, spiceio
-from gwatsense.benches import common
+from gwatsense.benches import common, reduced
 
 PERIOD = 500e-9
 EDGE = 100e-12
@@ -180,6 +180,8 @@ def densities(corner, code, temps, periods):
 
 def main():
     corner = common.corner_from_environment()
+    # the drawn bridge's fingers and units merged (gwatsense.reduce; checked by the reduction bench)
+    corner, _ = reduced.reduced_corner(corner)
     code, centre = trim(corner)
     temps = [-40.0, 125.0] + ([27.0] if corner.process == "tt" else [])
     results = densities(corner, code, temps, PERIODS)

@@ -1,33 +1,36 @@
 import numpy as np
 
 from gwatsense import measure, spiceio
-from gwatsense.benches import common
-from gwatsense.benches.bridge import ORDERS, PERIOD, VCCO, Drive, drive_transient
+from gwatsense.benches import common, reduced
+from gwatsense.benches.bridge import ORDERS, PERIOD, Drive, drive_transient, load
 
 TEMPS = (-40.0, 27.0, 125.0)
 
 
-def admittance(corner, temp):
-    # the driver held low and a test current into its output: i(vcco) / v(d) is the bridge with
-    # the buffer as its load, the driver's own impedance divided out
-    return common.prologue(corner, temp) + f"""
-vdd vdd 0 {{vdd}}
-ibias ibias 0 10u
-rbias ibias 0 10meg
-cbias ibias 0 50f
-xbridge vdd 0 drive vbp bout wien_bridge
-xbuffer vdd 0 ibias bout vcco vbp vbn current_buffer
-vcco vcco 0 {VCCO}
-vdrive drive 0 0
-itest 0 xbridge.d dc 0 ac 1
+def small_signal(corner, temp, node, gain):
+    # the driver held low and a test current into NODE; GAIN is written to admittance.txt
+    return common.prologue(corner, temp) + load() + f"""vdrive drive 0 0
+itest 0 {node} dc 0 ac 1
 .control
 ac dec 50 1e5 1e8
-let gain = i(vcco) / v(xbridge.d)
+let gain = {gain}
 set wr_singlescale
 set wr_vecnames
 wrdata admittance.txt gain
 .endc
 """
+
+
+def admittance(corner, temp):
+    # a test current into the driver's output: i(vcco) / v(d) is the bridge with the buffer as its
+    # load, the driver's own impedance divided out
+    return small_signal(corner, temp, "xbridge.d", "i(vcco) / v(xbridge.d)")
+
+
+def buffer_transfer(corner, temp):
+    # the buffer alone with the bridge at rest as its source: a test current into its input and
+    # i(vcco) out, so the buffer's own phase and current gain
+    return small_signal(corner, temp, "bout", "i(vcco) / 1")
 
 
 def admittance_at(folder, frequency):
@@ -42,11 +45,16 @@ def admittance_at(folder, frequency):
 
 def main():
     corner = common.corner_from_environment()
+    # the transients on the reduced bridge (gwatsense.reduce: the kit scales a merged group's
+    # threshold mismatch by 1/sqrt(m), as for the mean of its fingers), the .ac sweeps on the
+    # netlist as it is
+    small, _ = reduced.reduced_corner(corner)
     jobs = {}
     for temp in TEMPS:
-        jobs[("tran", temp)] = (corner.folder / f"t{temp:g}_drive", "drive transient", drive_transient(corner, temp))
+        jobs[("tran", temp)] = (corner.folder / f"t{temp:g}_drive", "drive transient", drive_transient(small, temp))
         jobs[("ac", temp)] = (corner.folder / f"t{temp:g}_admittance", "bridge admittance",
                               admittance(corner, temp))
+        jobs[("buffer", temp)] = (corner.folder / f"t{temp:g}_buffer", "buffer transfer", buffer_transfer(corner, temp))
     common.run_all(jobs)
 
     figures = {}
@@ -69,6 +77,9 @@ def main():
         figures[f"drive.bridge_us_{tag}"] = 1e6 * magnitude
         figures[f"drive.bridge_deg_{tag}"] = phase
         figures[f"drive.current_deg_{tag}"] = drive.current_deg - drive.phase_deg
+        gain, degrees = admittance_at(jobs[("buffer", temp)][0], 1 / PERIOD)
+        figures[f"drive.buffer_gain_{tag}"] = gain
+        figures[f"drive.buffer_deg_{tag}"] = degrees
 
     # the same residual as the bridge bench's, at a tenth of its cost, for mismatch samples
     cold, room, hot = (drives[temp] for temp in TEMPS)
@@ -78,6 +89,10 @@ def main():
     residual = measure.line_residual(TEMPS[0], cold.phase_deg, TEMPS[2], hot.phase_deg, TEMPS[1], room.phase_deg)
     figures["drive.slope_deg_per_k"] = slope
     figures["drive.residual_c_27"] = residual / slope
+    # the same for the bridge with the buffer as its load, and for the buffer alone
+    for name in ("bridge", "buffer"):
+        cold, room, hot = (figures[f"drive.{name}_deg_{common.tag(temp)}"] for temp in TEMPS)
+        figures[f"drive.{name}_residual_c_27"] = measure.line_residual(TEMPS[0], cold, TEMPS[2], hot, TEMPS[1], room) / slope
     common.report(figures)
 
 

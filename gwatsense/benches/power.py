@@ -1,7 +1,7 @@
 import numpy as np
 
 from gwatsense import measure, spiceio
-from gwatsense.benches import channel, common, ring
+from gwatsense.benches import channel, common, reduced, ring
 
 PERIODS = 4
 TEMP = 27.0
@@ -23,6 +23,8 @@ def average_power(t, current, drive, vdd, periods):
 
 def main():
     corner = common.corner_from_environment()
+    # the drawn bridge's fingers and units merged (gwatsense.reduce; checked by the reduction bench)
+    corner, _ = reduced.reduced_corner(corner)
     found = ring.trim(corner)
     job = (corner.folder / "run_27C", "channel power run", channel.run_deck(corner, TEMP, found.code, PERIODS),
            None, {"conversion_loop_cosim.so": channel.LIBRARY})

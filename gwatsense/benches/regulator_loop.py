@@ -1,5 +1,5 @@
 from gwatsense import measure, spiceio
-from gwatsense.benches import common
+from gwatsense.benches import common, reduced
 from gwatsense.benches.bridge import PERIOD, VCCO, fixture, series_copy
 
 TEMPS = (-40.0, 125.0)
@@ -41,7 +41,10 @@ def main():
     corner = common.corner_from_environment()
     cell = common.open_loop(corner.netlist.read_text(), "wien_bridge", "railt")
 
-    jobs = {temp: (corner.folder / f"t{temp:g}_load", "bridge load current", load_current(corner, temp))
+    # the load current from a transient of the reduced bridge (gwatsense.reduce), the loop from the
+    # netlist as it is
+    small, _ = reduced.reduced_corner(corner)
+    jobs = {temp: (corner.folder / f"t{temp:g}_load", "bridge load current", load_current(small, temp))
             for temp in TEMPS}
     logs = common.run_all(jobs)
 

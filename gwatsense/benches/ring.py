@@ -13,7 +13,9 @@ SETTLED_WINDOW = 200e-9
 SPAN = 4
 # dither pin levels in trim mode (the logic holds dither at 3'b100), 1 for vdd
 TRIM_DITHER = (0, 0, 1)
-ARMS = ("XRS", "XCS", "XCP", "XRP")
+# the bridge's arms by the nets that they join, so the schematic and the reduced drawn bridge alike
+ARMS = {("rsil", frozenset(("d", "xs"))): "R_s", ("cap_cmim", frozenset(("xs", "x"))): "C_s",
+        ("cap_cmim", frozenset(("x", "vss"))): "C_p", ("rsil", frozenset(("x", "out"))): "R_p"}
 # bridge nets at rest: the driver holds d low
 REST = {"d": "0", "vss": "0", "xs": "arm_xs", "x": "arm_x", "out": "bout"}
 WIRES = ("cw_bridge_out bout 0 20f", "cw_vcco vcco 0 20f", "cw_tap_a tap_a 0 0.5f", "cw_tap_b tap_b 0 0.5f",
@@ -56,10 +58,11 @@ def bridge_load(netlist_text):
         mapped = [REST[node.lower()] for node in nodes]
         if all(node == "0" for node in mapped):
             continue
-        found.add(fields[0].upper())
+        model = fields[len(nodes) + 1].lower() if fields[0][0] in "xX" else None
+        found.add((model, frozenset(node.lower() for node in nodes[:2])))
         name = f"{fields[0][0]}arm_{fields[0][1:]}".lower()
         lines.append(" ".join([name, *mapped, *fields[1 + len(nodes):]]))
-    missing = [name for name in ARMS if name not in found]
+    missing = [name for key, name in ARMS.items() if key not in found]
     if missing:
         raise ValueError(f"wien_bridge has no {', '.join(missing)} on its arms")
     return lines

@@ -49,3 +49,34 @@ The compensation makes the turn-on time depend on the pull-up's threshold and on
 ## Measurement
 
 The phase of d is taken by integrating the simulator's points exactly (`measure.exact_harmonics`). Resampling onto a grid of the median time step, as `measure.harmonics` does, misplaced the 100 ps edges of d by up to a quarter of a nanosecond and gave a phase 0.08° too small at tt and 125 °C. The bridge current has no such edges, so its harmonics agree within 0.003° by either method.
+
+## The drawn bridge
+
+Failure: on the drawn and extracted bridge the drive phase moves by 0.198 °C at tt, 0.398 °C at ss
+(125 °C; 0.261 at -40 °C) and 0.159 °C at ff from 1.08 to 1.32 V, against 0.088, 0.154 and 0.154 on
+the schematic (`bridge` bench at the three corners, C_s and C_p in units of 19.76 µm). Most of the
+move at ss is between 1.08 and 1.20 V. At ss and 125 °C the full extraction, run without
+the reduction for transients, gives the same move within 0.0003° (0.003 °C) and a phase 0.004°
+apart.
+
+Cause: with the rail held by an ideal source at its own level, the move at ss and 125 °C is
+0.124 °C, so the rail's response to each rising edge carries the rest. At 1.08 V the regulator's
+tail source M7 keeps 0.24 V across it and the output stage's source M13 0.28 V, both at the edge
+of saturation, so the amplifier's gain and the rail's recovery change with the supply. The drawn
+bridge's regulator loop has 50 to 52 degrees of margin against 59 to 61 on the schematic, and its
+rail overshoots by 30 mV and settles in 171 ns against 114 ns, so that change shows more in the
+drive phase.
+
+Fix: none adopted. The row drive_supply stands in `signoff/pending` with these figures.
+
+| attempt (drawn bridge, ss, 125 °C unless named) | move, °C |
+|---|---|
+| RSLOW 4, 8, 16, 20, 24 and 28 µm long (12 µm now) | 0.68, 0.53, 0.27, 0.20, 0.13, 0.20; at 24 µm tt and ff reach 0.27 and 0.31 at 125 °C |
+| M2 three times as wide | 0.37; with RSLOW 6 µm 0.59 |
+| M3 twice as wide | 0.32 (ff 0.02); with RSLOW 16 µm 0.22 (ff 0.15) |
+| M2's source and well on the rail instead of vdd | 0.16, but 0.32 at ss and -40 °C and 0.27 at ff and 125 °C |
+| Miller capacitor doubled | 0.27, and 0.27 at -40 °C |
+| rail tap resistors halved | 0.50 |
+
+The mend is headroom for the regulator at 1.08 V: a lower tap ratio with the replica scaled to it,
+so the input pair's tail sits lower, or less overdrive on the shared vbp bias.
