@@ -100,8 +100,10 @@ supply was the largest cause of supply sensitivity in the 180 nm design (section
 here comes from a rail regulated to ibias times a replica of half rsil and half rppd. The driver's
 pull-up is a PMOS whose well sits on the rail, and the gate driver's pull-down has a series rppd
 that delays the drive node's rising edge more at higher vdd, to offset the gate drivers' shorter
-delays there. The drive phase then moves by at most 0.16 C-equivalent from 1.08 to 1.32 V, and
-the rail dips 36 to 55 mV at each rising edge and settles within 2 mV in 81 to 116 ns. The bridge
+delays there. On the schematic the drive phase then moved by at most 0.16 C-equivalent from 1.08
+to 1.32 V; on the drawn bridge it moves by up to 0.40 C at ss (the row drive_supply, pending),
+because the regulator's tail and output sources lose their saturation at 1.08 V and the drawn
+bridge's regulator loop rings more. The rail dips 34 to 52 mV at each rising edge. The bridge
 current then follows the replica's ratio to the bridge resistor and not the supply or the resistor
 corner. The rail is 0.54 V at -40 C and 0.70 V at 125 C (tt), and the fundamental of the bridge
 current falls from 13.8 to 10.8 uA peak-to-peak over that range, which offsets part of the rise of
@@ -118,17 +120,17 @@ by 1.65 times from -40 to 125 C (3100 ppm/K at 27 C), rppd by 1.03 times (180 pp
 would give a seventeenth of the sensitivity. rsil needs 71 um of 0.5 um track a kilohm against
 1.9 um for rppd, so the two bridge resistors (48 kOhm) take about 3,400 um of track.
 
-Capacitors. C_s is eight cap_cmim units of 20.48 um square and C_p four (about 5.16 and 2.58 pF),
-drawn in common centroid inside a ring of dummies, with R_p 32 kOhm and R_s 16.1 kOhm. The values
-centre the density window at 2 MHz over the corners in the schematic, with the buffer's input of
-0.08 to 0.45 kOhm over a period. They were 5.25 and 2.63 pF before the driver was re-sized, whose
-delay moved the bridge phase. Extraction of the drawn bridge adds 166 fF from x to ground (6.4 %
-of C_p, mostly the bottom plates of C_s and their straps), 48 fF across C_s and 47 fF on xs, and
-the contacts of the unit resistor segments add about 2.5 %, so the drawn bridge sits 0.07 to 0.12
-higher in ln(RC). Its worst window margin is then 0.007 (ss, 125 C) against 0.108 in the schematic.
-Units of 19.76 um (4.81 and 2.40 pF) bring the binding margins back to 0.077 (ss) and 0.080 (ff)
-in a simulation of that drawing; they are not adopted yet, and the channel still simulates the
-schematic bridge (bridge bench of each view, ``signoff sim`` with and without ``--schematic``).
+Capacitors. C_s is eight cap_cmim units of 19.76 um square and C_p four (4.81 and 2.40 pF by the
+schematic's own figures), drawn in common centroid inside a ring of dummies, with R_p 32 kOhm and
+R_s 16.1 kOhm. On the schematic the density window was centred at 2 MHz over the corners by 5.16
+and 2.58 pF (units of 20.48 um), with the buffer's input of 0.08 to 0.45 kOhm over a period; they
+were 5.25 and 2.63 pF before the driver was re-sized, whose delay moved the bridge phase.
+Extraction of the drawn bridge adds 166 fF from x to ground (6.4 % of C_p, mostly the bottom plates
+of C_s and their straps), 48 fF across C_s and 47 fF on xs, and the contacts of the unit resistor
+segments add about 2.5 %, so the drawn bridge with the schematic's capacitors sat 0.07 to 0.12
+higher in ln(RC), and its worst window margin fell from 0.108 (schematic) to 0.007 (ss, 125 C).
+With units of 19.76 um the drawn bridge's binding margins are 0.075 (ss, 125 C) and 0.081 (ff,
+-40 C), and 0.28 at tt (``bridge`` bench on the drawn bridge at each corner).
 
 Figures
 -------

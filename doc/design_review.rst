@@ -171,11 +171,16 @@ cut's netlists and worked cases by calculation.
      - The NMOS half of the pull-up, whose drive was vdd less the rail, is gone; the PMOS
        pull-up's well is on the rail; a series rppd in the pull-down of the gate driver makes the
        rising edge of the drive node later at higher vdd and offsets the gate drivers' shorter
-       delays; the output stage sources 80 uA into a 6.2 pF reservoir. The drive phase now moves
-       by at most 0.159 C over supply and spreads by 0.149 to 0.152 C (3 sigma, 10 samples)
-       after a line through -40 and 125 C.
-     - ``bridge`` bench (``drive_supply_c``, row ``drive_supply``); ``drive`` bench with 10
-       samples (row ``drive_spread``); see the note on the drive phase over supply
+       delays; the output stage sources 80 uA into a 6.2 pF reservoir. On the schematic the drive
+       phase moved by at most 0.154 C over supply. On the drawn bridge it moves by 0.198, 0.398
+       and 0.159 C (tt, ss, ff): at 1.08 V the regulator's tail and output sources are at the
+       edge of saturation and the drawn bridge's regulator loop has less margin, so the rail's
+       recovery follows the supply. Six attempts on the drawn netlist did not meet 0.2 C at every
+       corner; the row stands in the pending list. The spread over mismatch is 0.12 to 0.14 C
+       (3 sigma, 10 samples, drawn bridge) after a line through -40 and 125 C.
+     - ``bridge`` bench (``drive_supply_c``, row ``drive_supply``, pending on the drawn
+       bridge); ``drive`` bench with 10 samples (row ``drive_spread``); see the note on the
+       drive phase over supply
    * - CR2
      - The buffer's gain-boost loop is a feedback amplifier whose stability was shown nowhere.
        Measured, its margin was 38 degrees at tt and -40 C.

@@ -351,6 +351,9 @@ def phase_margin(frequencies, loop_gain):
     log_frequency = np.log(frequencies)
     unity = math.exp(log_frequency[i] + fraction * (log_frequency[i + 1] - log_frequency[i]))
     margin = 180 + phase[i] + fraction * (phase[i + 1] - phase[i])
+    # a phase that the unwrapping carried past +-180 is the same angle: the margin lies in
+    # (-180, 180], so a loop whose phase reached +170 degrees reads -10, not 350
+    margin = 180 - (180 - margin) % 360
     return float(margin), unity
 
 

@@ -2,15 +2,15 @@
 
 Magic writes every finger and every resistor unit as a device of its own. In the channel run the
 ring sets the time step, and every PSP or r3_cmc instance is evaluated at every step, so the drawn
-bridge (98 MOS fingers, 93 rsil units) costs about 3.7 times the schematic bridge a run. This
+bridge (98 MOS fingers, 93 rsil units) costs about 2.6 times the schematic bridge a run. This
 module rewrites one subcircuit with the same nets at its ports:
 
 - a device whose terminals all sit on one net (a dummy) carries no current and is dropped;
 - a floating net (only capacitors, and the 1e15 ohm resistor to ground that keeps it defined) is
   eliminated exactly: its capacitors C_k1 .. C_kn become C_ki C_kj / sum C_k between each pair of
   its neighbours, as Gaussian elimination of the capacitance matrix gives;
-- identical parallel MOS fingers (one model, the same nets in the same order, the same sizes and
-  junctions) become one instance with m;
+- parallel MOS fingers of one model and size become one instance with m and the fingers' mean
+  junctions on each net;
 - parallel cap_cmim units of one size become one instance with m;
 - a chain of series resistor units of one model, w and l, whose inner nodes touch nothing but
   capacitors, becomes one unit. Each unit has two contact ends, so the merged unit is longer by
@@ -79,24 +79,36 @@ def _format(number):
     return f"{number:.6g}"
 
 
+JUNCTIONS = ("ad", "as", "pd", "ps")
+
+
 def _merge_mos(devices):
-    # identical fingers in the same orientation become one instance with m, which the kit's MOS
-    # subcircuit passes to PSP as its multiplier: exact. (One device with ng and the summed
-    # junctions is not: PSP then counts its gate-edge junctions otherwise, and the drawn driver
-    # moved the bridge's phase by 0.004 degrees.)
+    # parallel fingers of one size become one instance with m, which the kit's MOS subcircuit
+    # passes to PSP as its multiplier, each with the fingers' mean junction on each net: the
+    # junctions are linear in area and perimeter, so the sums are kept and the merge is exact.
+    # (One device with ng and the summed junctions is not: PSP then counts its gate-edge
+    # junctions otherwise, and the drawn driver moved the bridge's phase by 0.004 degrees.)
     groups = collections.OrderedDict()
     for device in devices:
         if "m" in device.params and value(device.params["m"]) != 1:
             raise ValueError(f"{device.name} has m={device.params['m']}, which the merge does not take")
-        extra = tuple(sorted((name, text) for name, text in device.params.items() if name != "m"))
-        groups.setdefault((device.model, tuple(device.nodes), extra), []).append(device)
-    lines = []
-    for number, ((model, nodes, extra), fingers) in enumerate(groups.items()):
-        drain, gate, source, _ = nodes
+        drain, gate, source, bulk = device.nodes
         if drain == source:
-            raise ValueError(f"{fingers[0].name} has its drain on its source")
-        parameters = " ".join(f"{name}={text}" for name, text in extra)
-        lines.append(f"XMR{number} {' '.join(nodes)} {model} {parameters} m={len(fingers)}")
+            raise ValueError(f"{device.name} has its drain on its source")
+        rest = tuple(sorted((name, text) for name, text in device.params.items() if name not in JUNCTIONS + ("m",)))
+        groups.setdefault((device.model, gate, bulk, frozenset((drain, source)), rest), []).append(device)
+    lines = []
+    for number, ((model, gate, bulk, _, rest), fingers) in enumerate(groups.items()):
+        drain, source = fingers[0].nodes[0], fingers[0].nodes[2]
+        junction = collections.defaultdict(float)
+        for finger in fingers:
+            for net, area, perimeter in ((finger.nodes[0], "ad", "pd"), (finger.nodes[2], "as", "ps")):
+                junction[(net, "a")] += value(finger.params[area]) / len(fingers)
+                junction[(net, "p")] += value(finger.params[perimeter]) / len(fingers)
+        parameters = " ".join(f"{name}={text}" for name, text in rest)
+        lines.append(f"XMR{number} {drain} {gate} {source} {bulk} {model} {parameters} "
+                     f"ad={_format(junction[(drain, 'a')])} as={_format(junction[(source, 'a')])} "
+                     f"pd={_format(junction[(drain, 'p')])} ps={_format(junction[(source, 'p')])} m={len(fingers)}")
     return lines
 
 

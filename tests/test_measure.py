@@ -400,6 +400,16 @@ def test_phase_margin_negative_after_unwrap():
     assert result[1] == pytest.approx(unity, rel=5e-3)
 
 
+def test_phase_margin_of_a_phase_that_climbs_past_180_is_negative():
+    # magnitude 10 at 1 Hz falling a decade a decade, phase climbing 85 degrees a decade: +170
+    # at unity (100 Hz) is 10 degrees short of -180 the other way round, not a margin of 350
+    f = np.logspace(0, 4, 401)
+    gain = (10 / (f / 10)) * np.exp(1j * np.radians(85 * np.log10(f)))
+    result = phase_margin(f, gain)
+    assert result[0] == pytest.approx(-10, abs=0.2)
+    assert result[1] == pytest.approx(100, rel=5e-3)
+
+
 @pytest.mark.parametrize(
     "case",
     ["below-unity", "never-crosses", "inverted", "ragged", "nan", "frequency-order", "missing"],

@@ -35,15 +35,26 @@ def capacitors(text):
     return found
 
 
-def test_identical_fingers_become_one_instance_with_m():
+def test_fingers_become_one_instance_with_m_and_their_mean_junctions():
     text, counts = reduce.reduce_subcircuit(FLAT, "cell", MODELS)
     mos = [line for line in text.splitlines() if "sg13_lv_nmos" in line]
-    assert len(mos) == 2
-    assert mos[0].startswith("XMR0 a g vss vss sg13_lv_nmos") and mos[0].endswith("m=2")
-    assert "ad=0.38p" in mos[0] and "as=0.68p" in mos[0]
-    # the finger the other way round keeps its own junctions
-    assert mos[1].startswith("XMR1 vss g a vss") and mos[1].endswith("m=1") and "ad=0.68p" in mos[1]
-    assert counts["MOS fingers"] == 3 and counts["MOS devices"] == 2
+    assert len(mos) == 1
+    fields = dict(field.split("=") for field in mos[0].split() if "=" in field)
+    assert mos[0].startswith("XMR0 a g vss vss sg13_lv_nmos") and fields["m"] == "3"
+    # on net a: 0.38 + 0.38 + 0.38 pm2 (the third finger has its source there), on vss 0.68 each
+    assert reduce.value(fields["ad"]) == pytest.approx(0.38e-12)
+    assert reduce.value(fields["as"]) == pytest.approx(0.68e-12)
+    assert reduce.value(fields["pd"]) == pytest.approx(2.38e-6)
+    assert reduce.value(fields["ps"]) == pytest.approx(4.68e-6)
+    assert fields["w"] == "2u" and fields["l"] == "0.13u"
+    assert counts["MOS fingers"] == 3 and counts["MOS devices"] == 1
+
+
+def test_fingers_of_another_length_stay_apart():
+    text, counts = reduce.reduce_subcircuit(FLAT.replace("X2 a g vss vss sg13_lv_nmos w=2u l=0.13u",
+                                                         "X2 a g vss vss sg13_lv_nmos w=2u l=0.26u"), "cell", MODELS)
+    assert counts["MOS devices"] == 2
+    assert any("l=0.26u" in line and line.endswith("m=1") for line in text.splitlines())
 
 
 def test_dummies_go_and_parallel_units_are_counted():

@@ -3,8 +3,8 @@ the reduction bench checks it against the full netlist.
 
 On the schematic the reduction changes nothing that matters (one device a finger group and a
 resistor, no floating nets); on the extracted bridge it turns 98 MOS fingers, 93 rsil units and
-about 1,100 capacitors into 12 devices, 3 resistors and a few hundred capacitors, and a channel
-run then costs what it did on the schematic bridge.
+about 1,140 capacitors into 12 MOS instances, 3 rsil units and about 120 capacitors, and a
+channel run then costs about what it did on the schematic bridge.
 """
 from dataclasses import replace
 

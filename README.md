@@ -20,13 +20,13 @@ periods gives an 11-bit code at 1 kSa/s. The target is 0.3 C rms from -40 to 125
 The channel is built: every analog block as transistors, the conversion loop in SystemVerilog
 running inside the ngspice channel through d_cosim and Verilator, the Python measurements, and the
 benches for the ring, the whole channel, both feedback loops, the buffer's signal path, the drive,
-power, the bridge and the level shifter. The ring, the level shifter and the current buffer are
-drawn in Magic Tcl, pass DRC and LVS in their own configurations, and are simulated from their
-extracted layouts everywhere above them. The Wien bridge is drawn and passes its own
-configuration, but its capacitors must be re-centred for its wiring before the channel takes it,
-so the channel still simulates its schematic. The real-number model,
-the supply bench, the logic bench and the flow are not built. `signoff/pending` lists everything
-that is open, with its reason.
+power, the bridge and the level shifter. The Wien bridge, the ring, the level shifter and the
+current buffer are drawn in Magic Tcl, pass DRC and LVS in their own configurations, and are
+simulated from their extracted layouts everywhere above them; only the trim DAC is simulated from
+its schematic. The transient benches take the extracted bridge with its fingers and resistor units
+merged (`gwatsense/reduce.py`), which the reduction bench checks against the extraction as it is.
+The real-number model, the supply bench, the logic bench and the flow are not built.
+`signoff/pending` lists everything that is open, with its reason.
 
 ## Results
 
@@ -136,21 +136,34 @@ row.
 
 ### Mismatch
 
-Ten samples at each corner (`signoff sim signoff/gwatsense.toml BENCH --corner NAME --samples 10`):
+Ten samples at each corner (`signoff sim signoff/gwatsense.toml BENCH --corner NAME --samples 10`).
+The drawn cells' spreads come from runs in the working tree that became commit cd9c1bb; the tt
+drive samples ran the drive bench's transients on the extraction as it is, ss and ff on its
+reduction, as CI now does.
 
 | figure | tt | ss | ff | cells |
 |---|---|---|---|---|
-| drive phase at 27 C after a line through -40 and 125 C, 3 sigma (C) | 0.15 | 0.15 | 0.15 | schematic bridge and buffer (`drive` bench; the row drive_spread runs it at tt in CI) |
-| rail at -40 C, 1 sigma (mV) | 3.5 | 3.7 | 3.3 | the same |
+| drive phase at 27 C after a line through -40 and 125 C, 3 sigma (C) | 0.13 | 0.12 | 0.14 | drawn bridge and buffer (`drive` bench; the row drive_spread runs it at tt in CI) |
+| bridge phase with the buffer as its load (.ac, 2 MHz) at 27 C after the same line, 3 sigma (C) | 0.024 | 0.030 | 0.035 | the same |
+| buffer's own phase (.ac, 2 MHz) at 27 C after the same line, 3 sigma (C) | 0.016 | 0.005 | 0.025 | the same |
+| buffer's current gain at 27 C, mean and 3 sigma | 0.967, 0.006 | 0.966, 0.006 | 0.965, 0.007 | the same |
+| rail at -40 C, 1 sigma (mV) | 3.4 | 3.9 | 3.7 | the same |
+| trim error, steps of the trim DAC | -0.46 to +0.46 | | | drawn ring, buffer and bridge, DAC from its schematic (`cco` bench) |
+| worst DNL of the trim DAC near the trim (LSB) | 0.01 to 0.09 | | | the same |
+| CCO swing over the bridge's current range (MHz) | 497 to 522 | | | the same |
 | trim error, steps of the trim DAC | -0.46 to +0.42 | -0.21 to +0.44 | -0.48 to +0.50 | schematic ring and buffer before the ring was widened, DAC as now (`cco` bench) |
 | worst DNL of the trim DAC near the trim (LSB) | 0.03 to 0.17 | 0.02 to 0.11 | 0.02 to 0.09 | the same |
 | level shifter duty at the ring's top frequency (%) | 44.3 to 50.9 | 45.9 to 55.6 | 42.0 to 47.9 | schematic shifter with the larger mirror (`level_shifter` bench) |
 | drawn level shifter duty at 1.2 GHz (%) | 45.7 to 52.6 | 46.6 to 62.0 | 43.1 to 48.0 | extracted (`shifter_block` of its own configuration) |
 
-The trim landed within half a step of 500 MHz in every sample. At ss one sample of the drawn level
+The trim landed within half a step of 500 MHz in every sample. Against the two-point limit of
++-1.0 C, the largest spread of any block alone is the drive phase's 0.14 C (3 sigma), so no block
+needed mending for mismatch; the bridge's arms and the buffer add a fifth of that. The phase's
+line residual itself (about 1.2 C for the drive, -8 to -10 C for the bridge's admittance) is the
+same in every sample and belongs to the model's master curve. At ss one sample of the drawn level
 shifter reached 62.0 % at 1.2 GHz, a frequency that the ring does not reach at ss (723 MHz); the
-row clock_duty_mismatch judges the spread at tt. The buffer's phase and gain over mismatch, and the
-cco and level-shifter spreads on the cells as now drawn, have not been run yet.
+row clock_duty_mismatch judges the spread at tt. The cco spreads on the final cells were run at
+tt only (283 CPU seconds a sample), and the drawn level shifter's within its own configuration.
 
 
 ## Drawn core
@@ -166,14 +179,24 @@ row on that cell, and the main configuration simulates the extracted cell in its
 | cco | 33.6 | five identical columns, one inverter each, the return wire in metal2 | ring_frequency |
 | level_shifter | 328.7 | input pair with a shared tail and dummy poly at both ends; mirror in ABBA, two fingers each; bias filter in four segments | clock_duty |
 | current_buffer | 4537 | master and bias mirrors, fold source and its replica in common centroid, dummy poly on every island | input_impedance |
-| wien_bridge | 53835 | R_s, R_p and the replica's rsil in one array of 93 units of 0.5 by 49.96 um, interdigitated with a dummy at each end; C_s and C_p in 8 and 4 units of 20.48 um in common centroid inside 18 dummies; input pair 8 9 9 8 8 9 9 8, mirror 11 10 10 11; rail taps D A B B A D | drive_rail |
+| wien_bridge | 52108 | R_s, R_p and the replica's rsil in one array of 93 units of 0.5 by 49.96 um, interdigitated with a dummy at each end; C_s and C_p in 8 and 4 units of 19.76 um in common centroid inside 18 dummies; input pair 8 9 9 8 8 9 9 8, mirror 11 10 10 11; rail taps D A B B A D | drive_rail |
 
-The drawn bridge sits 0.07 to 0.12 higher in ln(RC) than its schematic (166 fF from x to vss,
+The drawn bridge sat 0.07 to 0.12 higher in ln(RC) than its schematic (166 fF from x to vss,
 48 fF across C_s, 47 fF on xs, and about 2.5 % more resistance from the unit segments' contacts),
-which leaves the density window's margin at ss and 125 C at 0.007. A unit of 19.76 um (C_s
-4.81 pF, C_p 2.40 pF) was simulated to bring the binding margins back to 0.077 (ss) and 0.080
-(ff); it is not adopted yet. The regulator's phase margin on the drawn bridge is 51.4, 52.4 and
-50.5 degrees (tt, ss, ff) against 60.3, 61.4 and 59.4 on the schematic.
+which left the density window's margin at ss and 125 C at 0.007 with units of 20.48 um. C_s and
+C_p are now 8 and 4 units of 19.76 um (4.81 and 2.40 pF), which brings the binding margins back to
+0.075 (ss, 125 C) and 0.081 (ff, -40 C) on the drawn bridge. The regulator's phase margin on the
+drawn bridge is about 51 degrees against 60 on the schematic, and the drive phase moves more over
+supply there (the row drive_supply, pending).
+
+In a transient the drawn bridge cost 2.6 times the schematic's CPU a time point (98 MOS fingers and
+93 rsil units, each evaluated at every step of the ring), so the transient benches simulate it
+reduced by `gwatsense/reduce.py`: dummies and floating nets out, fingers merged with `m`,
+and each rsil chain merged into one unit with its contact ends and with its joints' capacitance
+moved to the ends to first order. The reduction bench compares the bridge with the buffer as its
+load, reduced and as extracted, at -40 and 125 C in one .ac sweep, and the row reduction_error
+holds the difference to 0.15 C of the bridge's slope (figures in Results). The .ac loop gains and
+the drive bench's .ac sweeps take the extraction as it is.
 
 The pictures in `doc/plots/layout_*.png` are made from the built GDS by `make plots`
 (`layout/plot.py`). A planted fault in the ring's layout (`tests/faults/cco_return_via.patch`, the

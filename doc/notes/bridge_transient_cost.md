@@ -21,7 +21,7 @@ instance through OSDI with its own thermal node, cost about 1.8 seconds each ove
 
 The transient benches (bridge, channel, cco, power, buffer_signal, the drive bench's transients and
 the regulator loop's load current) simulate the bridge reduced by `gwatsense/reduce.py`: dummies dropped, floating nets
-eliminated exactly, identical fingers merged with `m` (exact), and each chain of rsil units merged
+eliminated exactly, the fingers of each device merged with `m` and their mean junctions (exact), and each chain of rsil units merged
 into one unit whose length keeps the units' contact ends, with the joints' capacitors and the units'
 own body capacitance moved to the chain's ends to first order in omega R C. The 1.4 us run then
 took 44 CPU seconds. The loop gains and the drive bench's .ac sweeps keep the netlist as extracted.
@@ -38,6 +38,7 @@ most 0.15 C with the bridge's own slope.
 | attempt | result |
 |---|---|
 | one device per finger group with ng and the summed junctions | PSP counts the gate-edge junctions of a multi-finger device otherwise; the bridge's phase moved by 0.004 degrees |
+| identical fingers only merged with m (40 instances, edge fingers and each orientation apart) | exact, but a channel run cost 29 % more than on the schematic bridge (CI job on commit cd9c1bb: 476 to 508 CPU seconds a run at tt and ss, 33 minutes in all); with the fingers' mean junctions on each net, 12 instances, as exact, cost the schematic's |
 | inner capacitors split to the chain's ends by position only | the coupling between the ends that a distributed line has (-C/6 for a uniform one) is lost: 1.2 degrees at 125 C |
 | the same with each chain in 4, 8 or 12 merged pieces | 0.065, 0.011 and 0.0015 degrees, but 61 and 83 s for the 1.4 us run at 8 and 12 |
 | the first-order coupling with each chain in two pieces | a negative capacitor at an inner joint, where the model's own capacitance sits behind the contact resistance: ngspice stopped with a time step too small at 13 ps |
