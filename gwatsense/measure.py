@@ -177,11 +177,13 @@ def _closest(values, candidates, target, top):
     return best, values[best]
 
 
-def trim_interpolate(measure, target, bits=6, falling=True, rounds=4):
+def trim_interpolate(measure, target, bits=6, falling=True, rounds=4, spread=2):
     # measure(codes) returns one value a code and may run them side by side; a nearly linear
-    # DAC lands within a code or two of the target after one interpolation
+    # DAC lands within a code or two of the target after one interpolation, and the codes within
+    # spread of the guess are measured together
     target = _number("target", target)
     bits = _integer("bits", bits, 1)
+    spread = _integer("spread", spread, 1)
     top = 2**bits - 1
     values = {}
 
@@ -214,16 +216,14 @@ def trim_interpolate(measure, target, bits=6, falling=True, rounds=4):
             add([end])
             continue
 
+        # the values are checked monotonic, so the closest code is one of an adjacent pair
         if high == low + 1:
-            best = min((low, high), key=lambda c: abs(values[c] - target))
-            neighbours = [c for c in (best - 1, best, best + 1) if 0 <= c <= top]
-            add(neighbours)
-            return _closest(values, neighbours, target, top)
+            return _closest(values, (low, high), target, top)
 
         slope = (values[high] - values[low]) / (high - low)
         guess = int(round(low + (target - values[low]) / slope))
         guess = min(max(guess, low + 1), high - 1)
-        add(range(guess - 2, guess + 3))
+        add(range(guess - spread, guess + spread + 1))
     raise ValueError(f"trim did not settle in {rounds} rounds ({sorted(values.items())})")
 
 

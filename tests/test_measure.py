@@ -483,6 +483,18 @@ def test_trim_interpolate_finds_the_closest_code(falling, target):
     assert sum(len(batch) for batch in calls) <= 8
 
 
+@pytest.mark.parametrize("target", [455e6, 500e6, 621e6])
+def test_trim_interpolate_with_a_spread_of_one_still_finds_the_closest_code(target):
+    def curve(code):
+        return 800e6 - 9e6 * code - 0.02e6 * code**2
+    calls = []
+    code, value = trim_interpolate(_batch(curve, calls), target, spread=1)
+    assert code == min(range(64), key=lambda c: abs(curve(c) - target))
+    assert all(len(batch) <= 3 for batch in calls)
+    with pytest.raises(ValueError, match="spread"):
+        trim_interpolate(_batch(curve, []), target, spread=0)
+
+
 def test_trim_interpolate_direction_matters():
     def curve(code):
         return 800e6 - 9e6 * code

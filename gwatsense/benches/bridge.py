@@ -190,6 +190,7 @@ def drive_figures(corner, jobs, figures):
 
 def main():
     corner = common.corner_from_environment()
+    common.lower_priority()
     # the drawn bridge's fingers and units merged (gwatsense.reduce; checked by the reduction bench)
     corner, _ = reduced.reduced_corner(corner)
     jobs = {}

@@ -26,6 +26,7 @@ def loop_gain(corner, temp, code):
 
 def main():
     corner = common.corner_from_environment()
+    common.lower_priority()
     cell = common.open_loop(corner.netlist.read_text(), "current_buffer", "vcg")
     jobs = {temp: (corner.folder / f"t{temp:g}_loop", "buffer gain-boost loop gain",
                    loop_gain(corner, temp, MID_CODE), {"loop_cell.sp": cell}) for temp in TEMPS}

@@ -53,6 +53,7 @@ wrdata curve.txt v(clk)
 
 def main():
     corner = common.corner_from_environment()
+    common.lower_priority()
     # the drawn bridge's fingers and units merged (gwatsense.reduce; checked by the reduction bench)
     corner, _ = reduced.reduced_corner(corner)
     found = ring.trim(corner)

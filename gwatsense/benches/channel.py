@@ -94,7 +94,8 @@ def trim(corner):
         common.run_all(jobs)
         return [centre_frequency(jobs[code][0], corner.vdd) for code in codes]
 
-    return measure.trim_interpolate(probe, TRIM_TARGET, bits=6, falling=True)
+    # a probe costs about 3.5 CPU minutes, so the codes within one of the guess go together
+    return measure.trim_interpolate(probe, TRIM_TARGET, bits=6, falling=True, spread=1)
 
 
 def run_deck(corner, temp, code, periods):

@@ -46,6 +46,13 @@ def corner_from_environment():
     return corner
 
 
+def lower_priority():
+    # benches off the channel's path run at a lower priority, so the channel's trim rounds, which
+    # follow one another, are not held up when signoff runs every bench side by side; the
+    # figures do not change, and each ngspice run inherits the priority
+    os.nice(10)
+
+
 def spiceinit():
     kit = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice"
     lines = [f"setcs sourcepath = ( $sourcepath {kit / 'models'} )"]

@@ -45,6 +45,7 @@ def admittance_at(folder, frequency):
 
 def main():
     corner = common.corner_from_environment()
+    common.lower_priority()
     # the transients on the reduced bridge (gwatsense.reduce: the kit scales a merged group's
     # threshold mismatch by 1/sqrt(m), as for the mean of its fingers), the .ac sweeps on the
     # netlist as it is

@@ -23,6 +23,7 @@ def average_power(t, current, drive, vdd, periods):
 
 def main():
     corner = common.corner_from_environment()
+    common.lower_priority()
     # the drawn bridge's fingers and units merged (gwatsense.reduce; checked by the reduction bench)
     corner, _ = reduced.reduced_corner(corner)
     found = ring.trim(corner)

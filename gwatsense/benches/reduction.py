@@ -27,6 +27,7 @@ def check(corner, small):
 
 def main():
     corner = common.corner_from_environment()
+    common.lower_priority()
     small, counts = reduced.reduced_corner(corner)
     figures = {f"reduction.{name.replace(' ', '_')}": count for name, count in sorted(counts.items())}
     figures.update(check(corner, small))
