@@ -5,7 +5,7 @@ gwatsense converts the temperature of a silicided poly (rsil) resistor into a bi
 11-bit code at 1 kSa/s. It is one channel of a bank that sits beside the hot spots of a processor
 and accelerator SoC. The bank supplies the 2 MHz drive, the two phase references and the bias
 current. Each figure on this page names its view: the schematic, or the extracted layout of the drawn
-cells (the ring and the level shifter so far), simulated in ngspice.
+cells (the bridge, the current buffer, the ring and the level shifter), simulated in ngspice.
 
 Operation
 ---------
@@ -105,15 +105,17 @@ to 1.32 V; on the drawn bridge it moves by up to 0.40 C at ss (the row drive_sup
 because the regulator's tail and output sources lose their saturation at 1.08 V and the drawn
 bridge's regulator loop rings more. The rail dips 34 to 52 mV at each rising edge. The bridge
 current then follows the replica's ratio to the bridge resistor and not the supply or the resistor
-corner. The rail is 0.54 V at -40 C and 0.70 V at 125 C (tt), and the fundamental of the bridge
-current falls from 13.8 to 10.8 uA peak-to-peak over that range, which offsets part of the rise of
-the ring's gain when hot.
+corner. The rail is 0.56 V at -40 C and 0.72 V at 125 C (tt, drawn bridge), and the fundamental
+of the bridge current falls from 13.2 to 10.4 uA peak-to-peak over that range, which offsets part
+of the rise of the ring's gain when hot.
 
 Bridge arms. The arms are unequal, R_s/R_p = C_p/C_s = 0.5, which lowers the slope of the bridge
 phase to about 0.5 rad per unit of ln(RC). The density window, computed with the odd harmonics to
-the ninth, is then 1.11 to 1.15 in ln(RC), enough for the temperature range (0.50) and the kit's RC
-corners (0.48) with at least 0.077 to spare at each end (bridge bench at the three corners). The
-equal-arm bridge's window cannot hold both, and a ratio of 0.6 gave only 1.04 here.
+the ninth, is then 1.02 to 1.10 in ln(RC) on the drawn bridge as swept in frequency (1.07 to 1.14
+on the schematic), which reads 0.04 to 0.05 narrower than at a fixed 2 MHz because of the driver's
+delay. That holds the temperature range (0.50) and the kit's RC corners (0.48) with at least 0.075
+to spare at each end (bridge bench at the three corners). The equal-arm bridge's window cannot hold
+both, and a ratio of 0.6 gave only 1.04 here.
 
 Resistor. rsil was chosen over rppd for its temperature coefficient. Simulated at tt, rsil changes
 by 1.65 times from -40 to 125 C (3100 ppm/K at 27 C), rppd by 1.03 times (180 ppm/K), so rppd
@@ -136,11 +138,11 @@ Figures
 -------
 
 The figures below come from the CI job's ``signoff run`` of every configuration, on a clean clone
-of commit ff1345c, except the trim step and DNL and the ss and ff drive spread, which come from
-``signoff sim`` runs of the same benches. The ring, the level shifter and the buffer are simulated
-from their extracted layouts, the bridge and the trim DAC from their schematics, and the rows of
-the drawn cells' own configurations from the cells alone. The README carries the full tables by
-corner, the crossings and the mismatch spreads.
+of commit c1f829f, except the ss and ff drive spread, which come from ``signoff sim`` runs of the
+same bench in the working tree that became commit cd9c1bb. The bridge, the ring, the level shifter
+and the buffer are simulated from their extracted layouts (the bridge reduced in transients), the
+trim DAC from its schematic, and the rows of the drawn cells' own configurations from the cells
+alone. The README carries the full tables by corner, the crossings and the mismatch spreads.
 
 .. list-table::
    :header-rows: 1
@@ -150,53 +152,53 @@ corner, the crossings and the mismatch spreads.
      - ss
      - ff
    * - CCO swing over the bridge's current range (MHz)
-     - 520
-     - 508
-     - 528
+     - 510
+     - 500
+     - 515
    * - CCO nonlinearity (% of the swing)
      - 2.1
      - 1.8
-     - 2.8
+     - 2.7
    * - highest CCO frequency, dither on (MHz)
-     - 761
-     - 724
+     - 759
+     - 725
      - 866
    * - trim code for 500 MHz at 27 C, from the bitstream pin
      - 39
      - 26
      - 51
    * - trim step (MHz), worst DNL (LSB)
-     - 5.3, 0.009
-     - 4.6, 0.010
+     - 5.3, 0.007
+     - 4.6, 0.013
      - 6.3, 0.010
    * - loop density at -40 / 125 C (from the counts of 8 periods)
-     - 0.34 / 0.75
-     - 0.53 / 0.95
-     - 0.09 / 0.53
+     - 0.35 / 0.77
+     - 0.54 / 0.96
+     - 0.12 / 0.58
    * - peak counter excursion from 64, -40 / 125 C (counts)
-     - 36 / 26
-     - 23 / 36
-     - 52 / 23
+     - 34 / 32
+     - 21 / 37
+     - 48 / 26
    * - regulator phase margin, worst of -40 and 125 C (degrees)
-     - 60.3
-     - 61.4
-     - 59.4
+     - 51.2
+     - 52.3
+     - 50.3
    * - buffer gain-boost phase margin, worst of -40 and 125 C (degrees)
-     - 63.4
-     - 64.4
-     - 62.1
-   * - drive phase move from 1.08 to 1.32 V (C-equivalent)
-     - 0.088
-     - 0.154
-     - 0.154
+     - 71.7
+     - 72.8
+     - 70.3
+   * - drive phase move from 1.08 to 1.32 V (C-equivalent; at most 0.2 wanted)
+     - 0.195
+     - 0.399
+     - 0.157
    * - drive phase spread after a line through -40 and 125 C, 3 sigma of 10 samples (C)
+     - 0.15
      - 0.13
      - 0.15
-     - 0.15
-   * - density window in ln(RC), worst margin, schematic bridge
-     - 0.312
-     - 0.118
-     - 0.068
+   * - density window in ln(RC), worst margin
+     - 0.277
+     - 0.075
+     - 0.081
    * - analog power at 27 C (mW)
      - 0.247
      - 
@@ -209,14 +211,17 @@ corner, the crossings and the mismatch spreads.
      - 49.2
      - 55.0
      - 45.3
-   * - drive rail, drawn bridge (V)
+   * - drive rail, drawn bridge alone (V)
      - 0.619
      - 0.615
      - 0.634
+   * - bridge's phase, reduced for transients against as extracted (C-equivalent)
+     - 0.068
+     - 0.090
+     - 0.051
 
 The loop densities are start-up figures of 8 periods after the release, taken where the counts a
 period under the early and the late reference balance.
 
-Not yet known: the resolution, the inaccuracy after trim, the supply sensitivity, the logic power
-and every figure of the drawn bridge. They wait for the model, the supply bench, the flow and the
-bridge's layout.
+Not yet known: the resolution, the inaccuracy after trim, the supply sensitivity and the logic
+power. They wait for the model, the supply bench and the flow.

@@ -33,26 +33,25 @@ The real-number model, the supply bench, the logic bench and the flow are not bu
 The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C, resistors and capacitors wcs) and ff (1.32 V,
 125 C, bcs). The channel, the loops, the bridge, the drive and the buffer's signal bench set their
 own temperatures (-40 and 125 C, and 27 C where named) and take process and supply from the
-corner. The view of every figure is the ring, the level shifter and the buffer extracted from their
-layouts, with the bridge and the trim DAC from their schematics, except where a row says
-otherwise. The rows' figures come from the CI job's `signoff run` of every configuration in
-`signoff/` on a clean clone of commit ff1345c (drawn cells' rows from their own configurations).
-The detail tables below them come from `signoff sim signoff/gwatsense.toml BENCH --corner NAME`
-runs of commit 7652d76 in a clean clone, where the buffer was still simulated from its schematic
-and the bridge still had its single capacitors.
+corner. The view of every figure is the bridge, the ring, the level shifter and the buffer
+extracted from their layouts, with the trim DAC from its schematic; the transient benches take the
+extracted bridge reduced (see Drawn core). The rows' figures and the detail tables come from the
+CI job's `signoff run` of every configuration in `signoff/` on a clean clone of commit c1f829f
+(drawn cells' rows from their own configurations), except where a table names other runs.
 
 | row | limit | tt | ss | ff | verdict |
 |---|---|---|---|---|---|
-| cco_swing, cco.swing_mhz | at least 400 MHz | 519.5 | 507.9 | 528.4 | met |
-| cco_nonlinearity, cco.nonlinearity_pct | at most 8 % | 2.12 | 1.82 | 2.76 | met |
-| cco_highest, cco.fmax_mhz | at most 1200 MHz | 760.6 | 723.9 | 866.4 | met |
-| cco_swing_slow_hot (own row), cco.swing_mhz at ss and 125 C | at least 400 MHz | | 369.3 | | missed; pending |
+| cco_swing, cco.swing_mhz | at least 400 MHz | 509.5 | 499.8 | 515.0 | met |
+| cco_nonlinearity, cco.nonlinearity_pct | at most 8 % | 2.08 | 1.80 | 2.68 | met |
+| cco_highest, cco.fmax_mhz | at most 1200 MHz | 759.1 | 725.4 | 866.4 | met |
+| cco_swing_slow_hot (own row), cco.swing_mhz at ss and 125 C | at least 400 MHz | | 362.2 | | missed; pending |
 | function_typical, channel.density_room | 0.05 to 0.95 | 0.50 | | | met |
 | function_corners, channel.density_rise | at least 0.1 | 0.50 | 0.50 | 0.50 | met |
-| regulator_stability, regulator_loop.phase_margin_deg | at least 45 degrees | 60.3 | 61.4 | 59.4 | met (schematic bridge) |
-| buffer_stability, buffer_loop.phase_margin_deg | at least 45 degrees | 63.4 | 64.4 | 62.1 | met |
-| drive_supply (own row), bridge.drive_supply_c | at most 0.2 C | 0.088 | 0.154 | 0.154 | met (schematic bridge) |
-| drive_spread (own row), drive.residual_c_27, one sigma of 10 samples | at most 0.1 C | 0.044 | 0.050 (sim) | 0.051 (sim) | met (schematic bridge); CI runs it at tt |
+| regulator_stability, regulator_loop.phase_margin_deg | at least 45 degrees | 51.2 | 52.3 | 50.3 | met |
+| buffer_stability, buffer_loop.phase_margin_deg | at least 45 degrees | 71.7 | 72.8 | 70.3 | met |
+| drive_supply (own row), bridge.drive_supply_c | at most 0.2 C | 0.195 | **0.399** | 0.157 | missed at ss; pending |
+| drive_spread (own row), drive.residual_c_27, one sigma of 10 samples | at most 0.1 C | 0.049 | 0.043 (sim) | 0.049 (sim) | met; CI runs it at tt |
+| reduction_error (own row), reduction.error_c | at most 0.15 C | 0.068 | 0.090 | 0.051 | met |
 | ring_frequency (cco), cco_ring.freq_mhz at 11 uA | 300 to 900 MHz | 635.6 | 566.3 | 761.7 | met, extracted ring |
 | clock_duty (level_shifter), shifter_block.duty_pct at 1.2 GHz | 40 to 60 % | 49.2 | 55.0 | 45.3 | met, extracted |
 | clock_duty_mismatch (level_shifter), the same in 10 samples at tt | 40 to 60 % | 45.7 to 52.6 | | | met, extracted |
@@ -62,6 +61,9 @@ and the bridge still had its single capacitors.
 | counter excursion, monotonicity, resolution, inaccuracy, supply sensitivity, model agreement | see the specification | | | | pending: the model and the supply bench are not built |
 | logic bench, reset test, flow rows | see the specification | | | | pending: not built |
 
+The drive_spread figures at ss and ff are `signoff sim ... drive --samples 10` runs in the working
+tree that became commit cd9c1bb (see Mismatch).
+
 Each channel density is a start-up figure: the bits of the 6 periods that follow the release and
 2 discarded periods. The counts a period under each reference, read from the 7-bit counter state at
 every sampling instant, give the density at which the loop balances, which is far steadier.
@@ -69,36 +71,39 @@ every sampling instant, give the density at which the loop balances, which is fa
 | channel figure (`channel` bench, CI) | tt | ss | ff |
 |---|---|---|---|
 | trim code found from the bitstream pin | 39 | 26 | 51 |
-| ring centre at that code (MHz) | 499.7 | 498.4 | 502.8 |
-| counts a period, early / late reference, -40 C | +18.8 / -36.7 | +27.3 / -24.4 | +5.3 / -52.0 |
-| counts a period, early / late reference, 125 C | +35.0 / -11.7 | +39.0 / -2.3 | +28.5 / -25.0 |
-| loop density at -40 / 125 C (27 C at tt: 0.524) | 0.339 / 0.749 | 0.528 / 0.945 | 0.092 / 0.533 |
+| ring centre at that code (MHz) | 499.7 | 498.6 | 502.8 |
+| counts a period, early / late reference, -40 C | +19.5 / -35.7 | +27.0 / -23.4 | +6.3 / -48.0 |
+| counts a period, early / late reference, 125 C | +36.5 / -10.9 | +40.0 / -1.5 | +30.5 / -22.2 |
+| loop density at -40 / 125 C (27 C at tt: 0.551) | 0.354 / 0.771 | 0.536 / 0.964 | 0.115 / 0.579 |
 | start-up bit density (6 periods) at -40 / 125 C | 0.33 / 0.83 | 0.50 / 1.00 | 0.00 / 0.50 |
-| peak excursion from 64 (counts), -40 / 125 C | 36 / 26 | 23 / 36 | 52 / 23 |
-| CPU of one run of 8 periods (s), -40 / 125 C | 350 / 384 (372 at 27 C) | 321 / 329 | 398 / 434 |
+| peak excursion from 64 (counts), -40 / 125 C | 34 / 32 | 21 / 37 | 48 / 26 |
+| CPU of one run of 8 periods (s), -40 / 125 C | 420 / 454 (430 at 27 C) | 398 / 404 | 443 / 473 |
 
-Two cases sit near the ends of the loop's range: ss at 125 C balances at a density of 0.945, and ff
-at -40 C at 0.092, where the first period after the release takes the counter down by 52 counts,
-4 short of the 56 at which it would wrap. The model's rows on excursion and monotonicity will
+Two cases sit near the ends of the loop's range: ss at 125 C balances at a density of 0.964, and ff
+at -40 C at 0.115, where the first period after the release takes the counter down by 48 counts,
+8 short of the 56 at which it would wrap. The model's rows on excursion and monotonicity will
 judge these over RC spread.
 
-| bridge figure (`bridge` bench, schematic bridge) | tt | ss | ff |
+| bridge figure (`bridge` bench, drawn bridge, CI) | tt | ss | ff |
 |---|---|---|---|
-| density window, ln(RC), at -40 / 125 C | 1.097 / 1.134 | 1.112 / 1.141 | 1.071 / 1.116 |
-| margin to the nearer edge, ln(RC) | 0.318 | 0.107 | 0.079 (0.312, 0.118, 0.068 in CI with the unit capacitors) |
-| fundamental of the bridge current, uA peak-to-peak, -40 / 125 C | 13.6 / 10.7 | 13.3 / 10.2 | 13.7 / 11.0 |
-| third harmonic, % of the fundamental, -40 / 125 C | 29.8 / 24.1 | 27.4 / 21.5 | 32.5 / 27.1 |
-| drive rail, V, -40 / 125 C | 0.553 / 0.715 | 0.613 / 0.797 | 0.492 / 0.632 |
-| rail dip at a rising edge, mV, -40 / 125 C | 38 / 50 | 36 / 46 | 41 / 55 |
-| rail settling to 2 mV, ns, -40 / 125 C | 93 / 104 | 81 / 116 | 89 / 116 |
-| driver high-side resistance, % of R_s, -40 / 125 C | 1.43 / 0.65 | 1.19 / 0.56 | 1.76 / 0.78 |
-| bridge slope, degrees of fundamental a kelvin | 0.0886 | 0.0898 | 0.0898 |
+| density window, ln(RC), at -40 / 125 C | 1.052 / 1.088 | 1.071 / 1.097 | 1.023 / 1.067 |
+| margin to the nearer edge, ln(RC) | 0.277 | 0.075 | 0.081 |
+| fundamental of the bridge current, uA peak-to-peak, -40 / 125 C | 13.2 / 10.4 | 12.9 / 9.9 | 13.2 / 10.7 |
+| third harmonic, % of the fundamental, -40 / 125 C | 30.1 / 23.9 | 27.6 / 21.0 | 32.8 / 27.1 |
+| drive rail, V, -40 / 125 C | 0.558 / 0.722 | 0.618 / 0.804 | 0.497 / 0.640 |
+| rail dip at a rising edge, mV, -40 / 125 C | 35 / 48 | 34 / 45 | 37 / 52 |
+| rail settling to 2 mV, ns, -40 / 125 C | 116 / 158 | 125 / 171 | 136 / 182 |
+| driver high-side resistance, % of R_s, -40 / 125 C | 1.36 / 0.63 | 1.14 / 0.55 | 1.66 / 0.75 |
+| drive phase's move from 1.08 to 1.32 V, C, -40 / 125 C | 0.195 / 0.113 | 0.277 / 0.399 | 0.157 / 0.060 |
+| bridge slope, degrees of fundamental a kelvin | 0.0933 | 0.0947 | 0.0942 |
 
-The window is measured by sweeping the drive frequency, so the driver's fixed delay of about
-1.2 ns reads as a phase that grows with frequency and makes the window look 0.04 to 0.05 narrower
-than at a fixed 2 MHz. The margins near 2 MHz move by about 0.002.
+The window is measured by sweeping the drive frequency, so the driver's fixed delay reads as a
+phase that grows with frequency and makes the window look 0.04 to 0.05 narrower than at a fixed
+2 MHz. On the schematic bridge (CI of commit ff1345c, units of 20.48 um) the window was 1.07 to
+1.14 with margins of 0.312, 0.118 and 0.068, the rail settled in 81 to 116 ns and the drive moved
+by at most 0.154 C over supply.
 
-| buffer figure (`buffer_signal` bench, schematic buffer) | tt | ss | ff |
+| buffer figure (`buffer_signal` bench, schematic buffer and bridge, commit 7652d76 in a clean clone) | tt | ss | ff |
 |---|---|---|---|
 | fixed cascode current D, uA, -40 / 125 C | 12.6 / 13.2 | 12.3 / 12.7 | 12.8 / 13.8 |
 | least cascode current over a period, uA, -40 C | 5.72 | 6.09 | 5.40 |
@@ -133,6 +138,24 @@ too. The buffer's least cascode current stays at 4.9 uA or more at every crossin
 works at all three crossings that it was run at. The ring's swing at ff and -40 C (753 MHz) and
 the counter's 53-count start-up excursion at ff, 1.08 V and -40 C bear on the model's excursion
 row.
+
+With the drawn bridge in place, the bridge, reduction, drive and channel benches were run again at
+the crossings that bear on the bridge, with the same command on the working tree of commit c1f829f
+(outside CI; the ss crossing with wcs passives gives the bridge the same figures as the ss
+corner, since the bridge bench sets its own temperatures):
+
+| crossing (drawn core) | density window -40 / 125 C, margin (ln RC) | drive move over supply (C), -40 / 125 C | drive spread (C, 1 sigma) | reduction error (C) | channel trim code, loop density -40 / 125 C, excursion |
+|---|---|---|---|---|---|
+| ss, wcs, 1.08 V, 125 C | 1.071 / 1.097, 0.075 | 0.277 / **0.399** | | 0.090 | |
+| ff, bcs, 1.08 V, 125 C | 1.024 / 1.067, 0.082 | 0.157 / 0.060 | | 0.051 | 50, 0.115 / 0.577, 49 |
+| ss, bcs, 1.08 V, -40 C | 0.970 / 1.064, 0.131 | **2.04** / **0.288** | **1.82** | 0.051 | 26, 0.173 / 0.589, 40 |
+| ff, wcs, 1.32 V, -40 C | 1.077 / 1.098, 0.076 | 0.025 / **0.227** | | 0.089 | 51, 0.532 / 0.963, 48 |
+
+On the drawn bridge the drive phase misses the row drive_supply at three of these crossings (it
+misses it at the ss corner too), and at ss with bcs passives and -40 C it moves by 2.04 C and
+spreads by 1.82 C; both stand in the pending list. The channel works at the three crossings, each
+run of 8 periods taking 423 to 475 CPU seconds, and the reduction stays within 0.09 C of the
+extraction.
 
 ### Mismatch
 
@@ -206,24 +229,34 @@ regulator_stability row, whose margin falls to -12.7 degrees.
 
 ## CPU
 
-The CI job on a clean clone (8 cores) took 25 minutes 52 seconds and 145.6 CPU minutes, of which
-the channel configuration's spec check took 21.2 minutes with every bench and corner side by side.
-Each command bench prints its own CPU, every ngspice run included, as `cpu_total_s`.
+The CI job on a clean clone of commit c1f829f (8 cores) took 23 minutes 1 second and 151.5 CPU
+minutes, of which the channel configuration's spec check took 20.1 minutes with every bench and
+corner side by side. The benches off the channel's path run at a lower priority, so the channel's
+trim rounds, which follow one another, go first. Each command bench prints its own CPU, every
+ngspice run included, as `cpu_total_s`.
 
 | bench (CI) | tt | ss | ff |
 |---|---|---|---|
-| cco (ring trim in 100 ns probes, bridge range, curve) | 252 s | 249 s, and 211 s at 125 C | 250 s |
-| channel (pin trim and every temperature) | 2214 s | 1696 s | 2082 s |
-| one channel run of 8 periods | 350 to 384 s | 321 to 329 s | 398 to 434 s |
-| bridge (window sweep, on-resistance, drive phase at three supplies) | 273 s | 273 s | 237 s |
-| drive, one mismatch sample | 12 s (10 samples) | | |
-| power (ring trim and 4 periods) | 402 s, of which 266 s the run | | |
-| regulator_loop | 11 s | 11 s | 11 s |
-| buffer_loop | 1 s | 1 s | 1 s |
-| own configurations' spec checks (wall) | cco 5 s, level_shifter 7 s, current_buffer 2 s, wien_bridge 146 s | | |
+| cco (ring trim in 100 ns probes, bridge range, curve) | 266 s | 265 s, and 204 s at 125 C | 264 s |
+| channel (pin trim and every temperature) | 2157 s | 1567 s | 2022 s |
+| one channel run of 8 periods, drawn core | 420 to 454 s | 398 to 404 s | 443 to 473 s |
+| bridge (window sweep, on-resistance, drive phase at three supplies) | 267 s | 309 s | 298 s |
+| drive, one mismatch sample | 35 s (10 samples) | | |
+| power (ring trim and 4 periods) | 423 s, of which 286 s the run | | |
+| regulator_loop | 24 s | 22 s | 20 s |
+| buffer_loop | 70 s | 12 s | 12 s |
+| reduction | 6 s | 8 s | 9 s |
+| own configurations' spec checks (wall) | cco 2 s, current_buffer 1 s, level_shifter 3 s, wien_bridge 102 s | | |
 
-`buffer_signal` (about 300 to 440 s a corner on the drawn buffer) and `level_shifter` (about 20 s)
-have no row, so `signoff run` does not run them; `make crossings` takes about two CPU hours.
+The first CI job with the drawn bridge (commit cd9c1bb) took 33 minutes, with channel runs of 431
+to 508 CPU seconds: its reduction merged only identical fingers (40 MOS instances). Merging each
+device's fingers with their mean junctions (12 instances) brought a run back to about what it cost
+on the schematic bridge (321 to 434 s in the CI job of commit ff1345c).
+
+`buffer_signal` (about 300 to 440 s a corner on the drawn buffer and schematic bridge) and
+`level_shifter` (about 20 s on the schematic bridge; longer on the drawn one, which a plain deck
+cannot reduce, and not timed) have no row, so `signoff run` does not run them; `make crossings` takes about two CPU
+hours.
 
 ## Simulation
 
@@ -232,8 +265,8 @@ and PD from w and ng whenever none are given, so every transistor carries its pr
 junctions. An operating point of a lone 2 um NMOS, printed with ngspice's `show`, reads
 AS = AD = 0.68 pm2 and PS = PD = 4.68 um. A drawn cell is simulated from Magic's extraction of
 its layout, with its own junctions and wiring capacitance, and its schematic has lost its wire-load
-estimates. Estimates remain, as separate capacitors named `cw_*`, in the bridge, the trim DAC and
-the channel's wiring between the cells. The transient benches
+estimates. Estimates remain, as separate capacitors named `cw_*`, in the trim DAC and the
+channel's wiring between the cells. The transient benches
 use trapezoidal integration at reltol 2e-3, one thread per ngspice run, and count drive periods and
 ring cycles, never seconds.
 
@@ -282,14 +315,14 @@ stands here, from the runs named in Results.
 | quantity | plan | now | run |
 |---|---|---|---|
 | arm ratio R_s/R_p = C_p/C_s | 0.6 | 0.5, because 0.6 gave a window of only 1.04 | `bridge` |
-| density window in ln(RC) | at least 1.10, 0.05 to spare at each end | 1.07 to 1.14 as swept in frequency, at least 0.079 to spare (ff, -40 C) | `bridge` at the three corners |
-| bridge sensitivity | at least 1.3e-3 rad/K at 125 C | 14.8 degrees of fundamental phase from -40 to 125 C at tt, 1.6e-3 rad/K on average | `bridge`, tt |
-| drive rail | 0.5 to 0.85 V | 0.49 V (ff, -40 C) to 0.80 V (ss, 125 C) | `bridge` |
-| rail dip at the drive edge | not budgeted; the drive phase moves at most 0.2 C over supply | 36 to 55 mV, settled to 2 mV in 81 to 116 ns; drive phase within 0.16 C | `bridge` |
-| driver on-resistance | at most 0.3 % of R_s | 0.12 % low side, 0.56 to 1.76 % high side | `bridge` |
+| density window in ln(RC) | at least 1.10, 0.05 to spare at each end | 1.02 to 1.10 as swept in frequency on the drawn bridge (1.07 to 1.14 on the schematic), at least 0.075 to spare (ss, 125 C) | `bridge` at the three corners |
+| bridge sensitivity | at least 1.3e-3 rad/K at 125 C | 15.4 degrees of fundamental phase from -40 to 125 C at tt on the drawn bridge, 1.6e-3 rad/K on average | `bridge`, tt |
+| drive rail | 0.5 to 0.85 V | 0.50 V (ff, -40 C) to 0.80 V (ss, 125 C) | `bridge` |
+| rail dip at the drive edge | not budgeted; the drive phase moves at most 0.2 C over supply | 34 to 52 mV, settled to 2 mV in 116 to 182 ns; drive phase within 0.16 C on the schematic, up to 0.40 C on the drawn bridge (ss) | `bridge` |
+| driver on-resistance | at most 0.3 % of R_s | 0.12 to 0.13 % low side, 0.55 to 1.66 % high side | `bridge` |
 | vcco at ss and -40 C | at most 0.75 V | 0.65 to 0.86 V over a period; the fold source keeps 147 mV and the cascode 80 to 100 mV | `buffer_signal` |
-| CCO fundamental swing F0 | 430 to 510 MHz | 506 MHz (ss) to 526 MHz (ff) over the bridge's whole current range, extracted ring | `cco` |
+| CCO fundamental swing F0 | 430 to 510 MHz | 500 MHz (ss) to 515 MHz (ff) over the bridge's whole current range, drawn ring, buffer and bridge | `cco` |
 | analog power at tt | 0.30 mW | 0.247 mW | `power` |
 | buffer's fixed cascode current D | above the bridge current's deepest trough | 12.3 to 13.8 uA against a trough of 7.8 uA | `buffer_signal` |
-| channel run | 96 periods in 10 CPU minutes | 8 periods in about 8 CPU minutes | `channel` |
+| channel run | 96 periods in 10 CPU minutes | 8 periods in 6.6 to 7.9 CPU minutes on the drawn core | `channel` |
 | periods discarded at the start | 8 | 2 | `channel` |

@@ -23,8 +23,10 @@ The transient benches (bridge, channel, cco, power, buffer_signal, the drive ben
 the regulator loop's load current) simulate the bridge reduced by `gwatsense/reduce.py`: dummies dropped, floating nets
 eliminated exactly, the fingers of each device merged with `m` and their mean junctions (exact), and each chain of rsil units merged
 into one unit whose length keeps the units' contact ends, with the joints' capacitors and the units'
-own body capacitance moved to the chain's ends to first order in omega R C. The 1.4 us run then
-took 44 CPU seconds. The loop gains and the drive bench's .ac sweeps keep the netlist as extracted.
+own body capacitance moved to the chain's ends to first order in omega R C. A 0.8 us channel run
+with the extracted ring, buffer and level shifter then took 68 CPU seconds against 70 on the
+schematic bridge, run side by side, and in the CI job of commit c1f829f a channel run of 8 periods
+took 398 to 473 CPU seconds (321 to 434 on the schematic bridge in the CI job of commit ff1345c). The loop gains and the drive bench's .ac sweeps keep the netlist as extracted.
 Over mismatch, the kit scales a MOS instance's threshold spread by 1/sqrt(m w l), so a merged group
 spreads as the mean of its fingers would; the drive bench's transients took 230 to 280 CPU seconds
 a sample on the netlist as extracted, against the 2 minutes a sample that the mismatch runs allow.
