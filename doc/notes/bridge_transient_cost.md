@@ -4,8 +4,9 @@
 
 With the drawn Wien bridge in place of its schematic, a channel run of 1.4 us (the supply ramp,
 the release and a few drive periods) took 114 CPU seconds against 43 on the schematic bridge, with
-the same number of time points and iterations (36,076 against 36,304). A whole run of 8 periods
-would have taken about 25 CPU minutes against the limit of 10, and the bridge bench took 1,832 CPU
+the same number of time points and iterations (36,076 against 36,304). At that ratio a run of 8
+periods would take 14 to 19 CPU minutes (2.6 times the 321 to 434 s of the CI job of commit ff1345c)
+against the limit of 10, and the bridge bench took 1,832 CPU
 seconds at tt against 273.
 
 ## Cause
