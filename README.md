@@ -224,8 +224,9 @@ the drive bench's .ac sweeps take the extraction as it is.
 The pictures in `doc/plots/layout_*.png` are made from the built GDS by `make plots`
 (`layout/plot.py`). A planted fault in the ring's layout (`tests/faults/cco_return_via.patch`, the
 return via left out) is caught by LVS, and one in the drive regulator
-(`tests/faults/regulator_no_compensation.patch`, its compensation capacitor left out) by the
-regulator_stability row, whose margin falls to -12.7 degrees.
+(`tests/faults/regulator_no_compensation.patch`, its compensation capacitor left out of the
+schematic and the layout) by the regulator_stability row, whose margin falls to -12.4 to -12.8
+degrees at the three corners (CI of commit c1f829f).
 
 ## CPU
 
