@@ -4,8 +4,8 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS = wien_bridge current_buffer trim_dac cco level_shifter
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist cosim layout plots venv test typical signoff crossings clean
-all: netlist cosim layout
+.PHONY: all netlist cosim layout plots model-plots venv test typical signoff crossings clean
+all: netlist cosim layout model
 
 VENV = .venv
 PYTHON = $(VENV)/bin/python
@@ -90,5 +90,48 @@ crossings: venv netlist cosim layout
 plots: layout
 	$(KLAYOUT_PYTHON) layout/plot.py doc/plots $(DRAWN)
 
+# committed plots of the model: the model bench at the three corners, with the mismatch samples at
+# tt, by hand and not in CI (about 30 CPU minutes)
+model-plots: venv netlist cosim layout model
+	$(VENV)/bin/pip install --quiet matplotlib
+	$(RUN) signoff sim signoff/gwatsense.toml model --corner tt_1p20V_27C --out build/plots/tt
+	@for corner in ss_1p08V_m40C ff_1p32V_125C; do \
+	  $(RUN) signoff sim signoff/gwatsense.toml model --corner $$corner --samples 0 --out build/plots/$$corner || exit 1; done
+	$(RUN) python -m gwatsense.plots build/plots doc/plots
+
 clean:
 	rm -rf build $(VENV)
+
+# real-number channel model: the drive-domain logic is the product's own rtl
+.PHONY: model master
+MODEL = build/model/channel_model
+MODEL_SOURCES = model/channel_model.sv rtl/quantizer.sv rtl/dither.sv rtl/sinc1_decimator.sv
+
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SOURCES)
+	@rm -rf build/model
+	@mkdir -p build/model
+	verilator --binary --timing -O3 -j 2 -CFLAGS -O2 --top-module channel_model \
+	  -Mdir build/model -o channel_model $(MODEL_SOURCES) > build/model/build.log
+	@test -f $@ || { echo "verilator did not build $@"; exit 1; }
+
+# the committed master curve, from the model bench's block parameters at tt
+master: venv netlist cosim layout model
+	$(RUN) signoff sim model/master.toml master --corner tt_1p20V_27C
+
+# logic flow: the kit's stock OpenROAD flow on the conversion loop, run from FLOW_HOME into
+# build/flow; the flow bench times the routed result itself
+.PHONY: flow
+FLOW_DESIGN = build/flow/results/ihp-sg13g2/conversion_loop/base
+FLOW_RESULT = $(FLOW_DESIGN)/6_final.spef
+all: flow
+
+flow: $(FLOW_RESULT)
+
+$(FLOW_RESULT): flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl) $(RTL)
+	@rm -rf build/flow
+	@mkdir -p build/flow
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow \
+	  > build/flow/flow.log 2>&1 || { tail -30 build/flow/flow.log; exit 1; }
+	@test -f $@ -a -f $(FLOW_DESIGN)/6_final.v || { echo "the flow did not write $@"; exit 1; }

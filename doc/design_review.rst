@@ -23,26 +23,34 @@ First review
      - RC 40 % high with the drive re-centred to 1.43 MHz and a constant bridge current gives 56
        to 69 counts at the window edge, so the counter wraps.
      - fatal
-     - The model re-centres the drive for each RC case, as the bank's phase generator will, and
-       scales the bridge current with it. See SR4 for the limit on that scaling.
-     - model bench (not built; pending ``model``)
+     - The model re-centres the drive for each RC case, as the bank's phase generator will: the
+       drive frequency is set so that the die reads the master curve's density at 27 C. The bank
+       lowers the bias where RC is high by the square root of the frequency ratio; lowered by the
+       whole ratio, the regulator starves at -40 C (design note RC spread and the bank's bias).
+       See SR4 for the limit on raising it.
+     - ``model`` bench: ``excursion_rc0p6``, ``excursion_rc1p4`` and the kit corners at a fixed
+       2 MHz (``excursion_2mhz``), row counter_excursion
    * - DR2
      - An equal-arm bridge has a slope of 0.76 rad per unit of ln(RC) with harmonics, so the
        window (0.92) cannot hold temperature and the kit's RC corners (0.98).
      - fatal
      - Unequal arms, with the density window centred at 2 MHz over the corners. The plan's ratio
        R_s/R_p = C_p/C_s = 0.6 gave a window of only 1.04 in the schematic, and the channel at ss
-       and 125 C read a density of 1. The ratio is now 0.5, which gives 1.11 to 1.15.
-     - ``bridge`` bench: window and margins in ln(RC) at both temperature ends, every corner;
-       ``channel`` bench at both ends
+       and 125 C read a density of 1. The ratio is now 0.5, which gives 1.11 to 1.15 on the
+       schematic.
+     - ``model`` bench: window and its margin in ln(RC) at both temperature ends, every corner,
+       from the model's own inputs; ``channel`` bench at both ends; the ``bridge`` bench sweeps it
+       in transients outside CI
    * - DR3
      - Harmonics move the two reference edges unequally, so a model fed the fundamental alone
        misses the density by up to 0.08.
      - serious
      - The bridge bench reports the odd harmonics to the ninth, and the density window is
        computed from all of them.
-     - ``bridge`` bench (h3 to h9); ``test_measure.py`` demodulation tests with a known harmonic
-       mix; model agreement row (pending)
+     - The model takes the bridge current's odd harmonics to the ninth from the block benches
+       (the drive node's harmonics from a transient, the bridge's admittance and the buffer's
+       transfer at each order from one .ac sweep); ``test_measure.py`` demodulation tests with a
+       known harmonic mix; row model_agreement
    * - DR4
      - A replica of rsil alone spans the rail by 2.18 times, leaving 0.10 V of headroom at 1.08 V
        and a weak pull-up when cold.
@@ -66,12 +74,13 @@ First review
      - serious
      - The release is taken at a drive edge and re-timed into cco_clk, so the state leaves 64 in
        a known phase.
-     - ``test_cosim.py::test_state_leaves_64_at_drive_edge``; logic bench (pending)
+     - ``test_cosim.py::test_state_leaves_64_at_drive_edge``; ``logic`` bench (the state at the
+       release, row logic_bench); the model starts every replay from the release
    * - DR7
      - The excursion budget of 50 counts did not match its own formula (53.8 at 530 MHz).
      - serious
      - The swing is budgeted as F0, 430 to 510 MHz.
-     - ``cco`` bench swing; model excursion (pending)
+     - ``cco`` bench swing; ``model`` bench excursion (row counter_excursion)
    * - DR8
      - A 100-period transistor channel run costs 8 to 22 CPU minutes.
      - serious
@@ -81,21 +90,25 @@ First review
    * - DR9
      - A stuck reference, missing drive or absent bias gives a plausible reading.
      - minor
-     - Activity monitor forcing full scale.
-     - not built; pending ``monitor``
+     - An activity monitor in the drive domain and in cco_clk flags a missing drive, a stuck
+       direction or a stopped ring on the fault pin and forces the code to full scale (design note
+       Activity monitor).
+     - ``logic`` bench with each input stuck low and high (row logic_bench); ``test_cosim.py``
    * - DR10
      - Bridge area with its replica is 9,000 to 11,000 um2, not 8,000.
      - minor
      - Area budget corrected.
-     - layout (not built; pending ``layout``)
+     - the drawn bridge's own configuration: 52,108 um2 with the regulator, its reservoir and
+       compensation capacitors
    * - DR11
      - A loop that counts whole CCO edges locks onto simple ratios of f_c/F_WB, giving code
        errors up to 27 LSB.
      - fatal
      - An LFSR steps three dither units of the trim DAC (1, 2 and 4 steps of about 1.15 cycles a
        period) at each drive edge.
-     - ``channel`` runs with dither on; ``cco`` bench prints the dither step; model run without
-       dither (pending)
+     - ``channel`` runs with dither on; the model bench takes each dither unit's simulated step;
+       ``test_model.py::test_truncation_shows_without_dither_at_a_simple_fraction`` runs the
+       model without dither (locked, 12.7 LSB off) and with it (within half an LSB)
 
 Second review
 -------------
@@ -124,27 +137,31 @@ Second review
      - serious
      - The coarse counter is clocked by cco_clk with carry or borrow as its enable. Its paths are
        single-cycle at cco_clk.
-     - ``test_rtl.py`` (reversals at every carry, and a check that a lost borrow is caught);
-       flow timing at 1.2 GHz (pending ``flow``)
+     - ``test_rtl.py`` and the ``logic`` bench (reversals at every carry and borrow); the planted
+       fault ``lost_borrow`` is caught by the logic bench; ``flow`` bench at 1.2 GHz with the
+       coarse counter's enable single-cycle (rows flow_setup, flow_hold, flow_clock)
    * - SR3
      - Supply sensitivity ignores the level shifter and the clock and reference paths, whose
        delays move with the supply.
      - serious
-     - The supply bench must add the simulated level-shifter delay and the routed clock and
-       reference delays, for both reference edges, at each supply.
-     - not built; pending ``supply``
+     - The supply bench adds the simulated level-shifter delay and the ring's lag, and the routed
+       clock and reference path delays of both reference edges from OpenSTA on the routed netlist,
+       at each supply.
+     - ``supply`` bench (row supply_sensitivity)
    * - SR4
      - Scaling the bridge current up by 1.67 for RC 40 % low asks the rail for 1.42 V and
        pushes the CCO past 1.2 GHz.
      - serious
      - The model never scales the bridge current above its 2 MHz value, and takes its block
-       parameters from benches run at each re-centred frequency and bias.
-     - not built; pending ``model``
+       parameters from benches run at each re-centred frequency and bias (the drive transients
+       and the buffer's .ac sweep at the RC case's bias).
+     - ``model`` bench (``shift_rc0p6``, ``shift_rc1p4``)
    * - SR5
      - Three equal dither units give 0 to 3 steps, not 0 to 7.
      - serious
      - Dither units of 1, 2 and 4 steps in the trim DAC. The model must take the simulated step.
-     - ``cco`` bench ``dither_step_cycles``; model (pending)
+     - ``cco`` bench ``dither_step_cycles``; the model takes each unit's step from a staircase on
+       the ring, DAC and buffer
 
 Review of the first cut
 -----------------------
@@ -178,9 +195,10 @@ cut's netlists and worked cases by calculation.
        recovery follows the supply. Six attempts on the drawn netlist did not meet 0.2 C at every
        corner; the row stands in the pending list. The spread over mismatch is 0.12 to 0.14 C
        (3 sigma, 10 samples, drawn bridge) after a line through -40 and 125 C.
-     - ``bridge`` bench (``drive_supply_c``, row ``drive_supply``, pending on the drawn
-       bridge); ``drive`` bench with 10 samples (row ``drive_spread``); see the note on the
-       drive phase over supply
+     - ``supply`` bench (``drive_supply_c``, row ``drive_supply``, pending on the drawn
+       bridge); ``model`` bench with 10 samples (``drive_residual_c_27``, row ``drive_spread``);
+       the ``bridge`` and ``drive`` benches print the rail's dip and settling outside CI; see the
+       note on the drive phase over supply
    * - CR2
      - The buffer's gain-boost loop is a feedback amplifier whose stability was shown nowhere.
        Measured, its margin was 38 degrees at tt and -40 C.
@@ -215,7 +233,7 @@ cut's netlists and worked cases by calculation.
        ``buffer_block`` and ``bridge_block``). ``buffer_signal`` and ``drive`` stay commands,
        because a deck under signoff runs only at its corner's temperature and these need both
        ends, and ``buffer_signal`` also trims the ring. The power bench finds its trim on the
-       ring, DAC and buffer in 100 ns probes and runs 4 periods.
+       ring, DAC and buffer and runs 4 periods.
      - CPU of every bench in the README
    * - CR6
      - In a folded cascode the cascode carries D plus the bridge current, which reaches -7 uA at
@@ -235,8 +253,13 @@ cut's netlists and worked cases by calculation.
    * - CR8
      - The plan's new parts would take CI to 45 to 61 minutes.
      - serious
-     - The cco and power benches trim on the ring, DAC and buffer alone in 100 ns probes; the
-       power bench runs 4 periods; the drive spread runs on a short bench of about 8 s a sample.
+     - The model, power and cco benches find their trim on the ring, DAC and buffer alone (a
+       staircase of codes in one transient, and 100 ns probes in the cco bench); the channel's
+       pin trim starts from such a guess and measures three codes once; the model bench takes the
+       bridge from one .ac deck over temperature, the drive from short transients without the
+       ring and the CCO curve from staircases, about 2 CPU minutes a sample; the drive spread and
+       the drive's move over supply come from the model and supply benches, so the bridge and
+       drive benches leave CI; the power bench runs 4 periods.
      - CI time and CPU per bench in the README
    * - CR9
      - Model agreement within 0.03 over 6 periods means bit-for-bit agreement, which a model off
@@ -244,9 +267,11 @@ cut's netlists and worked cases by calculation.
      - fatal
      - Each channel run keeps its counter state at every sampling instant, the dither word of
        every period, every cco_clk edge and the ring's phase at the release in its run folder
-       (``replay.json``), so the model can start from the same state and phase. Each mean
-       density is to be taken where the counts under the two references balance.
-     - ``channel`` bench records; the model replay is not built (pending ``model_agreement``)
+       (``replay.json``), so the model starts from the same state and phase. Each mean
+       density is taken where the run's counts under the two references balance.
+     - ``channel`` bench: the model replays each run with block parameters taken in the same
+       bench at the channel's trim code (``model_difference``, bit averages and the largest count
+       difference a period; row model_agreement)
    * - CR10
      - A fallback that keeps the gain-boosted buffer without the folded cascode leaves a block
        that the specification does not name.

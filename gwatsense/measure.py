@@ -177,10 +177,11 @@ def _closest(values, candidates, target, top):
     return best, values[best]
 
 
-def trim_interpolate(measure, target, bits=6, falling=True, rounds=4, spread=2):
+def trim_interpolate(measure, target, bits=6, falling=True, rounds=4, spread=2, guess=None):
     # measure(codes) returns one value a code and may run them side by side; a nearly linear
     # DAC lands within a code or two of the target after one interpolation, and the codes within
-    # spread of the guess are measured together
+    # spread of the guess are measured together; a guess from elsewhere takes the place of the
+    # first interpolation
     target = _number("target", target)
     bits = _integer("bits", bits, 1)
     spread = _integer("spread", spread, 1)
@@ -200,16 +201,35 @@ def trim_interpolate(measure, target, bits=6, falling=True, rounds=4, spread=2):
     def above(code):
         return (values[code] > target) == falling
 
-    add([top // 4, top - top // 4])
+    if guess is None:
+        add([top // 4, top - top // 4])
+    else:
+        # a whole guess is measured with the codes within spread of it, a fractional one with the
+        # two codes around it
+        guess = _number("guess", guess)
+        if not 0 <= guess <= top:
+            raise ValueError(f"guess {guess:g} outside 0 to {top}")
+        if guess == int(guess):
+            add(range(int(guess) - spread, int(guess) + spread + 1))
+        else:
+            add([math.floor(guess), math.ceil(guess)])
     for _ in range(rounds):
         codes = sorted(values)
         low = max((c for c in codes if above(c)), default=None)
         high = min((c for c in codes if not above(c)), default=None)
 
-        # beyond every code measured: go to the end of the range
+        # beyond every code measured: step on along the slope of the two nearest, or go to the
+        # end of the range
         if low is None or high is None:
             end = 0 if low is None else top
             inner = 1 if end == 0 else top - 1
+            near = sorted(codes, key=lambda c: abs(c - end))[:2]
+            if len(near) == 2 and end not in values:
+                slope = (values[near[1]] - values[near[0]]) / (near[1] - near[0])
+                step = int(round(near[0] + (target - values[near[0]]) / slope)) if slope else end
+                if 0 < step < top and step not in values:
+                    add(range(step - spread, step + spread + 1))
+                    continue
             if end in values:
                 add([inner])
                 return _closest(values, [end, inner], target, top)

@@ -8,7 +8,8 @@ module conversion_loop (
   output logic        bitstream,
   output logic [10:0] code,
   output logic        code_valid,
-  output logic [2:0]  dither
+  output logic [2:0]  dither,
+  output logic        fault
 );
 
   logic [1:0] drive_sync;
@@ -26,6 +27,8 @@ module conversion_loop (
   logic       sample;
   logic       reference;
   logic [2:0] lfsr_bits;
+  logic [10:0] window_code;
+  logic       window_valid;
 
   // reset release in the drive domain
   always_ff @(posedge drive or negedge reset_n)
@@ -93,8 +96,8 @@ module conversion_loop (
     .drive      (drive),
     .reset_n    (drive_run),
     .bit_in     (sample),
-    .code       (code),
-    .code_valid (code_valid)
+    .code       (window_code),
+    .code_valid (window_valid)
   );
 
   dither u_dither (
@@ -102,6 +105,22 @@ module conversion_loop (
     .reset_n (drive_run),
     .dither  (lfsr_bits)
   );
+
+  monitor u_monitor (
+    .drive     (drive),
+    .ref_early (ref_early),
+    .ref_late  (ref_late),
+    .reset_n   (reset_n),
+    .drive_run (drive_run),
+    .trim_mode (trim_mode),
+    .up        (up),
+    .fault     (fault)
+  );
+
+  // a fault reads as full scale, and code_valid stays high with it, so a
+  // controller that waits for code_valid reads it even with the drive stopped
+  assign code       = fault ? '1 : window_code;
+  assign code_valid = window_valid || fault;
 
   // trim mode brings the free-running msb (cco_clk / 128) out on the bitstream
   assign bitstream = trim_mode ? state[6] : sample;

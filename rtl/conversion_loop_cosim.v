@@ -2,7 +2,7 @@
 // d_cosim lists the nodes of each vector msb first
 module conversion_loop_cosim (
   input  wire [5:0]  in,
-  output wire [22:0] out
+  output wire [23:0] out
 );
 
   conversion_loop loop (
@@ -12,13 +12,14 @@ module conversion_loop_cosim (
     .cco_clk    (in[3]),
     .reset_n    (in[4]),
     .trim_mode  (in[5]),
-    .bitstream  (out[0]),
-    .code       (out[11:1]),
-    .code_valid (out[12]),
-    .dither     (out[15:13])
+    .fault      (out[0]),
+    .bitstream  (out[1]),
+    .code       (out[12:2]),
+    .code_valid (out[13]),
+    .dither     (out[16:14])
   );
 
   // counter state for testbenches only
-  assign out[22:16] = loop.state;
+  assign out[23:17] = loop.state;
 
 endmodule

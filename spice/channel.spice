@@ -3,7 +3,7 @@
 
 .subckt channel vdd vss drive ref_early ref_late ibias trim0 trim1 trim2 trim3 trim4 trim5
 + reset_n trim_mode bitstream code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10
-+ code_valid
++ code_valid fault
 
 xbridge vdd vss drive vbp bridge_out wien_bridge
 xbuffer vdd vss ibias bridge_out vcco vbp vbn current_buffer
@@ -20,10 +20,10 @@ ain [drive ref_early ref_late cco_clk reset_n trim_mode]
 aloop [trim_mode_d reset_n_d cco_clk_d ref_late_d ref_early_d drive_d]
 + [state6_d state5_d state4_d state3_d state2_d state1_d state0_d dither2_d dither1_d dither0_d
 +  code_valid_d code10_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
-+  bitstream_d] conversion_loop
++  bitstream_d fault_d] conversion_loop
 aout [bitstream_d code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d code8_d code9_d
-+ code10_d code_valid_d dither0_d dither1_d dither2_d]
-+ [bitstream code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code_valid
++ code10_d code_valid_d fault_d dither0_d dither1_d dither2_d]
++ [bitstream code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code_valid fault
 + dither_cell0 dither_cell1 dither_cell2] from_logic
 
 * counter state for benches only

@@ -127,3 +127,23 @@ def test_reset_never_released_fails(library, tmp_path):
 
     with pytest.raises(ValueError, match="t_leave"):
         run_deck(deck, ["state_before", "t_leave"], tmp_path)
+
+
+def test_drive_stopped_forces_full_scale(library, tmp_path):
+    names = ["fault_running", "t_fault", "code_end", "valid_end"]
+    measures = run_deck(CASES / "cosim_fault.sp", names, tmp_path)
+
+    # last drive edge at 20 periods, then the early reference's edge six periods later
+    assert measures["fault_running"] == 0
+    assert measures["t_fault"] - 20 * TPER == pytest.approx((6 + EARLY_DEG / 360) * TPER, abs=2e-9)
+    assert measures["code_end"] == 2047
+    assert measures["valid_end"] == 1
+
+
+def test_trim_mode_holds_the_monitor_off(library, tmp_path):
+    names = ["fault_running", "t_fault", "code_end", "valid_end"]
+    measures = run_deck(CASES / "cosim_fault.sp", names, tmp_path, may_fail=["t_fault"], defines=["trim=1"])
+
+    assert measures["t_fault"] is None
+    assert measures["code_end"] != 2047
+    assert measures["valid_end"] == 0

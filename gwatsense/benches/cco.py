@@ -1,7 +1,7 @@
 import numpy as np
 
 from gwatsense import measure, spiceio
-from gwatsense.benches import bridge, common, reduced, ring
+from gwatsense.benches import blocks, bridge, common, reduced, ring
 
 LEVELS = 9
 STEP = 40e-9
@@ -56,7 +56,8 @@ def main():
     common.lower_priority()
     # the drawn bridge's fingers and units merged (gwatsense.reduce; checked by the reduction bench)
     corner, _ = reduced.reduced_corner(corner)
-    found = ring.trim(corner)
+    # the probes start around a guess from a staircase of coarse codes
+    found = ring.trim(corner, guess=blocks.guess_trim(corner, ring.TEMP))
     near = ring.steps(corner, found)
     dac = measure.trim_steps(near)
     low, high = current_range(corner)

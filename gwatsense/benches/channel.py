@@ -1,11 +1,12 @@
+import concurrent.futures
 import json
 import resource
 from typing import NamedTuple
 
 import numpy as np
 
-from gwatsense import counter, measure, spiceio
-from gwatsense.benches import common, reduced
+from gwatsense import counter, measure, model, spiceio
+from gwatsense.benches import blocks, common, reduced
 
 PERIOD = 500e-9
 EDGE = 100e-12
@@ -26,7 +27,7 @@ DITHER_DELAY = 100e-9
 LIBRARY = common.ROOT / "build" / "cosim" / "conversion_loop_cosim.so"
 CELLS = ("spice/channel.spice",)
 PORTS = ("vdd 0 drive ref_early ref_late ibias trim0 trim1 trim2 trim3 trim4 trim5 reset_n trim_mode "
-         "bitstream code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code_valid")
+         "bitstream code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code_valid fault")
 
 
 def fixture(code, trim_mode):
@@ -53,7 +54,7 @@ def fixture(code, trim_mode):
     lines += [f"vmode mode_source 0 {'{vdd}' if trim_mode else '0'}", "rmode mode_source trim_mode 1k"]
     lines += [f"xchannel {PORTS} channel"]
     lines += ["cbitstream bitstream 0 20f"] + [f"ccode{bit} code{bit} 0 20f" for bit in range(11)]
-    lines += ["ccode_valid code_valid 0 20f"]
+    lines += ["ccode_valid code_valid 0 20f", "cfault fault 0 20f"]
     return "\n".join(lines) + "\n"
 
 
@@ -94,8 +95,10 @@ def trim(corner):
         common.run_all(jobs)
         return [centre_frequency(jobs[code][0], corner.vdd) for code in codes]
 
-    # a probe costs about 3.5 CPU minutes, so the codes within one of the guess go together
-    return measure.trim_interpolate(probe, TRIM_TARGET, bits=6, falling=True, spread=1)
+    # a probe costs about 3.5 CPU minutes, so the search starts from a guess made on the ring,
+    # dac and buffer alone, and the two codes around it go together
+    guess = blocks.guess_trim(corner, TRIM_TEMP, whole=False)
+    return measure.trim_interpolate(probe, TRIM_TARGET, bits=6, falling=True, spread=1, guess=guess)
 
 
 def run_deck(corner, temp, code, periods):
@@ -130,6 +133,8 @@ class Run(NamedTuple):
     data: dict
     record: counter.PeriodCounts
     ring_phase: float
+    folder: object
+    bits: np.ndarray
 
 
 def replay_record(folder, corner, temp, code, data):
@@ -175,8 +180,26 @@ def densities(corner, code, temps, periods):
         msb = (states[1:periods + 1] >= counter.MIDDLE).astype(int)
         if not np.array_equal(msb, sampled):
             raise ValueError(f"bitstream and counter msb disagree at {temp:g} C: {sampled} against {msb}")
-        results[temp] = Run(measure.density(sampled, discard=DISCARD), seconds[temp], data, record, phase)
+        results[temp] = Run(measure.density(sampled, discard=DISCARD), seconds[temp], data, record, phase, job[0],
+                            np.asarray(sampled))
     return results
+
+
+def agreement(found, runs):
+    # the model replays each run from its release state, ring phase and dither words, with block
+    # parameters from this corner at the channel's own trim code
+    figures, differences = {}, {}
+    for temp, run in runs.items():
+        tag = common.tag(temp)
+        replay = model.replay(run.folder / "replay.json", blocks.parameters(found, temp))
+        differences[tag] = abs(replay.difference)
+        figures[f"channel.model_density_{tag}"] = replay.density
+        figures[f"channel.model_difference_{tag}"] = replay.difference
+        figures[f"channel.model_bits_{tag}"] = float(np.mean(replay.bits[:PERIODS]))
+        figures[f"channel.bits_{tag}"] = float(np.mean(run.bits))
+        figures[f"channel.count_difference_{tag}"] = int(np.max(np.abs(replay.counts - run.record.counts)))
+    figures["channel.model_difference"] = measure.worst(differences, "max")[1]
+    return figures
 
 
 def main():
@@ -185,7 +208,12 @@ def main():
     corner, _ = reduced.reduced_corner(corner)
     code, centre = trim(corner)
     temps = [-40.0, 125.0] + ([27.0] if corner.process == "tt" else [])
-    results = densities(corner, code, temps, PERIODS)
+
+    # the model's block benches go beside the transistor runs
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        blocks_job = pool.submit(blocks.measure_blocks, corner, None, code)
+        results = densities(corner, code, temps, PERIODS)
+        found = blocks_job.result()
 
     figures = {"channel.trim_code": code, "channel.centre_mhz": centre / 1e6, "channel.periods": PERIODS}
     for temp, run in results.items():
@@ -202,6 +230,7 @@ def main():
     figures["channel.density_rise"] = results[125.0].density - results[-40.0].density
     figures["channel.loop_density_rise"] = results[125.0].record.density - results[-40.0].record.density
     figures["channel.excursion_counts"] = max(run.record.excursion for run in results.values())
+    figures.update(agreement(found, results))
     common.report(figures)
 
 

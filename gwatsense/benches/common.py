@@ -182,11 +182,15 @@ wrdata loop.txt gain
 
 
 def pin_sources(code, dither, bits=6):
-    # static trim pins through 1 kOhm and the dither pins through the logic's 2 kOhm; a dither
-    # entry is a pin level (0 or 1) or a source value
+    # trim pins through 1 kOhm and the dither pins through the logic's 2 kOhm; code is a static
+    # code or one source value a trim pin, and a dither entry is a pin level (0 or 1) or a source
+    # value
+    if isinstance(code, int):
+        code = ["{vdd}" if (code >> bit) & 1 else "0" for bit in range(bits)]
+    if len(code) != bits:
+        raise ValueError(f"{bits} trim pins, got {len(code)}")
     lines = []
-    for bit in range(bits):
-        level = "{vdd}" if (code >> bit) & 1 else "0"
+    for bit, level in enumerate(code):
         lines += [f"vtrim{bit} trim{bit}_source 0 {level}", f"rtrim{bit} trim{bit}_source trim{bit} 1k"]
     for bit, level in enumerate(dither):
         if level in (0, 1):

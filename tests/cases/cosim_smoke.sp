@@ -29,7 +29,7 @@ ain [drive ref_early ref_late reset_n trim_mode]
 aloop [trim_mode_d reset_n_d cco_clk ref_late_d ref_early_d drive_d]
 + [nc_s6 nc_s5 nc_s4 nc_s3 nc_s2 nc_s1 nc_s0 dither2 dither1 dither0
 +  code_valid code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-+  bitstream_d] conversion_loop
++  bitstream_d nc_fault] conversion_loop
 
 * probe at 1 V, so the bitstream average is the density
 aprobe [bitstream_d] [density_probe] probe

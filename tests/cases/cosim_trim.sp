@@ -25,7 +25,7 @@ ain [drive ref_early ref_late reset_n trim_mode]
 aloop [trim_mode_d reset_n_d cco_clk ref_late_d ref_early_d drive_d]
 + [state6 state5 state4 state3 state2 state1 state0 dither2 dither1 dither0
 +  code_valid code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-+  bitstream_d] conversion_loop
++  bitstream_d nc_fault] conversion_loop
 
 aout [bitstream_d] [bitstream] from_logic
 

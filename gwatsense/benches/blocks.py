@@ -1,0 +1,520 @@
+"""The model's block parameters at one corner, sample and supply, from short block benches on the
+reduced netlist: the bridge and buffer from one .ac deck over temperature, the drive node from
+short transients without the ring, the ring's curve and dither steps from staircases on the ring,
+trim DAC and buffer alone, and the .noise estimate of the current into vcco."""
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from gwatsense import measure, spiceio
+from gwatsense.benches import bridge, common, ring
+
+PERIOD = 500e-9
+ORDERS = (1, 3, 5, 7, 9)
+AC_TEMPS = tuple(sorted({float(temp) for temp in range(-40, 126, 15)} | {27.0}))
+BENCH_TEMPS = (-40.0, 27.0, 125.0)
+RC_CASES = (1.0, 0.6, 1.4)
+IBIAS = 10e-6
+VCCO = 0.6
+DRIVE_PERIODS = 4
+DRIVE_MEASURED = 2
+NOISE_LOAD = 1e3
+NOISE_BAND = (1e6, 2e7)
+TRIM_WORD = 4
+TRIM_TARGET = ring.TARGET
+COARSE_CODES = (16, 32, 48)
+CURVE_MARGIN = 1.0
+
+
+def bias(rc):
+    # the bank lowers the bias where RC is high and never raises it where RC is low; by the
+    # square root of the frequency ratio, so the counts a period grow by 18 % at RC 1.4 and the
+    # regulator keeps 85 % of its bias (at 1/rc it fails at -40 C, see the design note on RC
+    # spread)
+    return IBIAS * math.sqrt(min(1.0, 1.0 / rc))
+
+
+def drive_period(rc):
+    return PERIOD * rc
+
+
+def load(ibias=IBIAS):
+    # the bridge with the buffer as its load, a sense source on the buffer input and vcco fixed
+    return f"""vdd vdd 0 {{vdd}}
+ibias ibias 0 {ibias:.6g}
+rbias ibias 0 10meg
+cbias ibias 0 50f
+xbridge vdd 0 drive vbp bsense wien_bridge
+vsense bsense bout 0
+xbuffer vdd 0 ibias bout vcco vbp vbn current_buffer
+vcco vcco 0 {VCCO}
+"""
+
+
+def ac_deck(corner, vdd=None):
+    # a test current into the driver's output node: i(vsense) / v(d) is the bridge's admittance
+    # into the buffer, i(vcco) / i(vsense) the buffer's own transfer; the high-RC bias comes last
+    high = bias(max(RC_CASES))
+    lines = ["set wr_singlescale", "set wr_vecnames"]
+    for label, temps, ibias in (("nominal", AC_TEMPS, IBIAS), ("high", BENCH_TEMPS, high)):
+        lines.append(f"alter ibias dc={ibias:.6g}")
+        for index, temp in enumerate(temps):
+            lines += [f"option temp={temp:g}", "op", "let rs = -1/i(vcopy)", f"wrdata rs_{label}_{index}.txt rs",
+                      "ac lin 1 1e3 1e3", "let b0 = i(vcco)/i(vsense)",
+                      f"wrdata dc_{label}_{index}.txt b0", "ac dec 40 3e5 6e7",
+                      "let y = i(vsense)/v(xbridge.d)", "let b = i(vcco)/i(vsense)",
+                      f"wrdata ac_{label}_{index}.txt y b"]
+    # a copy of R_s on 1 V gives the bridge's own resistance at each temperature
+    return common.prologue(corner, 27.0, vdd) + load() + bridge.series_copy(corner) + """
+vcopy rcopy 0 1
+vdrive drive 0 0
+itest 0 xbridge.d dc 0 ac 1
+.control
+""" + "\n".join(lines) + "\n.endc\n"
+
+
+@dataclass
+class Sweep:
+    # the admittance and buffer transfer over frequency at one temperature and bias
+    frequency: np.ndarray
+    admittance: np.ndarray
+    buffer: np.ndarray
+    buffer_dc: complex
+    series_ohm: float
+
+    def at(self, frequencies, which):
+        values = getattr(self, which)
+        frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+        if np.any(frequencies < self.frequency[0]) or np.any(frequencies > self.frequency[-1]):
+            raise ValueError(f"{frequencies.min():.3g} to {frequencies.max():.3g} Hz lies outside the sweep")
+        x = np.log(self.frequency)
+        magnitude = CubicSpline(x, np.log(np.abs(values)))(np.log(frequencies))
+        phase = CubicSpline(x, np.unwrap(np.angle(values)))(np.log(frequencies))
+        return np.exp(magnitude) * np.exp(1j * phase)
+
+
+def read_sweeps(folder, label, temps):
+    sweeps = {}
+    for index, temp in enumerate(temps):
+        data = spiceio.read_wrdata(folder / f"ac_{label}_{index}.txt")
+        dc = spiceio.read_wrdata(folder / f"dc_{label}_{index}.txt")
+        dc.update(spiceio.read_wrdata(folder / f"rs_{label}_{index}.txt"))
+        sweeps[temp] = Sweep(data["frequency"].real, data["y"], data["b"], complex(dc["b0"][0]), float(dc["rs"][0].real))
+        if not np.all(np.isfinite(sweeps[temp].admittance)) or abs(sweeps[temp].buffer_dc) == 0:
+            raise ValueError(f"{folder}: no admittance or buffer gain at {temp:g} C")
+    return sweeps
+
+
+def drive_deck(corner, temp, rc=1.0, vdd=None, shift=0.0):
+    # the bridge, driver and regulator with the buffer as load, no ring, at the drive frequency
+    # and bias that a bank sets for this RC
+    period = drive_period(rc) * math.exp(-shift)
+    edge = 100e-12
+    return common.prologue(corner, temp, vdd) + load(bias(rc)) + f"""vdrive drive_source 0 pulse(0 {{vdd}} 0 {edge} {edge} {period / 2 - edge} {period})
+rdrive drive_source drive 500
+.option method=gear reltol=1e-4
+.control
+set numdgt=12
+tran {period / 500:.4g} {DRIVE_PERIODS * period:.6g}
+set wr_singlescale
+set wr_vecnames
+wrdata drive.txt v(drive) v(xbridge.d) v(xbridge.rail)
+.endc
+"""
+
+
+@dataclass
+class DriveNode:
+    # the drive node's odd harmonics, phases against the drive pin's rising edge (sine convention)
+    amplitude: np.ndarray
+    phase_deg: np.ndarray
+    rail_v: float
+
+
+def read_drive(folder, period):
+    data = spiceio.read_wrdata(folder / "drive.txt")
+    t = data["time"]
+    start = (DRIVE_PERIODS - DRIVE_MEASURED) * period
+    amplitudes, phases = measure.exact_harmonics(t, data["v(xbridge.d)"], period, start, ORDERS)
+    _, pin = measure.exact_harmonics(t, data["v(drive)"], period, start, (1,))
+    relative = (phases - np.array(ORDERS) * pin[0] + 180) % 360 - 180
+    keep = t >= start
+    return DriveNode(amplitudes, relative, float(np.mean(data["v(xbridge.rail)"][keep])))
+
+
+def noise_deck(corner, code, temps, vdd=None):
+    # bridge at rest, buffer and trim dac into vcco, which a noiseless resistor holds near its
+    # working point, so the output noise is the current noise times the resistor
+    lines = ["set wr_singlescale", "set wr_vecnames"]
+    for index, temp in enumerate(temps):
+        lines += [f"option temp={temp:g}", f"noise v(vcco) itest dec 10 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
+                  "setplot previous", f"wrdata noise_{index}.txt onoise_spectrum"]
+    text = load().replace(f"vcco vcco 0 {VCCO}", f"rload vcco vfix {NOISE_LOAD:g} noisy=0\nvfix vfix 0 {VCCO}")
+    text += "xdac vdd 0 vbp trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 dither2 vcco trim_dac\n"
+    text += "\n".join(common.pin_sources(code, (0, 0, 1))) + "\n"
+    return common.prologue(corner, 27.0, vdd) + text + """vdrive drive 0 0
+itest 0 xbridge.d dc 0 ac 1
+.control
+""" + "\n".join(lines) + "\n.endc\n"
+
+
+def read_noise(folder, temps):
+    # white current noise density at vcco over the band around the drive's odd harmonics, A/rtHz
+    densities = {}
+    for index, temp in enumerate(temps):
+        data = spiceio.read_wrdata(folder / f"noise_{index}.txt")
+        spectrum = np.abs(data["onoise_spectrum"]) / NOISE_LOAD
+        if spectrum.size < 2 or not np.all(np.isfinite(spectrum)) or not np.all(spectrum > 0):
+            raise ValueError(f"{folder}: no noise spectrum at {temp:g} C")
+        densities[temp] = float(np.sqrt(np.mean(spectrum**2)))
+    return densities
+
+
+def coarse_trim(frequencies, codes=COARSE_CODES, target=TRIM_TARGET, whole=True):
+    # the falling dac curve, straight between the two coarse codes nearest the target
+    codes, frequencies = np.asarray(codes, dtype=float), np.asarray(frequencies, dtype=float)
+    if codes.size < 2 or codes.size != frequencies.size or np.any(np.diff(frequencies) >= 0):
+        raise ValueError(f"coarse trim frequencies do not fall with the code: {frequencies}")
+    pair = min(max(int(np.searchsorted(-frequencies, -target)), 1), codes.size - 1)
+    low, high = pair - 1, pair
+    guess = codes[low] + (frequencies[low] - target) * (codes[high] - codes[low]) / (frequencies[low] - frequencies[high])
+    guess = min(max(guess, 1.0), 2**ring.BITS - 2.0)
+    return int(round(guess)) if whole else float(guess)
+
+
+def guess_trim(corner, temp=27.0, vdd=None, whole=True):
+    # the trim code from a staircase of the coarse codes on the ring, dac and buffer alone
+    steps = [ring.Step(code, TRIM_WORD, 0.0) for code in COARSE_CODES]
+    folder = corner.folder / "trim_guess"
+    common.run(folder, "ring staircase", ring.staircase_deck(corner, steps, temp, vdd))
+    return coarse_trim(ring.staircase_frequencies(folder, len(steps), 0.5 * (corner.vdd if vdd is None else vdd)),
+                       whole=whole)
+
+
+def trim_code(corner, temp=27.0, vdd=None):
+    # the guess and its neighbours in one more staircase, the closest to the target kept
+    guess = guess_trim(corner, temp, vdd)
+    codes = (guess, guess - 1, guess + 1)
+    steps = [ring.Step(guess, TRIM_WORD, 0.0)] + [ring.Step(code, TRIM_WORD, 0.0) for code in codes]
+    folder = corner.folder / "trim_fine"
+    common.run(folder, "ring staircase", ring.staircase_deck(corner, steps, temp, vdd))
+    found = ring.staircase_frequencies(folder, len(steps), 0.5 * (corner.vdd if vdd is None else vdd))[1:]
+    return min(zip(codes, found), key=lambda pair: abs(pair[1] - TRIM_TARGET))
+
+
+def curve_steps(code, low, high, temp):
+    # the ring starts at the trim code in trim mode, whose step reads the centre at 27 C; then the
+    # curve with every dither pin low, and at 27 C each dither pin alone; elsewhere the curve's
+    # top before its bottom, where a ring near its stall gives few edges
+    if temp != 27.0:
+        steps = [ring.Step(code, 0, 0.0), ring.Step(code, 0, high), ring.Step(code, 0, low)]
+        return steps, np.array([0.0, high, low])
+    steps = [ring.Step(code, TRIM_WORD, 0.0)] + [ring.Step(code, 0, current) for current in (low, 0.0, high)]
+    steps += [ring.Step(code, word, 0.0) for word in (1, 2, 4)]
+    return steps, np.array([low, 0.0, high])
+
+
+@dataclass
+class Ring:
+    code: int
+    centre: float
+    curves: dict = field(default_factory=dict)
+    dither_hz: dict = field(default_factory=dict)
+    shifter_delay: dict = field(default_factory=dict)
+    lag: dict = field(default_factory=dict)
+
+
+def ring_result(found, code, currents):
+    # the curve at each temperature in rising current; at 27 C the dither units against the
+    # centre, elsewhere scaled by the ring's gain there, since they are currents of the dac
+    room = found[27.0]
+    result = Ring(code=code, centre=room[0])
+    count = len(currents[27.0])
+    result.curves[27.0] = (currents[27.0], np.asarray(room[1:1 + count]))
+    room_gain = np.polyfit(*result.curves[27.0], 1)[0]
+    centre = np.interp(0.0, *result.curves[27.0])
+    result.dither_hz[27.0] = [room[1 + count + bit] - centre for bit in range(3)]
+    for temp in BENCH_TEMPS:
+        if temp == 27.0:
+            continue
+        order = np.argsort(currents[temp])
+        values = np.asarray(found[temp][:len(currents[temp])])
+        result.curves[temp] = (currents[temp][order], values[order])
+        gain = np.polyfit(currents[temp], values, 1)[0]
+        result.dither_hz[temp] = [step * gain / room_gain for step in result.dither_hz[27.0]]
+    return result
+
+
+def ring_lag(folder, temp, level):
+    # vcco lags the current into it, so the ring's frequency follows a current step late by about
+    # the node's time constant; read at every step that changes the current alone, and averaged
+    steps = (2, 3) if temp == 27.0 else (1, 2)
+    lags = []
+    for step in steps:
+        try:
+            lags.append(ring.step_lag(folder, step, level))
+        except ValueError:
+            continue
+    if not lags:
+        raise ValueError(f"no current step of {folder} gives the ring's lag")
+    return float(np.mean(lags))
+
+
+def ring_lag_mean(blocks):
+    # one lag for every temperature: a read at one step is good to a few tenths of a nanosecond,
+    # and a curve through three such reads would bend the phase by a kelvin or two
+    return float(np.mean([blocks.ring.lag[temp] for temp in BENCH_TEMPS]))
+
+
+@dataclass
+class Blocks:
+    sweeps: dict
+    high_sweeps: dict
+    drives: dict
+    ring: Ring
+    noise: dict
+    vdd: float
+
+
+PROVISIONAL_DELAY = 1.8e-9
+
+
+def provisional_shift(blocks, rc, target):
+    # the re-centring from the bridge and buffer alone, before the ring's delay is known, to set
+    # the frequency of the re-centred drive transients
+    def density(shift):
+        period = drive_period(rc) * math.exp(-shift)
+        current = bridge_phasors(blocks, 27.0, "fixed", shift) * buffer_phasors(blocks, 27.0, rc, shift)
+        orders = np.array(ORDERS)
+        phases = np.degrees(np.angle(current)) - np.degrees(orders * 2 * np.pi / period * PROVISIONAL_DELAY)
+        early, late = (measure.demodulate_harmonics(np.abs(current), phases, orders, period, reference)
+                       for reference in (70.0, 110.0))
+        return 1.0 if early > 0 and late > 0 else 0.0 if early < 0 and late < 0 else measure.loop_density(early, late)
+
+    grid = np.linspace(-0.4, 0.4, 81)
+    errors = np.array([density(shift) - target for shift in grid])
+    return float(grid[np.argmin(np.abs(errors))])
+
+
+def measure_blocks(corner, vdd=None, code=None, target=None):
+    """Every block bench of the model at one corner and sample, on the reduced netlist; with a
+    code, the ring keeps that trim code instead of finding its own, and with a target density at
+    27 C, the drive is also simulated at each RC case's re-centred frequency and bias."""
+    supply = corner.vdd if vdd is None else vdd
+    tag = f"{supply:.2f}V"
+    folder = corner.folder / f"blocks_{tag}"
+    jobs = {"ac": (folder / "ac", "bridge and buffer over temperature", ac_deck(corner, vdd))}
+    for temp in BENCH_TEMPS:
+        jobs[("drive", "fixed", temp)] = (folder / f"drive_fixed_{common.tag(temp)}C", "drive node",
+                                          drive_deck(corner, temp, 1.0, vdd))
+    coarse = [ring.Step(step, TRIM_WORD, 0.0) for step in COARSE_CODES]
+    if code is None:
+        jobs["coarse"] = (folder / "stair_coarse", "ring staircase", ring.staircase_deck(corner, coarse, 27.0, vdd))
+    common.run_all(jobs)
+
+    guess = code if code is not None else coarse_trim(ring.staircase_frequencies(jobs["coarse"][0], len(coarse), 0.5 * supply))
+    sweeps = read_sweeps(jobs["ac"][0], "nominal", AC_TEMPS)
+    high_sweeps = read_sweeps(jobs["ac"][0], "high", BENCH_TEMPS)
+    drives = {key[1:]: read_drive(job[0], PERIOD) for key, job in jobs.items() if key[0] == "drive"}
+    partial = Blocks(sweeps, high_sweeps, drives, None, None, supply)
+
+    # each curve spans the range of the bridge current out of the buffer at its temperature
+    second, steps, currents = {}, {}, {}
+    for temp in BENCH_TEMPS:
+        low, high = (CURVE_MARGIN * value for value in current_range(partial, temp))
+        steps[temp], currents[temp] = curve_steps(guess, low, high, temp)
+        second[temp] = (folder / f"stair_curve_{common.tag(temp)}C", "ring staircase",
+                        ring.staircase_deck(corner, steps[temp], temp, vdd))
+    second["noise"] = (folder / "noise", "current noise into vcco", noise_deck(corner, guess, BENCH_TEMPS, vdd))
+    shifts = {}
+    if target is not None:
+        for rc in RC_CASES:
+            shifts[rc] = provisional_shift(partial, rc, target)
+            for temp in (BENCH_TEMPS if rc == 1.0 else (BENCH_TEMPS[0], BENCH_TEMPS[-1])):
+                second[("drive", rc, temp)] = (folder / f"drive_rc{rc:g}_{common.tag(temp)}C", "drive node",
+                                               drive_deck(corner, temp, rc, vdd, shifts[rc]))
+    common.run_all(second)
+
+    drives.update({key[1:]: read_drive(job[0], drive_period(key[1]) * math.exp(-shifts[key[1]]))
+                   for key, job in second.items() if isinstance(key, tuple)})
+    found = {temp: ring.staircase_frequencies(second[temp][0], len(steps[temp]), 0.5 * supply) for temp in BENCH_TEMPS}
+    result = ring_result(found, guess, currents)
+    result.shifter_delay = {temp: ring.shifter_delay(second[temp][0], 0.5 * supply) for temp in BENCH_TEMPS}
+    result.lag = {temp: ring_lag(second[temp][0], temp, 0.5 * supply) for temp in BENCH_TEMPS}
+    return Blocks(sweeps=sweeps, high_sweeps=high_sweeps, drives=drives, ring=result,
+                  noise=read_noise(second["noise"][0], BENCH_TEMPS), vdd=supply)
+
+
+def _over_temperature(temps, values, temp):
+    # complex values against temperature: log magnitude and unwrapped phase, cubic where there are
+    # enough temperatures, quadratic through three and straight through two
+    temps = np.asarray(temps, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if not temps[0] <= temp <= temps[-1]:
+        raise ValueError(f"{temp:g} C lies outside {temps[0]:g} to {temps[-1]:g} C")
+    magnitude, phase = np.log(np.abs(values)), np.unwrap(np.angle(values), axis=0)
+    if temps.size >= 4:
+        return np.exp(CubicSpline(temps, magnitude)(temp) + 1j * CubicSpline(temps, phase)(temp))
+    degree = temps.size - 1
+    fit = [np.polyfit(temps, column, degree) for column in (magnitude, phase)]
+    return np.exp(np.polyval(fit[0], temp) + 1j * np.polyval(fit[1], temp))
+
+
+def drive_phasors(blocks, temp, case="fixed"):
+    # the drive node's harmonics as phasors in the sine convention, at 2 MHz ("fixed") or at an RC
+    # case's re-centred frequency and bias
+    keys = sorted(key for key in blocks.drives if key[0] == case)
+    if not keys:
+        raise ValueError(f"no drive transient for {case}")
+    temps = [key[1] for key in keys]
+    phasors = [blocks.drives[key].amplitude * np.exp(1j * np.radians(blocks.drives[key].phase_deg)) for key in keys]
+    return np.array([_over_temperature(temps, [phasor[order] for phasor in phasors], temp)
+                     for order in range(len(ORDERS))])
+
+
+def bridge_phasors(blocks, temp, case="fixed", shift=0.0):
+    # the current into the buffer input: a die of RC times rc driven at exp(shift) / rc times
+    # 2 MHz sees the nominal bridge at exp(shift) times 2 MHz; the drive node is taken from its
+    # transient at that frequency, as far as the search before it found the shift
+    frequencies = np.array(ORDERS) * math.exp(shift) / PERIOD
+    admittance = _over_temperature(AC_TEMPS, [blocks.sweeps[t].at(frequencies, "admittance") for t in AC_TEMPS], temp)
+    return admittance * drive_phasors(blocks, temp, case)
+
+
+def buffer_phasors(blocks, temp, rc=1.0, shift=0.0):
+    # the buffer's transfer at the drive's harmonics against its own transfer at 1 kHz
+    frequencies = np.array(ORDERS) * math.exp(shift) / drive_period(rc)
+    sweeps, temps = (blocks.high_sweeps, BENCH_TEMPS) if bias(rc) != IBIAS else (blocks.sweeps, AC_TEMPS)
+    return _over_temperature(temps, [sweeps[t].at(frequencies, "buffer") / sweeps[t].buffer_dc for t in temps], temp)
+
+
+def current_range(blocks, temp, points=720):
+    dc = _over_temperature(AC_TEMPS, [blocks.sweeps[t].buffer_dc for t in AC_TEMPS], temp)
+    phasors = bridge_phasors(blocks, temp) * buffer_phasors(blocks, temp) * abs(dc)
+    angle = 2 * np.pi * np.arange(points) / points
+    wave = sum(abs(p) * np.sin(order * angle + np.angle(p)) for order, p in zip(ORDERS, phasors))
+    return float(wave.min()), float(wave.max())
+
+
+def _lagrange(temps, values, temp):
+    temps = np.asarray(temps, dtype=float)
+    weights = [np.prod([(temp - other) / (this - other) for other in temps if other != this]) for this in temps]
+    return np.tensordot(weights, np.asarray(values, dtype=float), axes=1)
+
+
+def _over_bench_temps(values_by_temp, temp):
+    return _lagrange(BENCH_TEMPS, [values_by_temp[t] for t in BENCH_TEMPS], temp)
+
+
+def buffer_dc(blocks, temp):
+    return abs(_over_temperature(AC_TEMPS, [blocks.sweeps[t].buffer_dc for t in AC_TEMPS], temp))
+
+
+def log_resistance(blocks, temp):
+    # ln of R_s against its value at 27 C
+    values = np.log([blocks.sweeps[t].series_ohm / blocks.sweeps[27.0].series_ohm for t in AC_TEMPS])
+    return float(CubicSpline(AC_TEMPS, values)(temp))
+
+
+def ring_curve(blocks, temp, points=9):
+    # each simulated curve as a quadratic in the current into vcco, its coefficients carried over
+    # temperature through the three bench temperatures
+    coefficients = {t: np.polyfit(*blocks.ring.curves[t], 2) for t in BENCH_TEMPS}
+    fit = _over_bench_temps(coefficients, temp)
+    low, high = (CURVE_MARGIN * value for value in current_range(blocks, temp))
+    currents = np.linspace(low, high, points)
+    return currents, np.polyval(fit, currents), fit
+
+
+def parameters(blocks, temp, rc=1.0, clock_delay=0.0, reference_delays=(0.0, 0.0, 0.0, 0.0), shift=None):
+    """The model's block parameters at one temperature: at a fixed 2 MHz without a shift, or for
+    an RC case with the drive frequency at exp(shift) times 2 MHz / rc; the curve's current is
+    the buffer's input current at its DC gain, as the model takes it."""
+    from gwatsense import model
+
+    if shift is None and rc != 1.0:
+        raise ValueError("an RC case needs its re-centred drive")
+    case, shift = ("fixed", 0.0) if shift is None else (rc, shift)
+    period = drive_period(rc) * math.exp(-shift)
+    bridge_current = bridge_phasors(blocks, temp, case, shift)
+    transfer = buffer_phasors(blocks, temp, rc, shift)
+    gain = buffer_dc(blocks, temp)
+    currents, frequencies, fit = ring_curve(blocks, temp)
+    density = float(_over_bench_temps(blocks.noise, temp))
+    # white frequency noise over a period of equal up and down time: var = S_f * T / 2
+    noise = abs(fit[1]) * density * math.sqrt(period / 2)
+    return model.BlockParameters(
+        temp=temp, period=period, orders=ORDERS,
+        bridge_amplitude=np.abs(bridge_current), bridge_phase=np.degrees(np.angle(bridge_current)),
+        buffer_gain=np.abs(transfer), buffer_phase=np.degrees(np.angle(transfer)),
+        curve_current=currents / gain, curve_frequency=frequencies,
+        dither_steps=_over_bench_temps({t: np.asarray(v) for t, v in blocks.ring.dither_hz.items()}, temp),
+        clock_delay=float(_over_bench_temps(blocks.ring.shifter_delay, temp)) + ring_lag_mean(blocks) + clock_delay,
+        reference_delays=reference_delays, noise_cycles=noise, curve_word=0,
+        log_rc=log_resistance(blocks, temp) + math.log(rc))
+
+
+SHIFTS = np.round(np.arange(-1.2, 1.21, 0.05), 2)
+
+
+def window(blocks, temp):
+    # the density window in ln(RC) from the model's own inputs: the bridge and buffer at the
+    # shifted harmonics, the drive node as at 2 MHz
+    early, late = [], []
+    drive = drive_phasors(blocks, temp)
+    for shift in SHIFTS:
+        frequencies = np.array(ORDERS) * math.exp(shift) / PERIOD
+        admittance = _over_temperature(AC_TEMPS, [blocks.sweeps[t].at(frequencies, "admittance") for t in AC_TEMPS], temp)
+        transfer = _over_temperature(AC_TEMPS, [blocks.sweeps[t].at(frequencies, "buffer") for t in AC_TEMPS], temp)
+        current = admittance * transfer * drive
+        period = PERIOD * math.exp(-shift)
+        early.append(measure.demodulate_harmonics(np.abs(current), np.degrees(np.angle(current)), ORDERS, period, 70.0))
+        late.append(measure.demodulate_harmonics(np.abs(current), np.degrees(np.angle(current)), ORDERS, period, 110.0))
+    return bridge.window(SHIFTS, early, late)
+
+
+def drive_residual(blocks):
+    # the drive node's fundamental phase at 27 C less a line through -40 and 125 C, in C of the
+    # bridge current's own slope
+    phases = {temp: blocks.drives[("fixed", temp)].phase_deg[0] for temp in BENCH_TEMPS}
+    current = {temp: math.degrees(np.angle(bridge_phasors(blocks, temp)[0])) for temp in (BENCH_TEMPS[0], BENCH_TEMPS[-1])}
+    slope = abs(current[BENCH_TEMPS[-1]] - current[BENCH_TEMPS[0]]) / (BENCH_TEMPS[-1] - BENCH_TEMPS[0])
+    if not slope > 0:
+        raise ValueError("the bridge current's phase does not move with temperature")
+    residual = measure.line_residual(BENCH_TEMPS[0], phases[BENCH_TEMPS[0]], BENCH_TEMPS[-1], phases[BENCH_TEMPS[-1]],
+                                     BENCH_TEMPS[1], phases[BENCH_TEMPS[1]])
+    return residual / slope, slope
+
+
+def loop_density(parameters):
+    # the density at which the counts under the two references balance, from the current's
+    # harmonics delayed as the ring's frequency follows them, without the ring's curvature
+    omega = 2 * np.pi / parameters.period
+    orders = np.array(parameters.orders)
+    amplitudes = np.array(parameters.bridge_amplitude) * np.array(parameters.buffer_gain)
+    phases = (np.array(parameters.bridge_phase) + np.array(parameters.buffer_phase)
+              - np.degrees(orders * omega * parameters.clock_delay))
+    early, late = (measure.demodulate_harmonics(amplitudes, phases, orders, parameters.period, reference)
+                   for reference in parameters.references)
+    # beyond the window the loop saturates, which the search below needs to see
+    if early > 0 and late > 0:
+        return 1.0
+    if early < 0 and late < 0:
+        return 0.0
+    return measure.loop_density(early, late)
+
+
+def recentre(blocks, rc, target, temp=27.0, **delays):
+    """The shift of the drive frequency at which a die of RC times rc reads the target density at
+    temp, as a bank's phase generator sets each die."""
+    from scipy.optimize import brentq
+
+    def error(shift):
+        return loop_density(parameters(blocks, temp, rc, shift=shift, **delays)) - target
+
+    low, high = -0.4, 0.4
+    if error(low) * error(high) > 0:
+        raise ValueError(f"no drive frequency within exp(+-0.4) of 2 MHz / {rc:g} centres the die at {target:.3g}")
+    return brentq(error, low, high, xtol=1e-5)
