@@ -66,7 +66,11 @@ Pins
      - one bit a drive period, valid from 97 ns after the drive's rising edge
    * - code0 to code10, code_valid
      - output
-     - ones in 2000 periods, and a one-period strobe when a new code is out
+     - ones in 2000 periods, and a one-period strobe when a new code is out; 2047 and held high
+       while fault is high
+   * - fault
+     - output
+     - high from the first failed activity check until reset_n is asserted; low in trim mode
 
 Trim
 ----
@@ -77,9 +81,11 @@ and the drive stopped low, so that no bridge current flows. The frequency on the
 128 is then the ring's centre, and the code that brings it nearest 500 MHz is kept. The pin must be
 read once the bias and the bridge arms have settled, about 2 us after power-up. Read earlier, the
 ring is still settling, and the code found leaves the ring about 14 % above 500 MHz. The channel bench trims in this
-way, from the bitstream pin alone. The block benches (cco, power) trim on the ring, DAC and buffer
-alone, in 100 ns probes corrected by one settled run. While trim_mode is high the dither is
-held at a fixed value. The release of the counter in trim mode needs no drive edge.
+way, from the bitstream pin alone, starting from a guess that a staircase of three codes on the
+ring, DAC and buffer alone gives, and measuring the two codes around it. The block benches trim on
+the ring, DAC and buffer alone: the cco bench in 100 ns probes corrected by one settled run, the
+model, supply and power benches from staircases of codes in one transient. While trim_mode is high
+the dither is held at a fixed value. The release of the counter in trim mode needs no drive edge.
 
 Reset
 -----
@@ -89,11 +95,27 @@ re-timed into cco_clk, so the counter leaves 64 a few ring cycles after a drive 
 first bit after the release is sampled one period later. The drive and the ring must be running
 while reset_n is low, because the flip-flops reset on an edge.
 
-Design choices
---------------
+Activity monitor
+----------------
 
-The technique is that of the resistor-based sensor in 180 nm CMOS by Angevare and Makinwa (IEEE
-Journal of Solid-State Circuits, 2019), sections II to IV. Carried to 1.2 V, three things changed.
+The loop keeps converting when one of its inputs stops, and a stuck reference still balances it at
+a plausible reading. The monitor watches the drive, the re-clocked direction and, through the
+direction, cco_clk. At each rising drive edge the direction must be low and at each falling edge
+high; the second period that breaks this raises fault. Two watchdogs clocked by the references
+look for four reference periods without a drive edge. While fault is high the code reads 2047 and
+code_valid stays high, so that a throttling controller reads hot. The fault comes 3.5 to 6.7 drive
+periods after an input sticks, and it is held until reset. A phase generator that stops the drive
+and both references together stops every clock of the monitor, and that case is not caught. No
+flip-flop of the monitor runs on cco_clk.
+
+Changes from the 180 nm design
+------------------------------
+
+The technique is that of "A 6800-um2 Resistor-Based Temperature Sensor With +-0.35 C (3 sigma)
+Inaccuracy in 180-nm CMOS" by Angevare and Makinwa (IEEE Journal of Solid-State Circuits, 2019),
+sections II to IV. Carried to 1.2 V, the drive swing, the
+bridge's arms and the handling of RC spread changed, and the resistor and capacitors were chosen
+again.
 
 Drive swing. A rail-to-rail drive at 1.2 V makes the bridge current follow the supply, and the
 supply was the largest cause of supply sensitivity in the 180 nm design (section IV-D). The drive
@@ -133,6 +155,51 @@ segments add about 2.5 %, so the drawn bridge with the schematic's capacitors sa
 higher in ln(RC), and its worst window margin fell from 0.108 (schematic) to 0.007 (ss, 125 C).
 With units of 19.76 um the drawn bridge's binding margins are 0.075 (ss, 125 C) and 0.081 (ff,
 -40 C), and 0.28 at tt (``bridge`` bench on the drawn bridge at each corner).
+
+RC spread. RC spread beyond the kit's corners moves the bridge phase by up to 25 degrees at a
+fixed 2 MHz, more than the window holds. As in the source design, the bank's phase generator sets
+the drive frequency of each die, here so that the die reads the master curve's density at 27 C,
+and lowers its bias where RC is high, by the square root of the frequency ratio (85 % at RC 40 %
+high). Lowered by the whole ratio, the drive regulator starves at -40 C and the die reads 2 to 4 C
+low after a two-point trim (design note RC spread and the bank's bias). The bias is never raised
+where RC is low. The phase generator and the bank's bias are later work, and the model carries
+these rules as its assumption.
+
+Model
+-----
+
+The real-number model (``model/channel_model.sv``) steps the ring's phase between the events of
+each drive period (the drive's rising edge, the selected reference's edges, the next drive edge),
+integrating the ring's frequency against the current into vcco, and counts whole ring edges as the
+counter does. The drive-domain logic inside it is the product's own quantizer, dither LFSR and
+decimator. Its inputs come from block benches at the same corner and mismatch sample, on the
+extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - block bench
+   * - bridge current's odd harmonics to the ninth into the buffer
+     - the drive node's harmonics from short transients of the bridge, driver and regulator with the
+       buffer as load (at 2 MHz, and at each RC case's frequency and bias), times the bridge's
+       admittance from one .ac deck over 13 temperatures
+   * - buffer's gain and phase at each harmonic
+     - the same .ac deck, against the buffer's own transfer at 1 kHz
+   * - CCO curve, dither steps, trim
+     - staircases of currents, codes and dither words on the ring, DAC and buffer alone at -40, 27
+       and 125 C; the ring's lag behind its current (about 1.5 ns, the time constant of vcco) and
+       the level shifter's delay from the same runs
+   * - noise
+     - .noise of the current into vcco (bridge, buffer and DAC), taken as white frequency noise of
+       the ring; an estimate, since ngspice has no periodic noise analysis and the ring's own
+       jitter is left out
+
+Each figure of the model runs 40,000 drive periods at each temperature from -40 to 125 C in steps of
+5 C, and a reading is the density through the master curve (``model/master_curve.txt``, the model
+at tt, nominal sample and 2 MHz, made by ``make master``). The two-point trim draws a straight line
+through the die's readings at -15 and 100 C. The one-point trim carries the offset at 30 C through
+the master curve as a shift in ln(RC).
 
 Figures
 -------

@@ -204,15 +204,10 @@ def trim_interpolate(measure, target, bits=6, falling=True, rounds=4, spread=2, 
     if guess is None:
         add([top // 4, top - top // 4])
     else:
-        # a whole guess is measured with the codes within spread of it, a fractional one with the
-        # two codes around it
-        guess = _number("guess", guess)
-        if not 0 <= guess <= top:
-            raise ValueError(f"guess {guess:g} outside 0 to {top}")
-        if guess == int(guess):
-            add(range(int(guess) - spread, int(guess) + spread + 1))
-        else:
-            add([math.floor(guess), math.ceil(guess)])
+        guess = _integer("guess", guess, 0)
+        if guess > top:
+            raise ValueError(f"guess {guess} outside 0 to {top}")
+        add(range(guess - spread, guess + spread + 1))
     for _ in range(rounds):
         codes = sorted(values)
         low = max((c for c in codes if above(c)), default=None)

@@ -509,17 +509,6 @@ def test_trim_interpolate_from_a_guess_measures_around_it_first(guess, rounds):
         trim_interpolate(_batch(curve, []), target, guess=64)
 
 
-@pytest.mark.parametrize("guess, rounds", [(31.3, 1), (31.8, 1), (28.4, 2)])
-def test_trim_interpolate_from_a_fractional_guess_measures_the_two_codes_around_it(guess, rounds):
-    def curve(code):
-        return 800e6 - 9e6 * code - 0.02e6 * code**2
-    calls = []
-    code, _ = trim_interpolate(_batch(curve, calls), 500e6, spread=1, guess=guess)
-    assert code == 31
-    assert calls[0] == [int(guess), int(guess) + 1]
-    assert len(calls) == rounds
-
-
 def test_trim_interpolate_direction_matters():
     def curve(code):
         return 800e6 - 9e6 * code

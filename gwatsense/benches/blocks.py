@@ -18,7 +18,7 @@ BENCH_TEMPS = (-40.0, 27.0, 125.0)
 RC_CASES = (1.0, 0.6, 1.4)
 IBIAS = 10e-6
 VCCO = 0.6
-DRIVE_PERIODS = 4
+DRIVE_PERIODS = 3
 DRIVE_MEASURED = 2
 NOISE_LOAD = 1e3
 NOISE_BAND = (1e6, 2e7)
@@ -172,7 +172,7 @@ def read_noise(folder, temps):
     return densities
 
 
-def coarse_trim(frequencies, codes=COARSE_CODES, target=TRIM_TARGET, whole=True):
+def coarse_trim(frequencies, codes=COARSE_CODES, target=TRIM_TARGET):
     # the falling dac curve, straight between the two coarse codes nearest the target
     codes, frequencies = np.asarray(codes, dtype=float), np.asarray(frequencies, dtype=float)
     if codes.size < 2 or codes.size != frequencies.size or np.any(np.diff(frequencies) >= 0):
@@ -180,28 +180,15 @@ def coarse_trim(frequencies, codes=COARSE_CODES, target=TRIM_TARGET, whole=True)
     pair = min(max(int(np.searchsorted(-frequencies, -target)), 1), codes.size - 1)
     low, high = pair - 1, pair
     guess = codes[low] + (frequencies[low] - target) * (codes[high] - codes[low]) / (frequencies[low] - frequencies[high])
-    guess = min(max(guess, 1.0), 2**ring.BITS - 2.0)
-    return int(round(guess)) if whole else float(guess)
+    return int(min(max(round(guess), 1), 2**ring.BITS - 2))
 
 
-def guess_trim(corner, temp=27.0, vdd=None, whole=True):
-    # the trim code from a staircase of the coarse codes on the ring, dac and buffer alone
-    steps = [ring.Step(code, TRIM_WORD, 0.0) for code in COARSE_CODES]
-    folder = corner.folder / "trim_guess"
-    common.run(folder, "ring staircase", ring.staircase_deck(corner, steps, temp, vdd))
-    return coarse_trim(ring.staircase_frequencies(folder, len(steps), 0.5 * (corner.vdd if vdd is None else vdd)),
-                       whole=whole)
-
-
-def trim_code(corner, temp=27.0, vdd=None):
-    # the guess and its neighbours in one more staircase, the closest to the target kept
-    guess = guess_trim(corner, temp, vdd)
-    codes = (guess, guess - 1, guess + 1)
-    steps = [ring.Step(guess, TRIM_WORD, 0.0)] + [ring.Step(code, TRIM_WORD, 0.0) for code in codes]
-    folder = corner.folder / "trim_fine"
-    common.run(folder, "ring staircase", ring.staircase_deck(corner, steps, temp, vdd))
-    found = ring.staircase_frequencies(folder, len(steps), 0.5 * (corner.vdd if vdd is None else vdd))[1:]
-    return min(zip(codes, found), key=lambda pair: abs(pair[1] - TRIM_TARGET))
+def probe_guess(corner, temp=27.0, vdd=None):
+    # the trim code from 100 ns probes of the coarse codes, each from its own start; a staircase
+    # through the codes reads them several codes off, since switching many dac units at once
+    # kicks vbp, which recovers slowly
+    found = ring.probe(corner, COARSE_CODES, temp, label="coarse", vdd=vdd)
+    return coarse_trim([found[code] for code in COARSE_CODES])
 
 
 def curve_steps(code, low, high, temp):

@@ -56,8 +56,8 @@ def main():
     common.lower_priority()
     # the drawn bridge's fingers and units merged (gwatsense.reduce; checked by the reduction bench)
     corner, _ = reduced.reduced_corner(corner)
-    # the probes start around a guess from a staircase of coarse codes
-    found = ring.trim(corner, guess=blocks.guess_trim(corner, ring.TEMP))
+    # the probes start around a guess from three coarse codes
+    found = ring.trim(corner, guess=blocks.probe_guess(corner, ring.TEMP))
     near = ring.steps(corner, found)
     dac = measure.trim_steps(near)
     low, high = current_range(corner)

@@ -6,7 +6,7 @@ from typing import NamedTuple
 import numpy as np
 
 from gwatsense import counter, measure, model, spiceio
-from gwatsense.benches import blocks, common, reduced
+from gwatsense.benches import blocks, common, reduced, ring
 
 PERIOD = 500e-9
 EDGE = 100e-12
@@ -19,7 +19,7 @@ TRIM_SETTLE = 2.0e-6
 TRIM_WINDOW = 0.7e-6
 TRIM_TARGET = 500e6
 TRIM_TEMP = 27.0
-PERIODS = 8
+PERIODS = 7
 SYNC = 2
 DISCARD = 2
 STATE_SETTLE = 60e-12
@@ -87,18 +87,24 @@ def centre_frequency(folder, vdd):
 def trim(corner):
     # the centre is found from the bitstream pin alone, as it would be on silicon
     rounds = iter(range(100))
+    measured = {}
 
     def probe(codes):
         number = next(rounds)
         jobs = {code: (corner.folder / f"trim_{number}_code{code}", "channel trim step", trim_deck(corner, code),
-                       None, {"conversion_loop_cosim.so": LIBRARY}) for code in codes}
+                       None, {"conversion_loop_cosim.so": LIBRARY}) for code in codes if code not in measured}
         common.run_all(jobs)
-        return [centre_frequency(jobs[code][0], corner.vdd) for code in codes]
+        measured.update({code: centre_frequency(job[0], corner.vdd) for code, job in jobs.items()})
+        return [measured[code] for code in codes]
 
-    # a probe costs about 3.5 CPU minutes, so the search starts from a guess made on the ring,
-    # dac and buffer alone, and the two codes around it go together
-    guess = blocks.guess_trim(corner, TRIM_TEMP, whole=False)
-    return measure.trim_interpolate(probe, TRIM_TARGET, bits=6, falling=True, spread=1, guess=guess)
+    # a probe costs about 3.5 CPU minutes, so the pin is read first at the code that the ring, dac
+    # and buffer alone trim to, which is kept when it lies within half the dac's step there of the
+    # target; otherwise the search goes on from the codes around it
+    found = ring.trim(corner, TRIM_TEMP, guess=blocks.probe_guess(corner, TRIM_TEMP))
+    step = abs(found.frequencies[found.code - 1] - found.frequencies[found.code + 1]) / 2
+    if abs(probe([found.code])[0] - TRIM_TARGET) <= step / 2:
+        return found.code, measured[found.code]
+    return measure.trim_interpolate(probe, TRIM_TARGET, bits=6, falling=True, spread=1, guess=found.code)
 
 
 def run_deck(corner, temp, code, periods):

@@ -47,10 +47,10 @@ def corner_from_environment():
 
 
 def lower_priority():
-    # benches off the channel's path run at a lower priority, so the channel's trim rounds, which
-    # follow one another, are not held up when signoff runs every bench side by side; the
-    # figures do not change, and each ngspice run inherits the priority
-    os.nice(10)
+    # benches off the channel's path run at the lowest priority, so the channel's trim and runs,
+    # which follow one another, are not held up when signoff runs every bench and sample side by
+    # side; the figures do not change, and each ngspice run inherits the priority
+    os.nice(19)
 
 
 def spiceinit():

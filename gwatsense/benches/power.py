@@ -1,7 +1,7 @@
 import numpy as np
 
 from gwatsense import logic, measure, spiceio
-from gwatsense.benches import blocks, channel, common, reduced
+from gwatsense.benches import blocks, channel, common, reduced, ring
 
 PERIODS = 4
 TEMP = 27.0
@@ -46,7 +46,7 @@ def main():
     common.lower_priority()
     # the drawn bridge's fingers and units merged (gwatsense.reduce; checked by the reduction bench)
     corner, _ = reduced.reduced_corner(corner)
-    code, _ = blocks.trim_code(corner, TEMP)
+    code = ring.trim(corner, TEMP, guess=blocks.probe_guess(corner, TEMP)).code
     job = (corner.folder / "run_27C", "channel power run", channel.run_deck(corner, TEMP, code, PERIODS),
            None, {"conversion_loop_cosim.so": channel.LIBRARY})
     seconds = channel.timed_run(job)

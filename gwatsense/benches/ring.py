@@ -169,7 +169,7 @@ class Step(NamedTuple):
     current: float
 
 
-STAIR_START = 60e-9
+STAIR_START = 40e-9
 STAIR_STEP = 30e-9
 STAIR_SETTLE = 10e-9
 STAIR_EDGE = 100e-12

@@ -18,26 +18,30 @@ periods gives an 11-bit code at 1 kSa/s. The target is 0.3 C rms from -40 to 125
 ```
 
 The channel is built: every analog block as transistors, the conversion loop in SystemVerilog
-running inside the ngspice channel through d_cosim and Verilator, the Python measurements, and the
-benches for the ring, the whole channel, both feedback loops, the buffer's signal path, the drive,
-power, the bridge and the level shifter. The Wien bridge, the ring, the level shifter and the
-current buffer are drawn in Magic Tcl, pass DRC and LVS in their own configurations, and are
-simulated from their extracted layouts everywhere above them; only the trim DAC is simulated from
-its schematic. The transient benches take the extracted bridge with its fingers and resistor units
-merged (`gwatsense/reduce.py`), which the reduction bench checks against the extraction as it is.
-The real-number model, the supply bench, the logic bench and the flow are not built.
-`signoff/pending` lists everything that is open, with its reason.
+(with an activity monitor) running inside the ngspice channel through d_cosim and Verilator, a
+real-number model of the channel in SystemVerilog, the Python measurements, and the benches for
+the ring, the whole channel, the model, the supply, both feedback loops, power, the logic and its
+OpenROAD flow. The Wien bridge, the ring, the level shifter and the current buffer are drawn in
+Magic Tcl, pass DRC and LVS in their own configurations, and are simulated from their extracted
+layouts everywhere above them; only the trim DAC is simulated from its schematic. The transient
+benches take the extracted bridge with its fingers and resistor units merged
+(`gwatsense/reduce.py`), which the reduction bench checks against the extraction as it is. Five
+rows of the specification are still missed: the two-point inaccuracy at ss (1.03 C against 1.0),
+the supply sensitivity, the drive's move over supply at ss, the flow's setup slack at the slow
+corner and the ring's swing at ss and 125 C. `signoff/pending` lists them, with their reasons.
 
 ## Results
 
 The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C, resistors and capacitors wcs) and ff (1.32 V,
-125 C, bcs). The channel, the loops, the bridge, the drive and the buffer's signal bench set their
-own temperatures (-40 and 125 C, and 27 C where named) and take process and supply from the
-corner. The view of every figure is the bridge, the ring, the level shifter and the buffer
-extracted from their layouts, with the trim DAC from its schematic; the transient benches take the
-extracted bridge reduced (see Drawn core). The rows' figures and the detail tables come from the
-CI job's `signoff run` of every configuration in `signoff/` on a clean clone of commit c1f829f
-(drawn cells' rows from their own configurations), except where a table names other runs.
+125 C, bcs). The channel, the model, the supply bench, the loops and the buffer's signal bench set
+their own temperatures (-40 and 125 C, and 27 C where named) and take process and supply from the
+corner. The view of every transistor figure is the bridge, the ring, the level shifter and the
+buffer extracted from their layouts, with the trim DAC from its schematic; the transient benches
+take the extracted bridge reduced (see Drawn core). Figures marked model come from the real-number
+model, whose block parameters the model and supply benches simulate on that view at the same
+corner and sample. The rows' figures and the detail tables come from the CI job's `signoff run` of
+every configuration in `signoff/` on a clean clone of commit CICOMMIT (drawn cells' rows from their
+own configurations), except where a table names other runs.
 
 | row | limit | tt | ss | ff | verdict |
 |---|---|---|---|---|---|
@@ -81,8 +85,8 @@ every sampling instant, give the density at which the loop balances, which is fa
 
 Two cases sit near the ends of the loop's range: ss at 125 C balances at a density of 0.964, and ff
 at -40 C at 0.115, where the first period after the release takes the counter down by 48 counts,
-8 short of the 56 at which it would wrap. The model's rows on excursion and monotonicity will
-judge these over RC spread.
+8 short of the 56 at which it would wrap. The model judges both over temperature and RC spread
+(rows counter_excursion and density_monotonic, see Model).
 
 | bridge figure (`bridge` bench, drawn bridge, CI) | tt | ss | ff |
 |---|---|---|---|
@@ -109,6 +113,54 @@ by at most 0.154 C over supply.
 | least cascode current over a period, uA, -40 C | 5.72 | 6.09 | 5.40 |
 | output phase against the input, degrees, -40 / 125 C | -0.75 / -0.80 | -0.81 / -0.95 | -1.22 / -0.85 |
 | headroom of the fold source, mV, -40 C | 152 | 147 | 146 |
+
+### Model
+
+The model bench (`model`) simulates the model's block parameters at each corner and mismatch
+sample (see the datasheet's Model section) and runs the model over -40 to 125 C in steps of 5 C,
+40,000 drive periods a temperature: the kit corner at a fixed 2 MHz, and each RC case (RC 40 % low,
+nominal and 40 % high) with the drive re-centred so that the die reads the master curve's density
+at 27 C, and the bank's bias lowered by the square root of the frequency ratio where RC is high.
+The noise figure is an estimate from .noise (0.13 to 0.16 ring cycles rms a period).
+
+| model figure (`model` bench, CI) | tt | ss | ff |
+|---|---|---|---|
+| density at -40 / 125 C, fixed 2 MHz | MD_TT | MD_SS | MD_FF |
+| drive frequency of the re-centred die, RC 0.6 / 1 / 1.4 (MHz) | MF_TT | MF_SS | MF_FF |
+| peak excursion, fixed 2 MHz / re-centred RC 0.6, 1, 1.4 (counts) | MX_TT | MX_SS | MX_FF |
+| resolution at 1 kSa/s, fixed 2 MHz (C rms) | MR_TT | MR_SS | MR_FF |
+| error after two-point trim, nominal sample, RC 0.6 / 1 / 1.4 (C) | ME_TT | ME_SS | ME_FF |
+| density window in ln(RC) at -40 / 125 C, margin | MW_TT | MW_SS | MW_FF |
+
+The kit corners at a fixed 2 MHz read 5.7 C (ff) and 1.6 C (ss) from the master curve after a
+two-point trim, because the density window sits elsewhere there and the density's curvature
+against temperature follows it; a re-centred die of every corner reads within 0.35 C at RC nominal.
+The model replays every transistor channel run from its release (row model_agreement); the channel
+table below gives the two densities.
+
+### Supply, logic, flow and power
+
+| figure (CI) | tt | ss | ff |
+|---|---|---|---|
+| trimmed reading's move from 1.08 to 1.32 V, worst temperature (C/V, `supply`) | SS_TT | SS_SS | SS_FF |
+| level shifter delay at 1.08 / 1.20 / 1.32 V, 27 C (ps, `supply`) | SH_TT | SH_SS | SH_FF |
+| drive phase's move from 1.08 to 1.32 V, -40 / 125 C (C, `supply`) | SD_TT | SD_SS | SD_FF |
+
+| figure (CI, no corner) | value |
+|---|---|
+| logic bench: checks, failures (`logic`) | LOGIC_CHECKS |
+| reset test: unknown outputs after reset in Icarus (`logic`) | LOGIC_UNKNOWN |
+| worst setup slack, slow / fast corner, 5 % derate, cco_clk at 1200 MHz (ns, `flow`) | FLOW_SETUP |
+| worst hold slack, slow / fast corner (ns, `flow`) | FLOW_HOLD |
+| detailed route violations (`flow`) | FLOW_ROUTE |
+| analog / logic / total power at tt, 27 C (mW, `power`) | POWER |
+
+The routed netlist's clock and reference paths (0.13 to 0.32 ns) move together over the supply, and
+the level shifter and the ring's lag behind its current carry most of the supply sensitivity (design
+note Supply sensitivity). Only the counter misses setup at the slow corner (design note Counter at
+1.2 GHz on the slow corner). The logic's power is the routed netlist simulated in Icarus with the
+edges of the power bench's transistor run (drive, cco_clk, references and reset), read by OpenSTA at
+the typical Liberty with the routed parasitics.
 
 ### Crossings
 
@@ -274,7 +326,9 @@ ring cycles, never seconds.
 ## Setting up and running
 
 The project needs the `signoff` command, the machine's EDA tools (ngspice 45 with XSPICE and
-d_cosim, xschem, Verilator, Icarus Verilog), the IHP SG13G2 kit under `PDK_ROOT`, and Python 3.11.
+d_cosim, xschem, Magic, KLayout, Verilator, Icarus Verilog, OpenROAD with OpenSTA and Yosys), the
+IHP SG13G2 kit under `PDK_ROOT`, OpenROAD-flow-scripts' flow folder under `FLOW_HOME`, and Python
+3.11.
 Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. While rows stand in
 `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
@@ -287,11 +341,13 @@ Pass the tests:
     make test
 
 Both commands build what they need (a Python virtual environment with numpy, scipy and pytest in
-`.venv`, the netlists of the leaf cells, the drawn cells' GDS, and the cosimulation library).
+`.venv`, the netlists of the leaf cells, the drawn cells' GDS, the cosimulation library, the
+model's binary and the routed logic).
 `make signoff` runs the whole sign-off of every configuration in `signoff/` as CI does, and
 `.ci/run` is the CI script. `make crossings` runs the block benches at the crossings of the
-specification's ranges (about two CPU hours, not part of CI), and `make plots` redraws the layout
-pictures.
+specification's ranges (about two CPU hours, not part of CI), `make plots` redraws the layout
+pictures, `make model-plots` the model's plots (about 30 CPU minutes, with matplotlib), and
+`make master` makes the master curve again from the model at tt.
 
 ## Layout of the repository
 
@@ -299,9 +355,11 @@ pictures.
 |---|---|
 | `xschem/` | the leaf cells, each a schematic and a symbol |
 | `spice/` | the channel subcircuit above the leaf cells |
-| `rtl/` | the conversion loop and its cosimulation wrapper |
-| `gwatsense/` | the measurements (`measure.py`, `spiceio.py`) and the benches (`benches/`) |
-| `benches/` | the plain decks of the benches, and `crossings.toml`, the configuration of the crossings |
+| `rtl/` | the conversion loop, its activity monitor and its cosimulation wrapper |
+| `model/` | the real-number channel model, the master curve (generated by `make master`) and its configuration |
+| `flow/` | the OpenROAD flow's configuration and constraints |
+| `gwatsense/` | the measurements (`measure.py`, `spiceio.py`), the model's driver and corrections (`model.py`, `mastercurve.py`), the logic's delays and power (`logic.py`), the plots (`plots.py`) and the benches (`benches/`) |
+| `benches/` | the plain decks of the benches, the logic bench and reset test (`logic/`), and `crossings.toml`, the configuration of the crossings |
 | `benches/dev/` | development decks of the CCO, level shifter and trim DAC, run from a folder that holds the kit's `.spiceinit` and a `corner.inc` with the `.lib` lines and parameters they name |
 | `layout/` | one Magic Tcl script a drawn cell, their shared helpers, the EXTBlock step and the picture script |
 | `signoff/` | the configurations (the channel's, which includes the locked limits, and one a drawn cell) and the pending list |
