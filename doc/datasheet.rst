@@ -204,91 +204,178 @@ the master curve as a shift in ln(RC).
 Figures
 -------
 
-The figures below come from the CI job's ``signoff run`` of every configuration, on a clean clone
-of commit c1f829f, except the ss and ff drive spread, which come from ``signoff sim`` runs of the
-same bench in the working tree that became commit cd9c1bb. The bridge, the ring, the level shifter
-and the buffer are simulated from their extracted layouts (the bridge reduced in transients), the
-trim DAC from its schematic, and the rows of the drawn cells' own configurations from the cells
-alone. The README carries the full tables by corner, the crossings and the mismatch spreads.
+The figures below come from the CI job's ``signoff run`` of every configuration on a clean clone
+of commit 36f94e8; the drive spread at ss and ff is taken from the same job's model runs of the ten
+samples there, although its row judges tt alone. The bridge, the ring, the level
+shifter and the buffer are simulated from their extracted layouts (the bridge reduced in
+transients) and the trim DAC from its schematic; figures marked model come from the real-number
+model with block parameters simulated on that view at the same corner and sample. Figures in bold
+miss their limit; they stand in the pending list with their reasons. The README carries the full
+tables by corner, the crossings and the mismatch spreads.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
+     - view
      - tt
      - ss
      - ff
    * - CCO swing over the bridge's current range (MHz)
+     - extracted
      - 510
      - 500
      - 515
    * - CCO nonlinearity (% of the swing)
+     - extracted
      - 2.1
      - 1.8
      - 2.7
    * - highest CCO frequency, dither on (MHz)
+     - extracted
      - 759
      - 725
      - 866
    * - trim code for 500 MHz at 27 C, from the bitstream pin
+     - extracted
      - 39
      - 26
      - 51
-   * - trim step (MHz), worst DNL (LSB)
-     - 5.3, 0.007
-     - 4.6, 0.013
-     - 6.3, 0.010
-   * - loop density at -40 / 125 C (from the counts of 8 periods)
-     - 0.35 / 0.77
-     - 0.54 / 0.96
-     - 0.12 / 0.58
-   * - peak counter excursion from 64, -40 / 125 C (counts)
-     - 34 / 32
-     - 21 / 37
-     - 48 / 26
+   * - trim step (MHz), worst DNL near the code (LSB)
+     - extracted
+     - 5.3, 0.006
+     - 4.6, 0.005
+     - 6.3, 0.005
    * - regulator phase margin, worst of -40 and 125 C (degrees)
+     - extracted
      - 51.2
      - 52.3
      - 50.3
    * - buffer gain-boost phase margin, worst of -40 and 125 C (degrees)
+     - extracted
      - 71.7
-     - 72.8
+     - 72.7
      - 70.3
+   * - loop density at -40 / 125 C, transistors (7 periods)
+     - extracted
+     - 0.35 / 0.77
+     - 0.54 / 0.97
+     - 0.11 / 0.58
+   * - the same, model over the same periods (row: within 0.03)
+     - model
+     - 0.35 / 0.78
+     - 0.55 / 0.98
+     - 0.13 / 0.56
+   * - peak counter excursion, worst of 2 MHz and RC 0.6 / 1.4 re-centred (counts, at most 56)
+     - model
+     - 44
+     - 48
+     - 53
+   * - density steps that fail to rise, -40 to 125 C in 5 C steps
+     - model
+     - 0
+     - 0
+     - 0
+   * - resolution at 1 kSa/s, worst temperature (C rms, at most 0.3; noise an estimate)
+     - model
+     - 0.235
+     - 0.241
+     - 0.228
+   * - inaccuracy after two-point trim, mean + 3 sigma of 10 samples (C, within 1.0)
+     - model
+     - 0.89
+     - 0.87
+     - **1.01**
+   * - inaccuracy after a correlated one-point trim, mean + 3 sigma (C, stretch, within 2.0)
+     - model
+     - **5.0**
+     - **5.8**
+     - **4.3**
+   * - supply sensitivity after trim, worst temperature (C/V, at most 3)
+     - model
+     - **10.5**
+     - **16.2**
+     - **8.7**
    * - drive phase move from 1.08 to 1.32 V (C-equivalent; at most 0.2 wanted)
-     - 0.195
-     - 0.399
-     - 0.157
-   * - drive phase spread after a line through -40 and 125 C, 3 sigma of 10 samples (C)
-     - 0.15
-     - 0.13
-     - 0.15
-   * - density window in ln(RC), worst margin
-     - 0.277
-     - 0.075
-     - 0.081
-   * - analog power at 27 C (mW)
-     - 0.247
-     - 
-     - 
+     - extracted
+     - **0.205**
+     - **0.405**
+     - 0.156
+   * - drive phase spread after a line through -40 and 125 C, 1 sigma of 10 samples (C)
+     - extracted
+     - 0.050
+     - 0.043
+     - 0.051
+   * - density window in ln(RC) at a fixed drive, worst margin
+     - extracted (.ac)
+     - 0.283
+     - 0.077
+     - 0.080
+   * - noise estimate, ring cycles rms a period
+     - estimate from .noise
+     - 0.141
+     - 0.130
+     - 0.156
+   * - power at 27 C: analog, logic, total (mW, at most 1.2)
+     - extracted and routed
+     - 0.247, 0.479, 0.726
+     -
+     -
+   * - setup slack, slow / fast Liberty, 5 % derate, cco_clk at 1200 MHz (ns)
+     - routed
+     - **-0.552** / 0.256
+     -
+     -
+   * - hold slack, slow / fast Liberty (ns); route violations
+     - routed
+     - 0.251 / 0.105; 0
+     -
+     -
+   * - logic bench failures of 62 checks; unknown outputs after reset
+     - RTL
+     - 0; 0
+     -
+     -
    * - buffer input impedance at 2 MHz, drawn (ohm)
+     - extracted
      - 151
      - 110
      - 273
    * - clock duty cycle at 1.2 GHz, drawn level shifter (%)
+     - extracted
      - 49.2
      - 55.0
      - 45.3
    * - drive rail, drawn bridge alone (V)
+     - extracted
      - 0.619
      - 0.615
      - 0.634
    * - bridge's phase, reduced for transients against as extracted (C-equivalent)
+     - extracted
      - 0.068
      - 0.090
      - 0.051
 
-The loop densities are start-up figures of 8 periods after the release, taken where the counts a
-period under the early and the late reference balance.
+The loop densities are start-up figures of 7 periods after the release, taken where the counts a
+period under the early and the late reference balance. The two-point inaccuracy takes each die's
+worst error over -40 to 125 C and over RC 40 % low, nominal and 40 % high with the drive re-centred;
+at ff the case of RC 40 % high binds. The supply sensitivity comes mostly from the level shifter's
+delay and the ring's lag behind its current, which move with vdd while the references do not (design
+note Supply sensitivity). Only the counter misses setup at 1.2 GHz at the slow corner.
 
-Not yet known: the resolution, the inaccuracy after trim, the supply sensitivity and the logic
-power. They wait for the model, the supply bench and the flow.
+Plots
+-----
+
+``make model-plots`` draws the model's plots (``gwatsense/plots.py``) from model bench runs at the
+three corners with the ten mismatch samples at tt; the ones below were drawn by the same script from
+the model bench's records in the CI job of commit 36f94e8. ``make plots`` draws the layout of each
+drawn cell from its GDS.
+
+.. image:: plots/model_cco_curve.png
+.. image:: plots/model_density.png
+.. image:: plots/model_error_two_point.png
+.. image:: plots/layout_wien_bridge.png
+.. image:: plots/layout_current_buffer.png
+.. image:: plots/layout_cco.png
+.. image:: plots/layout_level_shifter.png

@@ -91,60 +91,6 @@ def test_block_parameters_refuse_missing_or_garbled_values(change):
         parameters(**change)
 
 
-def test_interpolation_is_exact_for_a_quadratic_over_three_temperatures():
-    def at(temp):
-        return parameters(temp, noise_cycles=1e-3 + 1e-6 * temp ** 2, clock_delay=100e-12 + 1e-13 * temp,
-                          bridge_phase=[179.5 - 0.1 * (temp + 40)] * 5)
-
-    blocks = [at(125.0), at(-40.0), at(30.0)]
-    middle = model.interpolate(blocks, 80.0)
-    assert middle.noise_cycles == pytest.approx(1e-3 + 1e-6 * 80 ** 2)
-    assert middle.clock_delay == pytest.approx(108e-12)
-    # the phase passes through 180 degrees between the blocks and is carried on, not averaged
-    assert (middle.bridge_phase[0] - (179.5 - 12.0) + 180) % 360 - 180 == pytest.approx(0, abs=1e-9)
-    assert middle.bridge_amplitude[0] == pytest.approx(6.6e-6 - 120 * 1.4e-6 / 165)
-    with pytest.raises(ValueError, match="outside"):
-        model.interpolate(blocks, 126.0)
-    with pytest.raises(ValueError):
-        model.interpolate([], 27.0)
-
-
-def test_interpolated_curve_follows_each_temperature():
-    cold = parameters(-40.0, centre=480e6, gain=36e12)
-    hot = parameters(125.0, centre=520e6, gain=40e12, curve_current=np.linspace(-10e-6, 10e-6, 7),
-                     curve_frequency=520e6 + 40e12 * np.linspace(-10e-6, 10e-6, 7))
-    middle = model.interpolate([cold, hot], 42.5)
-    frequency = np.interp(5e-6, middle.curve_current, middle.curve_frequency)
-    assert frequency == pytest.approx(500e6 + 38e12 * 5e-6)
-    narrow = replace(hot, curve_current=np.linspace(-2e-6, 2e-6, 7))
-    with pytest.raises(ValueError, match="too little"):
-        model.interpolate([cold, narrow], 42.5)
-
-
-def test_bridge_harmonics_multiply_admittance_and_drive():
-    amplitude, phase = model.bridge_harmonics([1e-5j, -2e-6], [0.6, 0.1], [10.0, 30.0])
-    assert amplitude == pytest.approx([6e-6, 2e-7])
-    assert phase == pytest.approx([100.0, -150.0])
-    with pytest.raises(ValueError):
-        model.bridge_harmonics([1e-5j], [0.6, 0.1], [10.0, 30.0])
-
-
-def test_bridge_table_sets_the_bridge_at_its_own_temperatures():
-    temps = np.arange(-40.0, 126.0, 15.0)
-    admittance = np.array([[1e-5 * np.exp(1j * np.radians(5 - 0.1 * temp))] * 5 for temp in temps])
-    drive = [model.DriveHarmonics(temp, ORDERS, [0.6 + 1e-4 * temp] * 5, [2.0] * 5) for temp in (-40.0, 30.0, 125.0)]
-    table = model.bridge_table(temps, ORDERS, admittance, drive, 0.003 * temps)
-    blocks = [parameters(-40.0), parameters(30.0), parameters(125.0)]
-    at = model.at_temperature(blocks, 57.5, table)
-    assert at.bridge_amplitude[0] == pytest.approx(1e-5 * (0.6 + 1e-4 * 57.5), rel=1e-6)
-    assert at.bridge_phase[0] == pytest.approx(7 - 5.75, abs=1e-6)
-    assert at.log_rc == pytest.approx(0.003 * 57.5)
-    with pytest.raises(ValueError):
-        model.bridge_table(temps, ORDERS, admittance[:-1], drive, 0.003 * temps)
-    with pytest.raises(ValueError):
-        model.bridge_table(temps, ORDERS, admittance, [], 0.003 * temps)
-
-
 # counting
 
 def test_a_steady_ring_holds_two_edges_after_the_release():

@@ -26,6 +26,7 @@ TRIM_WORD = 4
 TRIM_TARGET = ring.TARGET
 COARSE_CODES = (16, 32, 48)
 CURVE_MARGIN = 1.0
+RING_FLOOR = 1e6
 
 
 def bias(rc):
@@ -412,7 +413,9 @@ def ring_curve(blocks, temp, points=9):
     fit = _over_bench_temps(coefficients, temp)
     low, high = (CURVE_MARGIN * value for value in current_range(blocks, temp))
     currents = np.linspace(low, high, points)
-    return currents, np.polyval(fit, currents), fit
+    # a ring that stops at the bottom of the current's range reads no edges there, and the
+    # quadratic would go below zero, so the curve rests on a floor where it stops
+    return currents, np.maximum(np.polyval(fit, currents), RING_FLOOR), fit
 
 
 def parameters(blocks, temp, rc=1.0, clock_delay=0.0, reference_delays=(0.0, 0.0, 0.0, 0.0), shift=None):

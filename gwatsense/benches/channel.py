@@ -215,8 +215,9 @@ def main():
     code, centre = trim(corner)
     temps = [-40.0, 125.0] + ([27.0] if corner.process == "tt" else [])
 
-    # the model's block benches go beside the transistor runs
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    # the model's block benches go beside the transistor runs, in a process of their own at the
+    # lowest priority, so that they take only what the runs leave
+    with concurrent.futures.ProcessPoolExecutor(max_workers=1, initializer=common.lower_priority) as pool:
         blocks_job = pool.submit(blocks.measure_blocks, corner, None, code)
         results = densities(corner, code, temps, PERIODS)
         found = blocks_job.result()

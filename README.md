@@ -40,55 +40,80 @@ buffer extracted from their layouts, with the trim DAC from its schematic; the t
 take the extracted bridge reduced (see Drawn core). Figures marked model come from the real-number
 model, whose block parameters the model and supply benches simulate on that view at the same
 corner and sample. The rows' figures and the detail tables come from the CI job's `signoff run` of
-every configuration in `signoff/` on a clean clone of commit CICOMMIT (drawn cells' rows from their
+every configuration in `signoff/` on a clean clone of commit 36f94e8 (drawn cells' rows from their
 own configurations), except where a table names other runs.
 
-| row | limit | tt | ss | ff | verdict |
-|---|---|---|---|---|---|
-| cco_swing, cco.swing_mhz | at least 400 MHz | 509.5 | 499.8 | 515.0 | met |
-| cco_nonlinearity, cco.nonlinearity_pct | at most 8 % | 2.08 | 1.80 | 2.68 | met |
-| cco_highest, cco.fmax_mhz | at most 1200 MHz | 759.1 | 725.4 | 866.4 | met |
-| cco_swing_slow_hot (own row), cco.swing_mhz at ss and 125 C | at least 400 MHz | | 362.2 | | missed; pending |
-| function_typical, channel.density_room | 0.05 to 0.95 | 0.50 | | | met |
-| function_corners, channel.density_rise | at least 0.1 | 0.50 | 0.50 | 0.50 | met |
-| regulator_stability, regulator_loop.phase_margin_deg | at least 45 degrees | 51.2 | 52.3 | 50.3 | met |
-| buffer_stability, buffer_loop.phase_margin_deg | at least 45 degrees | 71.7 | 72.8 | 70.3 | met |
-| drive_supply (own row), bridge.drive_supply_c | at most 0.2 C | 0.195 | **0.399** | 0.157 | missed at ss; pending |
-| drive_spread (own row), drive.residual_c_27, one sigma of 10 samples | at most 0.1 C | 0.049 | 0.043 (sim) | 0.049 (sim) | met; CI runs it at tt |
-| reduction_error (own row), reduction.error_c | at most 0.15 C | 0.068 | 0.090 | 0.051 | met |
-| ring_frequency (cco), cco_ring.freq_mhz at 11 uA | 300 to 900 MHz | 635.6 | 566.3 | 761.7 | met, extracted ring |
-| clock_duty (level_shifter), shifter_block.duty_pct at 1.2 GHz | 40 to 60 % | 49.2 | 55.0 | 45.3 | met, extracted |
-| clock_duty_mismatch (level_shifter), the same in 10 samples at tt | 40 to 60 % | 45.7 to 52.6 | | | met, extracted |
-| input_impedance (current_buffer), buffer_block.zin_ohm at 2 MHz | at most 1500 ohm | 150.9 | 110.2 | 273.1 | met, extracted |
-| drive_rail (wien_bridge), bridge_block.rail_v | 0.5 to 0.85 V | 0.619 | 0.615 | 0.634 | met, extracted bridge |
-| power.analog_mw (part of power.total_mw, at most 1.2 mW) | | 0.247 | | | analog part only; pending |
-| counter excursion, monotonicity, resolution, inaccuracy, supply sensitivity, model agreement | see the specification | | | | pending: the model and the supply bench are not built |
-| logic bench, reset test, flow rows | see the specification | | | | pending: not built |
+| row | limit | tt | ss | ff | view | verdict |
+|---|---|---|---|---|---|---|
+| cco_swing, cco.swing_mhz | at least 400 MHz | 509.5 | 499.8 | 515.0 | extracted | met |
+| cco_nonlinearity, cco.nonlinearity_pct | at most 8 % | 2.08 | 1.80 | 2.68 | extracted | met |
+| cco_highest, cco.fmax_mhz | at most 1200 MHz | 759.1 | 725.4 | 866.4 | extracted | met |
+| counter_excursion, model.excursion_counts | at most 56 counts | 44 | 48 | 53 | model | met |
+| density_monotonic, model.density_reversals | at most 0 steps | 0 | 0 | 0 | model | met |
+| resolution, model.resolution_c (noise an estimate) | at most 0.3 C rms | 0.235 | 0.241 | 0.228 | model | met |
+| inaccuracy_two_point, model.inaccuracy_2pt_c, mean + 3 sigma of 10 samples | within +-1.0 C | 0.893 | 0.865 | **1.011** | model | missed at ff; pending |
+| inaccuracy_one_point (stretch), model.inaccuracy_1pt_c, mean + 3 sigma | within +-2.0 C | **5.02** | **5.81** | **4.28** | model | missed; gates nothing |
+| supply_sensitivity, supply.sensitivity_c_per_v | at most 3 C/V | **10.5** | **16.2** | **8.7** | model | missed; pending |
+| channel_power, power.total_mw | at most 1.2 mW | 0.726 | | | extracted and routed netlist | met |
+| function_typical, channel.density_room | 0.05 to 0.95 | 0.40 | | | extracted | met |
+| function_corners, channel.density_rise | at least 0.1 | 0.40 | 0.60 | 0.60 | extracted | met |
+| model_agreement, channel.model_difference | at most 0.03 | 0.011 | 0.013 | 0.014 | model against extracted | met |
+| logic_bench, logic.failures | at most 0 | 0 of 62 checks | | | RTL | met |
+| logic_reset, logic.unknown_outputs | at most 0 | 0 | | | RTL | met |
+| flow_setup, flow.setup_slack_ns, slow / fast | at least 0 ns | **-0.552** / 0.256 | | | routed | missed at slow; pending |
+| flow_hold, flow.hold_slack_ns, slow / fast | at least 0 ns | 0.251 / 0.105 | | | routed | met |
+| flow_routing, flow.route_violations | at most 0 | 0 | | | routed | met |
+| flow_clock, flow.fine_clock_mhz | at least 1200 MHz | 1200.05 | | | constraints | met |
+| regulator_stability, regulator_loop.phase_margin_deg | at least 45 degrees | 51.2 | 52.3 | 50.3 | extracted | met |
+| buffer_stability, buffer_loop.phase_margin_deg | at least 45 degrees | 71.7 | 72.7 | 70.3 | extracted | met |
+| cco_swing_slow_hot (own row), cco.swing_mhz at ss and 125 C | at least 400 MHz | | **362.2** | | extracted | missed; pending |
+| drive_supply (own row), supply.drive_supply_c | at most 0.2 C | **0.205** | **0.405** | 0.156 | extracted | missed at tt and ss; pending |
+| drive_spread (own row), model.drive_residual_c_27, one sigma of 10 samples | at most 0.1 C | 0.050 | 0.043 | 0.051 | extracted | met; the row judges tt, ss and ff from the same job's samples |
+| reduction_error (own row), reduction.error_c | at most 0.15 C | 0.068 | 0.090 | 0.051 | extracted against its reduction | met |
+| ring_frequency (cco), cco_ring.freq_mhz at 11 uA | 300 to 900 MHz | 635.6 | 566.3 | 761.7 | extracted ring | met |
+| clock_duty (level_shifter), shifter_block.duty_pct at 1.2 GHz | 40 to 60 % | 49.2 | 55.0 | 45.3 | extracted | met |
+| clock_duty_mismatch (level_shifter), the same in 10 samples at tt | 40 to 60 % | 45.7 to 52.6 | | | extracted | met |
+| input_impedance (current_buffer), buffer_block.zin_ohm at 2 MHz | at most 1500 ohm | 150.9 | 110.2 | 273.1 | extracted | met |
+| drive_rail (wien_bridge), bridge_block.rail_v | 0.5 to 0.85 V | 0.619 | 0.615 | 0.634 | extracted bridge | met |
 
-The drive_spread figures at ss and ff are `signoff sim ... drive --samples 10` runs in the working
-tree that became commit cd9c1bb (see Mismatch).
+The two-point inaccuracy is the mean plus three sigma of each die's worst error over -40 to 125 C
+and the three RC cases, taken without its sign (design note RC spread and the bank's bias). The
+lower bound of each row is met (0.59 at tt, 0.66 at ss, 0.44 at ff). The view of signoff's table
+reads "schematic" for every row, because the trim DAC stays a schematic; every other cell is
+extracted.
 
-Each channel density is a start-up figure: the bits of the 6 periods that follow the release and
+Each channel density is a start-up figure: the bits of the 5 periods that follow the release and
 2 discarded periods. The counts a period under each reference, read from the 7-bit counter state at
-every sampling instant, give the density at which the loop balances, which is far steadier.
+every sampling instant, give the density at which the loop balances, which is far steadier. The
+model replays each run from the same counter state, ring phase and dither words, with block
+parameters that the channel bench simulates at its own trim code, and its loop density is compared
+with the run's (row model_agreement).
 
 | channel figure (`channel` bench, CI) | tt | ss | ff |
 |---|---|---|---|
 | trim code found from the bitstream pin | 39 | 26 | 51 |
 | ring centre at that code (MHz) | 499.7 | 498.6 | 502.8 |
-| counts a period, early / late reference, -40 C | +19.5 / -35.7 | +27.0 / -23.4 | +6.3 / -48.0 |
-| counts a period, early / late reference, 125 C | +36.5 / -10.9 | +40.0 / -1.5 | +30.5 / -22.2 |
-| loop density at -40 / 125 C (27 C at tt: 0.551) | 0.354 / 0.771 | 0.536 / 0.964 | 0.115 / 0.579 |
-| start-up bit density (6 periods) at -40 / 125 C | 0.33 / 0.83 | 0.50 / 1.00 | 0.00 / 0.50 |
+| counts a period, early / late reference, -40 C | +19.4 / -35.7 | +27.0 / -23.0 | +6.0 / -48.0 |
+| counts a period, early / late reference, 125 C | +36.5 / -10.7 | +40.0 / -1.4 | +30.3 / -22.2 |
+| loop density at -40 / 125 C (27 C at tt: 0.553) | 0.352 / 0.774 | 0.540 / 0.966 | 0.111 / 0.577 |
+| model's loop density at -40 / 125 C, same periods (27 C at tt: 0.554) | 0.354 / 0.784 | 0.553 / 0.978 | 0.125 / 0.564 |
+| start-up bit density (5 periods) at -40 / 125 C | 0.40 / 0.80 | 0.40 / 1.00 | 0.00 / 0.60 |
+| bit averages of 7 periods, transistors / model, -40 C | 0.29 / 0.29 | 0.43 / 0.43 | 0.00 / 0.00 |
+| bit averages of 7 periods, transistors / model, 125 C | 0.71 / 0.71 | 0.86 / 0.86 | 0.57 / 0.43 |
+| largest count difference in a period, -40 / 125 C | 2 / 2 | 2 / 42 | 3 / 54 |
 | peak excursion from 64 (counts), -40 / 125 C | 34 / 32 | 21 / 37 | 48 / 26 |
-| CPU of one run of 8 periods (s), -40 / 125 C | 420 / 454 (430 at 27 C) | 398 / 404 | 443 / 473 |
+| CPU of one run of 7 periods (s), -40 / 125 C | 436 / 454 (442 at 27 C) | 415 / 421 | 447 / 470 |
+
+At 125 C at ss and ff one period's bit differs between the model and the transistors, after which
+the two count under different references for a period (hence the count differences of 42 and 54);
+the densities at which the counts balance still agree within 0.014.
 
 Two cases sit near the ends of the loop's range: ss at 125 C balances at a density of 0.964, and ff
 at -40 C at 0.115, where the first period after the release takes the counter down by 48 counts,
 8 short of the 56 at which it would wrap. The model judges both over temperature and RC spread
 (rows counter_excursion and density_monotonic, see Model).
 
-| bridge figure (`bridge` bench, drawn bridge, CI) | tt | ss | ff |
+| bridge figure (`bridge` bench, drawn bridge, CI of commit c1f829f; the bench has no row since and runs outside CI) | tt | ss | ff |
 |---|---|---|---|
 | density window, ln(RC), at -40 / 125 C | 1.052 / 1.088 | 1.071 / 1.097 | 1.023 / 1.067 |
 | margin to the nearer edge, ln(RC) | 0.277 | 0.075 | 0.081 |
@@ -125,16 +150,17 @@ The noise figure is an estimate from .noise (0.13 to 0.16 ring cycles rms a peri
 
 | model figure (`model` bench, CI) | tt | ss | ff |
 |---|---|---|---|
-| density at -40 / 125 C, fixed 2 MHz | MD_TT | MD_SS | MD_FF |
-| drive frequency of the re-centred die, RC 0.6 / 1 / 1.4 (MHz) | MF_TT | MF_SS | MF_FF |
-| peak excursion, fixed 2 MHz / re-centred RC 0.6, 1, 1.4 (counts) | MX_TT | MX_SS | MX_FF |
-| resolution at 1 kSa/s, fixed 2 MHz (C rms) | MR_TT | MR_SS | MR_FF |
-| error after two-point trim, nominal sample, RC 0.6 / 1 / 1.4 (C) | ME_TT | ME_SS | ME_FF |
-| density window in ln(RC) at -40 / 125 C, margin | MW_TT | MW_SS | MW_FF |
+| density at -40 / 125 C, fixed 2 MHz | 0.352 / 0.774 | 0.546 / 0.966 | 0.119 / 0.571 |
+| drive frequency of the re-centred die, RC 0.6 / 1 / 1.4 (MHz) | 3.16 / 2.00 / 1.43 | 2.58 / 1.62 / 1.16 | 3.91 / 2.51 / 1.80 |
+| peak excursion, fixed 2 MHz / re-centred RC 0.6, 1, 1.4 (counts) | 38 / 25, 38, 44 | 41 / 27, 41, 48 | 53 / 24, 34, 40 |
+| resolution at 1 kSa/s, fixed 2 MHz, worst temperature (C rms) | 0.235 (110 C) | 0.241 (80 C) | 0.228 (115 C) |
+| error after two-point trim, nominal sample, RC 0.6 / 1 / 1.4 (C) | -0.72 / -0.17 / -0.78 | -0.74 / +0.15 / -0.70 | -0.21 / +0.36 / -0.66 |
+| density window in ln(RC) at -40 / 125 C, margin, fixed drive | 1.083 / 1.090, 0.283 | 1.092 / 1.102, 0.077 | 1.073 / 1.074, 0.080 |
 
-The kit corners at a fixed 2 MHz read 5.7 C (ff) and 1.6 C (ss) from the master curve after a
-two-point trim, because the density window sits elsewhere there and the density's curvature
-against temperature follows it; a re-centred die of every corner reads within 0.35 C at RC nominal.
+The kit corners at a fixed 2 MHz read 6.5 C low (ff) and 3.4 C high (ss) after a two-point trim
+through the master curve, because the density window sits elsewhere there and the density's
+curvature against temperature follows it; a re-centred die of every corner reads within 0.36 C at
+RC nominal, and the RC cases within 0.78 C (nominal samples).
 The model replays every transistor channel run from its release (row model_agreement); the channel
 table below gives the two densities.
 
@@ -142,18 +168,18 @@ table below gives the two densities.
 
 | figure (CI) | tt | ss | ff |
 |---|---|---|---|
-| trimmed reading's move from 1.08 to 1.32 V, worst temperature (C/V, `supply`) | SS_TT | SS_SS | SS_FF |
-| level shifter delay at 1.08 / 1.20 / 1.32 V, 27 C (ps, `supply`) | SH_TT | SH_SS | SH_FF |
-| drive phase's move from 1.08 to 1.32 V, -40 / 125 C (C, `supply`) | SD_TT | SD_SS | SD_FF |
+| trimmed reading's move from 1.08 to 1.32 V, worst temperature (C/V, `supply`) | 10.5 (100 C) | 16.2 (125 C) | 8.7 (105 C) |
+| level shifter delay at 1.08 / 1.20 / 1.32 V, 27 C (ps, `supply`) | 348 / 297 / 265 | 402 / 340 / 293 | 295 / 261 / 253 |
+| drive phase's move from 1.08 to 1.32 V, -40 / 125 C (C, `supply`) | 0.205 / 0.117 | 0.279 / 0.405 | 0.156 / 0.061 |
 
 | figure (CI, no corner) | value |
 |---|---|
-| logic bench: checks, failures (`logic`) | LOGIC_CHECKS |
-| reset test: unknown outputs after reset in Icarus (`logic`) | LOGIC_UNKNOWN |
-| worst setup slack, slow / fast corner, 5 % derate, cco_clk at 1200 MHz (ns, `flow`) | FLOW_SETUP |
-| worst hold slack, slow / fast corner (ns, `flow`) | FLOW_HOLD |
-| detailed route violations (`flow`) | FLOW_ROUTE |
-| analog / logic / total power at tt, 27 C (mW, `power`) | POWER |
+| logic bench: checks, failures (`logic`) | 62, 0 |
+| reset test: unknown outputs after reset in Icarus (`logic`) | 0 |
+| worst setup slack, slow / fast corner, 5 % derate, cco_clk at 1200.05 MHz (ns, `flow`) | -0.552 / 0.256 |
+| worst hold slack, slow / fast corner (ns, `flow`) | 0.251 / 0.105 |
+| detailed route violations (`flow`) | 0 |
+| analog / logic / total power at tt, 27 C, ring trimmed to code 39 (mW, `power`) | 0.247 / 0.479 / 0.726 |
 
 The routed netlist's clock and reference paths (0.13 to 0.32 ns) move together over the supply, and
 the level shifter and the ring's lag behind its current carry most of the supply sensitivity (design
@@ -218,7 +244,7 @@ reduction, as CI now does.
 
 | figure | tt | ss | ff | cells |
 |---|---|---|---|---|
-| drive phase at 27 C after a line through -40 and 125 C, 3 sigma (C) | 0.13 | 0.12 | 0.14 | drawn bridge and buffer (`drive` bench; the row drive_spread runs it at tt in CI) |
+| drive phase at 27 C after a line through -40 and 125 C, 3 sigma (C) | 0.13 | 0.12 | 0.14 | drawn bridge and buffer (`drive` bench; the row drive_spread now takes the same residual from the model bench's drive transients, 0.050 C at 1 sigma at tt in CI 36f94e8) |
 | bridge phase with the buffer as its load (.ac, 2 MHz) at 27 C after the same line, 3 sigma (C) | 0.024 | 0.030 | 0.035 | the same |
 | buffer's own phase (.ac, 2 MHz) at 27 C after the same line, 3 sigma (C) | 0.016 | 0.005 | 0.025 | the same |
 | buffer's current gain at 27 C, mean and 3 sigma | 0.967, 0.006 | 0.966, 0.006 | 0.965, 0.007 | the same |
@@ -278,28 +304,41 @@ The pictures in `doc/plots/layout_*.png` are made from the built GDS by `make pl
 return via left out) is caught by LVS, and one in the drive regulator
 (`tests/faults/regulator_no_compensation.patch`, its compensation capacitor left out of the
 schematic and the layout) by the regulator_stability row, whose margin falls to -12.4 to -12.8
-degrees at the three corners (CI of commit c1f829f).
+degrees at the three corners (CI of commit c1f829f). Two more come with the model and the logic:
+one unit of C_p given to C_s in the bridge's common-centroid pattern and in the schematic
+(`tests/faults/bridge_capacitor_unit.patch`) moves the model's counter excursion at ff from 53 to 60
+counts, past the row counter_excursion, and a fine counter that registers its borrow one count ahead
+(`tests/faults/lost_borrow.patch`) fails 7 checks of the logic bench.
 
 ## CPU
 
-The CI job on a clean clone of commit c1f829f (8 cores) took 23 minutes 1 second and 151.5 CPU
-minutes, of which the channel configuration's spec check took 20.1 minutes with every bench and
-corner side by side. The benches off the channel's path run at a lower priority, so the channel's
-trim rounds, which follow one another, go first. Each command bench prints its own CPU, every
-ngspice run included, as `cpu_total_s`.
+The CI job on a clean clone of commit 36f94e8 (8 cores) took 28 minutes 59 seconds and 186.7 CPU
+minutes, of which the channel configuration's spec check took 23.4 minutes with every bench and
+sample side by side and its planted faults 1.4 minutes. The benches off the channel's path run at
+the lowest priority, so the channel's trim and runs, which follow one another, go first; the channel
+at ff, which finished last, set the time. Each command bench prints its own CPU, every ngspice run
+included, as `cpu_total_s`.
 
 | bench (CI) | tt | ss | ff |
 |---|---|---|---|
-| cco (ring trim in 100 ns probes, bridge range, curve) | 266 s | 265 s, and 204 s at 125 C | 264 s |
-| channel (pin trim and every temperature) | 2157 s | 1567 s | 2022 s |
-| one channel run of 8 periods, drawn core | 420 to 454 s | 398 to 404 s | 443 to 473 s |
-| bridge (window sweep, on-resistance, drive phase at three supplies) | 267 s | 309 s | 298 s |
-| drive, one mismatch sample | 35 s (10 samples) | | |
-| power (ring trim and 4 periods) | 423 s, of which 286 s the run | | |
-| regulator_loop | 24 s | 22 s | 20 s |
-| buffer_loop | 70 s | 12 s | 12 s |
-| reduction | 6 s | 8 s | 9 s |
+| cco (ring trim in 100 ns probes from a guess of three probes, bridge range, curve) | 260 s | 263 s, and 245 s at 125 C | 252 s |
+| channel (ring trim, one pin read, every temperature, the model's block benches and replay) | 1708 s | 1207 s | 1295 s |
+| one channel run of 7 periods, drawn core | 436 to 454 s | 415 to 421 s | 447 to 470 s |
+| model, nominal sample (block benches and the model) | 107 s | 108 s | 105 s |
+| model, one mismatch sample (30 in all) | 83 to 123 s, 101 s on average | | |
+| supply (block benches at three supplies, path delays, model) | 209 s | 209 s | 206 s |
+| power (ring trim, 4 periods, routed logic in Icarus and OpenSTA) | 472 s | | |
+| regulator_loop | 24 s | 24 s | 22 s |
+| buffer_loop | 69 s | 11 s | 12 s |
+| reduction | 7 s | 8 s | 9 s |
+| logic (Verilator bench and Icarus reset test), flow (OpenSTA at two corners) | 17 s, 0.3 s | | |
 | own configurations' spec checks (wall) | cco 2 s, current_buffer 1 s, level_shifter 3 s, wien_bridge 102 s | | |
+
+`make all` builds the routed logic with the stock flow in about 100 CPU seconds and the model's
+binary in about 10. The model bench's own part, 4 x 34 temperatures of 40,000 periods, takes about
+3 CPU seconds; the rest is its block benches. The bridge and drive benches, which printed the drive
+phase's move over supply and its spread before the supply and model benches took them over, no
+longer have a row and run outside CI.
 
 The first CI job with the drawn bridge (commit cd9c1bb) took 33 minutes, with channel runs of 431
 to 508 CPU seconds: its reduction merged only identical fingers (40 MOS instances). Merging each
@@ -374,14 +413,16 @@ stands here, from the runs named in Results.
 | quantity | plan | now | run |
 |---|---|---|---|
 | arm ratio R_s/R_p = C_p/C_s | 0.6 | 0.5, because 0.6 gave a window of only 1.04 | `bridge` |
-| density window in ln(RC) | at least 1.10, 0.05 to spare at each end | 1.02 to 1.10 as swept in frequency on the drawn bridge (1.07 to 1.14 on the schematic), at least 0.075 to spare (ss, 125 C) | `bridge` at the three corners |
+| density window in ln(RC) | at least 1.10, 0.05 to spare at each end | 1.02 to 1.10 as swept in frequency on the drawn bridge (1.07 to 1.14 on the schematic), at least 0.075 to spare (ss, 125 C); 1.07 to 1.10 at a fixed drive from the model's inputs, at least 0.077 to spare | `bridge` at the three corners (CI c1f829f), `model` (CI 36f94e8) |
 | bridge sensitivity | at least 1.3e-3 rad/K at 125 C | 15.4 degrees of fundamental phase from -40 to 125 C at tt on the drawn bridge, 1.6e-3 rad/K on average | `bridge`, tt |
 | drive rail | 0.5 to 0.85 V | 0.50 V (ff, -40 C) to 0.80 V (ss, 125 C) | `bridge` |
 | rail dip at the drive edge | not budgeted; the drive phase moves at most 0.2 C over supply | 34 to 52 mV, settled to 2 mV in 116 to 182 ns; drive phase within 0.16 C on the schematic, up to 0.40 C on the drawn bridge (ss) | `bridge` |
 | driver on-resistance | at most 0.3 % of R_s | 0.12 to 0.13 % low side, 0.55 to 1.66 % high side | `bridge` |
 | vcco at ss and -40 C | at most 0.75 V | 0.65 to 0.86 V over a period; the fold source keeps 147 mV and the cascode 80 to 100 mV | `buffer_signal` |
 | CCO fundamental swing F0 | 430 to 510 MHz | 500 MHz (ss) to 515 MHz (ff) over the bridge's whole current range, drawn ring, buffer and bridge | `cco` |
-| analog power at tt | 0.30 mW | 0.247 mW | `power` |
+| power at tt, 1.2 V, 27 C | 0.30 mW analog, 0.30 mW logic, 0.60 mW in all | 0.247 mW analog, 0.479 mW logic (routed netlist with the run's activity), 0.726 mW in all | `power` |
 | buffer's fixed cascode current D | above the bridge current's deepest trough | 12.3 to 13.8 uA against a trough of 7.8 uA | `buffer_signal` |
-| channel run | 96 periods in 10 CPU minutes | 8 periods in 6.6 to 7.9 CPU minutes on the drawn core | `channel` |
-| periods discarded at the start | 8 | 2 | `channel` |
+| channel run | 96 periods in 10 CPU minutes | 7 periods in 6.9 to 7.8 CPU minutes on the drawn core | `channel` |
+| periods discarded at the start | 8 | 2 (the model replays every period from the release) | `channel` |
+| model bench | 1.5 CPU minutes a corner or sample | 1.4 to 2.1 CPU minutes | `model` |
+| CI run | 200 CPU minutes, 30 minutes on 8 cores | 187 CPU minutes, 29 minutes | CI |

@@ -66,11 +66,10 @@ because the transistor run's devices are silent in a transient.
 
 ## Block parameters
 
-`BlockParameters` holds one corner, sample, supply and temperature. `interpolate` passes a
-polynomial through up to three simulated temperatures and a cubic spline through more, with
-phases unwrapped first. `bridge_table` forms the bridge current from the bridge's admittance at
-many temperatures and the drive node's harmonics at a few, and `at_temperature` puts it in place of
-the blocks' own bridge current.
+`BlockParameters` holds one corner, sample, supply and temperature. The model bench's block
+benches (`gwatsense/benches/blocks.py`) form it at each temperature of the sweep: the bridge
+current from the bridge's admittance at 13 temperatures and the drive node's harmonics at three,
+and the ring's curve, dither steps and delays through the three temperatures of its staircases.
 
 | field | unit | meaning and sign |
 |---|---|---|
@@ -138,8 +137,10 @@ therefore about 3 CPU seconds. The build takes about 10 s on two cores.
 - Any change of the bridge current from period to period: the current is the same Fourier series
   every period, with no start-up after the release, no supply ripple and no load from the ring on
   the regulator.
-- The node vcco: the ring follows the current at once, apart from what the buffer's gain and phase
-  at each order hold, and the curve is static, taken with steady currents.
+- The node vcco as a filter: its time constant (about 1.5 ns) enters as a delay of the ring's
+  response to its current, read from current steps of the staircases and added to clock_delay;
+  without it the model read the transistor runs 0.016 to 0.033 low in density at tt. The curve is
+  static, taken with steady currents.
 - Even harmonics and orders above those given.
 - Metastability: a drive edge within picoseconds of a cco_clk edge, and a release within about
   2 ps of one, where the synchroniser would hold three edges.
