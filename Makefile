@@ -23,11 +23,18 @@ test: venv cosim
 typical: venv netlist cosim
 	$(RUN) signoff sim signoff/gwatsense.toml channel --corner tt_1p20V_27C
 
-# every configuration in signoff/, the drawn blocks first
-CONFIGS = $(filter-out signoff/gwatsense.toml,$(filter-out %.limits.toml,$(wildcard signoff/*.toml))) signoff/gwatsense.toml
+# every configuration in signoff/: the drawn cells' own beside the channel's, each into a log of
+# its own that is printed when all are done
+OWN_CONFIGS = $(filter-out signoff/gwatsense.toml,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-signoff: venv netlist cosim layout
-	@for config in $(CONFIGS); do $(RUN) signoff run $$config || exit 1; done
+signoff: venv netlist cosim layout model flow
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(OWN_CONFIGS); do \
+	  ($(RUN) signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1) & pids="$$pids $$!"; done; \
+	$(RUN) signoff run signoff/gwatsense.toml > build/logs/gwatsense.log 2>&1 || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(OWN_CONFIGS) signoff/gwatsense.toml; do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 netlist: $(NETLISTS)
 
@@ -121,7 +128,8 @@ master: venv netlist cosim layout model
 	$(RUN) signoff sim model/master.toml master --corner tt_1p20V_27C
 
 # logic flow: the kit's stock OpenROAD flow on the conversion loop, run from FLOW_HOME into
-# build/flow; the flow bench times the routed result itself
+# build/flow; the flow bench times the routed result itself. The flow's own Makefile is run on one
+# job, because its steps do not build side by side
 .PHONY: flow
 FLOW_DESIGN = build/flow/results/ihp-sg13g2/conversion_loop/base
 FLOW_RESULT = $(FLOW_DESIGN)/6_final.spef
@@ -132,6 +140,6 @@ flow: $(FLOW_RESULT)
 $(FLOW_RESULT): flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl) $(RTL)
 	@rm -rf build/flow
 	@mkdir -p build/flow
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow \
+	$(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow \
 	  > build/flow/flow.log 2>&1 || { tail -30 build/flow/flow.log; exit 1; }
 	@test -f $@ -a -f $(FLOW_DESIGN)/6_final.v || { echo "the flow did not write $@"; exit 1; }

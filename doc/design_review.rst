@@ -90,9 +90,10 @@ First review
    * - DR9
      - A stuck reference, missing drive or absent bias gives a plausible reading.
      - minor
-     - An activity monitor in the drive domain and in cco_clk flags a missing drive, a stuck
-       direction or a stopped ring on the fault pin and forces the code to full scale (design note
-       Activity monitor).
+     - An activity monitor, clocked by the drive and the references and with no flip-flop on
+       cco_clk, flags a missing drive, a stuck direction or a stopped ring on the fault pin and
+       forces the code to full scale (design note Activity monitor). A drive and both references
+       stopped together stop its clocks and are not caught.
      - ``logic`` bench with each input stuck low and high (row logic_bench); ``test_cosim.py``
    * - DR10
      - Bridge area with its replica is 9,000 to 11,000 um2, not 8,000.

@@ -235,15 +235,6 @@ def staircase_frequencies(folder, count, level):
                             STAIR_START + (index + 1) * STAIR_STEP) for index in range(count)]
 
 
-def staircases(corner, runs):
-    # runs maps a key to (label, steps, temp, vdd); every run goes side by side
-    jobs = {key: (corner.folder / f"stair_{label}", "ring staircase", staircase_deck(corner, steps, temp, vdd))
-            for key, (label, steps, temp, vdd) in runs.items()}
-    common.run_all(jobs)
-    return {key: staircase_frequencies(jobs[key][0], len(runs[key][1]), 0.5 * (runs[key][3] or corner.vdd))
-            for key in runs}
-
-
 def shifter_delay(folder, level, step=0):
     # from each crossing of the ring's differential taps to the next rising clock edge, averaged
     # over one step
