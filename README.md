@@ -313,11 +313,16 @@ counts, past the row counter_excursion, and a fine counter that registers its bo
 ## CPU
 
 The CI job on a clean clone of commit 36f94e8 (8 cores) took 28 minutes 59 seconds and 186.7 CPU
-minutes, of which the channel configuration's spec check took 23.4 minutes with every bench and
-sample side by side and its planted faults 1.4 minutes. The benches off the channel's path run at
-the lowest priority, so the channel's trim and runs, which follow one another, go first; the channel
-at ff, which finished last, set the time. Each command bench prints its own CPU, every ngspice run
-included, as `cpu_total_s`.
+minutes, but its planted fault in the bridge crashed the model bench (a stopped ring read below zero)
+instead of being caught, so its faults took only 1.4 minutes. With that mended, the job on commit
+019a8b0 took 31 minutes 41 seconds and 204.3 CPU minutes (spec check 24.7 minutes, faults 2.1), and
+the job on commit 5d047d2, which builds side by side and runs the drawn cells' configurations beside
+the channel's, took 31 minutes 10 seconds and 203.9 CPU minutes (spec check 26.3 minutes, faults
+2.8), with the same figures. This is over the 30 minutes that CI aims at (design note CI time). The benches off the channel's
+path run at the lowest priority, so the channel's trim and runs, which follow one another, go first;
+the channel at ff finishes last, and the model bench's 33 runs (about 60 CPU minutes) keep the other
+cores full until then. Each command bench prints its own CPU, every ngspice run included, as
+`cpu_total_s`; the table holds the job of commit 36f94e8, whose benches the later jobs repeat.
 
 | bench (CI) | tt | ss | ff |
 |---|---|---|---|
