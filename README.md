@@ -41,7 +41,8 @@ take the extracted bridge reduced (see Drawn core). Figures marked model come fr
 model, whose block parameters the model and supply benches simulate on that view at the same
 corner and sample. The rows' figures and the detail tables come from the CI job's `signoff run` of
 every configuration in `signoff/` on a clean clone of commit 36f94e8 (drawn cells' rows from their
-own configurations), except where a table names other runs.
+own configurations), except where a table names other runs; the later CI jobs of commits 019a8b0
+and 5d047d2 gave the same figures.
 
 | row | limit | tt | ss | ff | view | verdict |
 |---|---|---|---|---|---|---|
