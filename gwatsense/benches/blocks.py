@@ -273,13 +273,9 @@ def provisional_shift(blocks, rc, target):
     # the re-centring from the bridge and buffer alone, before the ring's delay is known, to set
     # the frequency of the re-centred drive transients
     def density(shift):
-        period = drive_period(rc) * math.exp(-shift)
         current = bridge_phasors(blocks, 27.0, "fixed", shift) * buffer_phasors(blocks, 27.0, rc, shift)
-        orders = np.array(ORDERS)
-        phases = np.degrees(np.angle(current)) - np.degrees(orders * 2 * np.pi / period * PROVISIONAL_DELAY)
-        early, late = (measure.demodulate_harmonics(np.abs(current), phases, orders, period, reference)
-                       for reference in (70.0, 110.0))
-        return 1.0 if early > 0 and late > 0 else 0.0 if early < 0 and late < 0 else measure.loop_density(early, late)
+        return balanced_density(np.abs(current), np.degrees(np.angle(current)), ORDERS,
+                                drive_period(rc) * math.exp(-shift), PROVISIONAL_DELAY, (70.0, 110.0))
 
     grid = np.linspace(-0.4, 0.4, 81)
     errors = np.array([density(shift) - target for shift in grid])
@@ -478,22 +474,26 @@ def drive_residual(blocks):
     return residual / slope, slope
 
 
-def loop_density(parameters):
+def balanced_density(amplitudes, phases_deg, orders, period, delay, references):
     # the density at which the counts under the two references balance, from the current's
     # harmonics delayed as the ring's frequency follows them, without the ring's curvature
-    omega = 2 * np.pi / parameters.period
-    orders = np.array(parameters.orders)
-    amplitudes = np.array(parameters.bridge_amplitude) * np.array(parameters.buffer_gain)
-    phases = (np.array(parameters.bridge_phase) + np.array(parameters.buffer_phase)
-              - np.degrees(orders * omega * parameters.clock_delay))
-    early, late = (measure.demodulate_harmonics(amplitudes, phases, orders, parameters.period, reference)
-                   for reference in parameters.references)
-    # beyond the window the loop saturates, which the search below needs to see
+    orders = np.array(orders)
+    phases = np.asarray(phases_deg) - np.degrees(orders * 2 * np.pi / period * delay)
+    early, late = (measure.demodulate_harmonics(amplitudes, phases, orders, period, reference)
+                   for reference in references)
+    # beyond the window the loop saturates, which the searches for a re-centred drive need to see
     if early > 0 and late > 0:
         return 1.0
     if early < 0 and late < 0:
         return 0.0
     return measure.loop_density(early, late)
+
+
+def loop_density(parameters):
+    amplitudes = np.array(parameters.bridge_amplitude) * np.array(parameters.buffer_gain)
+    phases = np.array(parameters.bridge_phase) + np.array(parameters.buffer_phase)
+    return balanced_density(amplitudes, phases, parameters.orders, parameters.period, parameters.clock_delay,
+                            parameters.references)
 
 
 def recentre(blocks, rc, target, temp=27.0, **delays):
