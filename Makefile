@@ -47,7 +47,8 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ && ! grep -q 'IS MISSING' $@ || { echo "bad netlist $@"; rm -f $@; exit 1; }
 
 # conversion loop (rtl)
-RTL = $(wildcard rtl/*.sv)
+# the package goes first, since Verilator and Icarus read files in order
+RTL = rtl/counter_pkg.sv $(filter-out rtl/counter_pkg.sv,$(wildcard rtl/*.sv))
 COSIM = build/cosim/conversion_loop_cosim.so
 
 cosim: $(COSIM)
@@ -112,7 +113,7 @@ clean:
 # real-number channel model: the drive-domain logic is the product's own rtl
 .PHONY: model master
 MODEL = build/model/channel_model
-MODEL_SOURCES = model/channel_model.sv rtl/quantizer.sv rtl/dither.sv rtl/sinc1_decimator.sv
+MODEL_SOURCES = rtl/counter_pkg.sv model/channel_model.sv rtl/quantizer.sv rtl/dither.sv rtl/sinc1_decimator.sv
 
 model: $(MODEL)
 

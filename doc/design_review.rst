@@ -136,11 +136,11 @@ Second review
      - A coarse counter clocked at cco_clk/4 loses a borrow when the direction reverses at a
        carry.
      - serious
-     - The coarse counter is clocked by cco_clk with carry or borrow as its enable. Its paths are
-       single-cycle at cco_clk.
+     - The coarse counter is clocked by cco_clk, and carries and borrows move up it as registered
+       tokens (SC5). Its paths are single-cycle at cco_clk.
      - ``test_rtl.py`` and the ``logic`` bench (reversals at every carry and borrow); the planted
-       fault ``lost_borrow`` is caught by the logic bench; ``flow`` bench at 1.2 GHz with the
-       coarse counter's enable single-cycle (rows flow_setup, flow_hold, flow_clock)
+       fault ``borrow_from_one`` is caught by the logic bench; ``flow`` bench at 1.2 GHz with
+       every counter path single-cycle (rows flow_setup, flow_hold, flow_clock)
    * - SR3
      - Supply sensitivity ignores the level shifter and the clock and reference paths, whose
        delays move with the supply.
@@ -279,3 +279,43 @@ cut's netlists and worked cases by calculation.
      - serious
      - The folded cascode is built (CR3).
      - as CR3
+
+Review of the second cut
+------------------------
+
+The second cut was read as netlists, layout scripts, benches and documents, a whole CI run was
+repeated, and the transistor channel was fitted stage by stage at two supplies. Faults that the
+project has not covered yet stand in ``signoff/pending`` under their numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - SC5
+     - At the slow Liberty corner the coarse counter's step takes four gates and misses 1.2 GHz
+       by 0.55 ns; a pipeline of 2-bit Gray stages would still need a three-way select a bit.
+     - serious
+     - Carries and borrows move as registered tokens through 1-bit stages, every next state is
+       one inverting gate of registered signals (both outputs of the kit's flip-flop), the
+       direction is sampled once and copied, and the msb follows the count 6 edges late
+       (``counter_pkg::LAG``), which the model and the wrapper's state replay (design note
+       Counter at 1.2 GHz on the slow corner).
+     - ``flow`` bench at the slow and fast corners (rows flow_setup, flow_hold, flow_routing);
+       ``logic`` bench with an ideal count beside the counter at every edge, turns at every carry
+       and borrow of each stage and on the first edge that can turn (row logic_bench);
+       ``test_rtl.py``; planted fault ``borrow_from_one``; ``channel`` and ``power`` benches
+       (rows model_agreement, channel_power)
+   * - SC1 to SC4, SC6 to SC12
+     - The trim DAC on vcco, the level shifter's tail, the trims and lag readings of the model
+       and supply benches, the RC cases' third temperature, the supply budget by stage, the
+       buffer's cascode, the chain bench's CPU, the regulator's headroom, the documents' agreement
+       with the last CI run, the stage-by-stage fit and the buffer at its full current.
+     - serious, SC10 minor
+     - Not built yet.
+     - ``signoff/pending``, a key each
+

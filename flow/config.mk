@@ -27,9 +27,11 @@ export CORE_MARGIN = 20
 
 # the kit's fanout limit of 8 holds on the clock tree too; the references get no tree, since
 # they are data to the direction flip-flop as well as the clock of the monitor's watchdogs, and a
-# tree would add its buffers to the reference phase
+# tree would add its buffers to the reference phase. The tree is built from buf_2: with the
+# platform's buf_8 the tree on cco_clk took 0.31 mW, more than the channel's power limit leaves
+# beside the counter's 25 flip-flops
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
-  -sink_clustering_size 8 -clk_nets {cco_clk drive}
+  -sink_clustering_size 8 -clk_nets {cco_clk drive} -buf_list sg13g2_buf_2 -root_buf sg13g2_buf_2
 
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.02

@@ -1,8 +1,7 @@
 current_design conversion_loop
 
-# fine and coarse counters and the direction, at the highest ring frequency of any corner; the
-# coarse counter's enable (carry, borrow) is single-cycle, because a reversal can follow a carry on
-# the next edge
+# fine and coarse counters and the direction, at the highest ring frequency of any corner; every
+# path of the counter is single-cycle, because a borrow can follow a carry on the next edge
 create_clock -name cco_clk -period 0.8333 [get_ports cco_clk]
 set cco_period 0.8333
 
@@ -26,13 +25,13 @@ set_output_delay 0 -clock drive [all_outputs]
 # the selected reference is asynchronous to cco_clk and only the direction flip-flop samples it;
 # its delay adds to the reference phase, so it is held within one cco_clk period
 set_max_delay $cco_period -ignore_clock_latency -from [get_ports {ref_early ref_late trim_mode}] \
-  -to [get_pins {u_direction.up*/D}]
-set_false_path -hold -from [get_ports {ref_early ref_late trim_mode}] -to [get_pins {u_direction.up*/D}]
+  -to [get_pins {u_direction.u_sample.u_cell/D}]
+set_false_path -hold -from [get_ports {ref_early ref_late trim_mode}] -to [get_pins {u_direction.u_sample.u_cell/D}]
 
 # the quantizer switches the reference mux only at a drive edge, when both references have been
 # low for at least 97 ns and stay low for 97 ns more, so nothing passes from its select to the
 # direction
-set_false_path -from [get_pins {u_quantizer.bit_out*/CLK}] -to [get_pins {u_direction.up*/D}]
+set_false_path -from [get_pins {u_quantizer.bit_out*/CLK}] -to [get_pins {u_direction.u_sample.u_cell/D}]
 
 # drive_run (and trim mode) into the first flip-flop of the counter's release synchroniser
 set_max_delay $cco_period -ignore_clock_latency -from [get_clocks drive] -to [get_pins {count_sync[0]*/D}]

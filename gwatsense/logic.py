@@ -11,7 +11,7 @@ INPUTS = ("drive", "ref_early", "ref_late", "cco_clk", "reset_n")
 OUTPUTS = ("bitstream", "code", "code_valid", "dither", "fault")
 CLOCKS = ("cco_clk", "drive", "ref_early", "ref_late")
 TYPICAL = "sg13g2_stdcell_typ_1p20V_25C.lib"
-DIRECTION = "u_direction.up*"
+DIRECTION = "u_direction.u_sample.u_cell"
 BENCH = "activity_bench"
 
 

@@ -13,6 +13,9 @@ module channel_model;
   // count_sync holds the counter in reset for two cco_clk edges after the release drive edge
   localparam int HELD_EDGES = 2;
 
+  // the sampled state follows the count this many cco_clk edges late
+  localparam int LAG = counter_pkg::LAG;
+
   // drive-domain logic of the product
   logic        drive = 1'b0;
   logic        run = 1'b1;
@@ -80,6 +83,8 @@ module channel_model;
   real    ring_phase;
   int     held;
   bit     last_sample;
+  bit     sample_before;
+  int     down_edges;
   int     state;
   longint unsigned random_state;
 
@@ -273,15 +278,29 @@ module channel_model;
   endfunction
 
   // one cco_clk rising edge at each whole cycle of the ring's phase; the direction flip-flop
-  // samples the reference on each edge and the count follows the previous edge's sample
+  // samples the reference on each edge, its copy takes the sample an edge later, and the count
+  // follows the copy, so each edge counts the way the reference stood two edges earlier.
+  // down_edges counts the edges since the count last went up
+  task automatic count_one(input bit up);
+    state += up ? 1 : -1;
+    down_edges = up ? 0 : down_edges + 1;
+  endtask
+
   task automatic count_edges(input int edges, input bit level);
     int skipped = edges < held ? edges : held;
     int counted = edges - skipped;
     held -= skipped;
     if (counted > 0) begin
-      state += (last_sample ? 1 : -1) + (counted - 1) * (level ? 1 : -1);
-      state = ((state % 128) + 128) % 128;
+      count_one(sample_before);
+      if (counted > 1)
+        count_one(last_sample);
+      if (counted > 2) begin
+        state += (counted - 2) * (level ? 1 : -1);
+        down_edges = level ? 0 : down_edges + counted - 2;
+      end
+      sample_before = counted > 1 ? level : last_sample;
       last_sample = level;
+      state = ((state % 128) + 128) % 128;
     end
   endtask
 
@@ -311,12 +330,15 @@ module channel_model;
     real                    fall;
     real                    dither_frequency;
     logic [2:0]             word;
+    logic [6:0]             sampled;
 
     cache_used = 0;
     random_state = seed;
     state = 64;
     held = HELD_EDGES;
     last_sample = 1'b0;
+    sample_before = 1'b0;
+    down_edges = 0;
     // release_phase is the fraction of a ring cycle from the release drive edge to the next edge
     ring_phase = 1.0 - release_phase;
 
@@ -354,15 +376,20 @@ module channel_model;
       segment(rise, fall, 1'b1, dither_frequency);
       segment(fall, length, 1'b0, dither_frequency);
 
-      // the next drive edge clocks the quantizer, the lfsr and the decimator
-      msb = state[6];
+      // the next drive edge clocks the quantizer, the lfsr and the decimator; both references have
+      // been low for LAG edges or more, so the state that it samples is the count plus LAG
+      if (down_edges < LAG)
+        $fatal(1, "case %0d period %0d: only %0d edges counted down before the drive edge", index, n,
+               down_edges);
+      sampled = 7'((state + LAG) % 128);
+      msb = sampled[6];
       drive = 1'b1;
       #1;
       if (code_valid) begin
         code_period.push_back(n + 1);
         code_value.push_back(int'(code));
       end
-      line = {line[16 * (PACK - 1) - 1:0], bit_out, word, 5'b00000, state[6:0]};
+      line = {line[16 * (PACK - 1) - 1:0], bit_out, word, 5'b00000, sampled};
       filled++;
       if (filled == PACK || n == periods - 1) begin
         line = line << (16 * (PACK - filled));

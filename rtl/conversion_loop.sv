@@ -17,9 +17,15 @@ module conversion_loop (
   logic [1:0] count_sync;
   logic       count_run;
   logic       up;
+  logic       up_n;
+  logic       sampled_up;
   logic [1:0] fine;
   logic       carry;
+  logic       carry_n;
   logic       borrow;
+  logic       borrow_n;
+  logic       step;
+  logic       step_n;
   logic [4:0] coarse;
   /* verilator lint_off UNUSEDSIGNAL */
   logic [6:0] state;  // also read by the cosimulation wrapper
@@ -55,30 +61,44 @@ module conversion_loop (
 
   // counter
   direction u_direction (
-    .clk       (cco_clk),
-    .reset_n   (count_run),
-    .reference (reference),
-    .force_up  (trim_mode),
-    .up        (up)
+    .clk        (cco_clk),
+    .reset_n    (count_run),
+    .reference  (reference),
+    .force_up   (trim_mode),
+    .up         (up),
+    .up_n       (up_n),
+    .sampled_up (sampled_up)
   );
 
   gray_counter u_fine (
-    .clk     (cco_clk),
-    .reset_n (count_run),
-    .up      (up),
-    .count   (fine),
-    .carry   (carry),
-    .borrow  (borrow)
+    .clk      (cco_clk),
+    .reset_n  (count_run),
+    .up       (up),
+    .up_n     (up_n),
+    .count    (fine),
+    .carry    (carry),
+    .carry_n  (carry_n),
+    .borrow   (borrow),
+    .borrow_n (borrow_n),
+    .step     (step),
+    .step_n   (step_n)
   );
 
   coarse_counter u_coarse (
-    .clk     (cco_clk),
-    .reset_n (count_run),
-    .carry   (carry),
-    .borrow  (borrow),
-    .count   (coarse)
+    .clk      (cco_clk),
+    .reset_n  (count_run),
+    .carry    (carry),
+    .carry_n  (carry_n),
+    .borrow   (borrow),
+    .borrow_n (borrow_n),
+    .step     (step),
+    .step_n   (step_n),
+    .count    (coarse)
   );
 
+  // the registers as they stand: coarse bit k follows the count k + 2 edges late and the msb
+  // counter_pkg::LAG edges late; both references are low for far longer than that before each
+  // drive edge, so the msb that the quantizer samples is that of the count plus LAG
   assign state = {coarse, fine};
 
   // drive domain
@@ -113,7 +133,7 @@ module conversion_loop (
     .reset_n   (reset_n),
     .drive_run (drive_run),
     .trim_mode (trim_mode),
-    .up        (up),
+    .up        (sampled_up),
     .fault     (fault)
   );
 

@@ -2,24 +2,74 @@ module gray_counter (
   input  logic       clk,
   input  logic       reset_n,
   input  logic       up,
+  input  logic       up_n,
   output logic [1:0] count,
   output logic       carry,
-  output logic       borrow
+  output logic       carry_n,
+  output logic       borrow,
+  output logic       borrow_n,
+  output logic       step,
+  output logic       step_n
 );
 
   logic [1:0] gray;
-  logic [1:0] next_count;
+  logic [1:0] gray_n;
+  logic       held_n;
+  logic       held;
 
-  assign count  = {gray[1], gray[1] ^ gray[0]};
-  assign carry  = up && count == 2'd3;
-  assign borrow = !up && count == 2'd0;
+  assign count = {gray[1], gray[1] ^ gray[0]};
 
-  assign next_count = up ? count + 2'd1 : count - 2'd1;
+  // gray count, up 00 01 11 10, one and-or-invert of the direction and the other bit each
+  counter_flop u_gray0 (
+    .clk     (clk),
+    .reset_n (reset_n),
+    .d       (!((up && gray[1]) || (up_n && gray_n[1]))),
+    .q       (gray[0]),
+    .q_n     (gray_n[0])
+  );
 
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n)
-      gray <= 2'b00;
-    else
-      gray <= next_count ^ (next_count >> 1);
+  counter_flop u_gray1 (
+    .clk     (clk),
+    .reset_n (reset_n),
+    .d       (!((up && gray_n[0]) || (up_n && gray[0]))),
+    .q       (gray[1]),
+    .q_n     (gray_n[1])
+  );
+
+  // the count moves on every edge, so it wraps (3 to 0 or 0 to 3) exactly when gray[0] stays low
+  // for two edges; held is gray[0] one edge late, reset high so that the release reads no wrap
+  counter_flop u_held (
+    .clk     (clk),
+    .reset_n (reset_n),
+    .d       (gray_n[0]),
+    .q       (held_n),
+    .q_n     (held)
+  );
+
+  // tokens for the first coarse stage, a cycle after the wrap: a carry lands on 0 (gray 00), a
+  // borrow on 3 (gray 10)
+  counter_flop u_step (
+    .clk     (clk),
+    .reset_n (reset_n),
+    .d       (!(gray[0] || held)),
+    .q       (step),
+    .q_n     (step_n)
+  );
+
+  counter_flop u_carry (
+    .clk     (clk),
+    .reset_n (reset_n),
+    .d       (!(gray[0] || held || gray[1])),
+    .q       (carry),
+    .q_n     (carry_n)
+  );
+
+  counter_flop u_borrow (
+    .clk     (clk),
+    .reset_n (reset_n),
+    .d       (!(gray[0] || held || gray_n[1])),
+    .q       (borrow),
+    .q_n     (borrow_n)
+  );
 
 endmodule

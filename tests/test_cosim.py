@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -13,6 +14,7 @@ LIBRARY = ROOT / "build" / "cosim" / "conversion_loop_cosim.so"
 TPER = 500e-9
 EARLY_DEG = 70.0
 LATE_DEG = 110.0
+LAG = int(re.search(r"localparam int LAG = (\d+);", (ROOT / "rtl" / "counter_pkg.sv").read_text()).group(1))
 
 
 def late_density(theta_deg):
@@ -71,16 +73,18 @@ def test_state_leaves_64_at_drive_edge(library, tmp_path):
     names = ["state_before", "state_held", "t_leave", "t_turn"]
     measures = run_deck(CASES / "cosim_reset.sp", names, tmp_path)
 
-    # release at 1.13 us, first drive edge after it at 1.5 us, counter released at 2.0 us
+    # release at 1.13 us, first drive edge after it at 1.5 us, counter released at 2.0 us; the
+    # state read out is the count LAG edges earlier
     release_edge = 4 * TPER
     cco_period = 1 / 200e6
     assert measures["state_before"] == 64
     assert measures["state_held"] == 64
-    assert 0 < measures["t_leave"] - release_edge <= 4 * cco_period
+    assert LAG * cco_period < measures["t_leave"] - release_edge <= (LAG + 4) * cco_period
 
-    # first period counts down until the late reference, 152.8 ns after the edge
+    # first period counts down until the late reference, 152.8 ns after the edge, which the
+    # direction's sampler and its copy pass on two edges later
     late_rise = release_edge + TPER * LATE_DEG / 360
-    assert 0 < measures["t_turn"] - late_rise <= 4 * cco_period
+    assert (LAG + 1) * cco_period < measures["t_turn"] - late_rise <= (LAG + 3) * cco_period
 
 
 def test_trim_mode_brings_out_cco_over_128(library, tmp_path):

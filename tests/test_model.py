@@ -95,19 +95,23 @@ def test_block_parameters_refuse_missing_or_garbled_values(change):
 
 def test_a_steady_ring_holds_two_edges_after_the_release():
     # 250 cycles a period from half a cycle before the first edge, under the late reference: 76
-    # edges before it rises, of which 2 are held and 74 count down, then 125 with the first one
-    # down and 49 with the first one up, so +2 in the first period and 0 after it
+    # edges before it rises, of which 2 are held and 74 count down, then 125 with the first two
+    # still down and 49 with the first two still up, so +2 in the first period and 0 after it;
+    # the sampled state is the count 6 edges earlier, which is 6 higher
     p = parameters(bridge_amplitude=[0.0] * 5, curve_frequency=np.full(13, 500e6))
     result = model.run([model.Case(p, 6, dither=False, ring_phase=0.5)])[0]
-    assert result.states.tolist() == [64, 66, 66, 66, 66, 66, 66]
+    assert result.states.tolist() == [64, 72, 72, 72, 72, 72, 72]
     assert result.bits.tolist() == [1] * 6
     assert result.words.tolist() == [0] * 6
 
 
-def steady_ring_states(frequencies, words, ring_phase, periods, references=(70.0, 110.0)):
-    # the counter written out edge by edge for a ring that holds its frequency through each period
-    phase, state, held, last, late = 1 - ring_phase, 64, 2, 0, True
-    states = [state]
+def steady_ring_states(frequencies, words, ring_phase, periods, references=(70.0, 110.0), lag=6):
+    # the counter written out edge by edge for a ring that holds its frequency through each
+    # period: each counted edge goes the way the reference stood two edges earlier, and the state
+    # that the quantizer samples is the count lag edges earlier
+    phase, held, late = 1 - ring_phase, 2, True
+    samples, counts = [0, 0], [64] * (lag + 1)
+    states = [64]
     for n in range(periods):
         reference = references[1] if late else references[0]
         bounds = [0, PERIOD * reference / 360, PERIOD * (reference + 180) / 360, PERIOD]
@@ -115,13 +119,13 @@ def steady_ring_states(frequencies, words, ring_phase, periods, references=(70.0
             phase += frequencies[words[n]] * (stop - start)
             edges = math.floor(phase)
             phase -= edges
-            skipped = min(edges, held)
-            held -= skipped
-            counted = edges - skipped
-            if counted:
-                state += (1 if last else -1) + (counted - 1) * (1 if level else -1)
-                last = level
-        state %= 128
+            for _ in range(edges):
+                if held:
+                    held -= 1
+                    continue
+                counts.append((counts[-1] + (1 if samples[-2] else -1)) % 128)
+                samples.append(level)
+        state = counts[-1 - lag]
         late = state >= 64
         states.append(state)
     return states

@@ -4,6 +4,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
+COUNTER = ["counter_pkg.sv", "counter_flop.sv", "direction.sv", "gray_counter.sv", "coarse_counter.sv"]
+HELD = """    .d       (gray_n[0]),
+    .q       (held_n),
+    .q_n     (held)
+"""
 
 
 def run_icarus(tmp_path, sources):
@@ -22,18 +27,31 @@ def figure(text, name):
     return int(match.group(1))
 
 
-def test_counter_survives_reversal_at_carry(tmp_path):
-    text = run_icarus(tmp_path, [CASES / "counter_reversal_tb.sv", ROOT / "rtl" / "gray_counter.sv",
-                                 ROOT / "rtl" / "coarse_counter.sv"])
+def counter_sources(folder=ROOT / "rtl"):
+    return [folder / COUNTER[0], CASES / "counter_reversal_tb.sv", *(folder / name for name in COUNTER[1:])]
+
+
+def test_lag_is_one_constant_of_the_rtl():
+    text = (ROOT / "rtl" / "counter_pkg.sv").read_text()
+    assert re.findall(r"localparam int LAG = (\d+);", text) == ["6"]
+
+
+def test_counter_agrees_with_the_count_lag_edges_earlier(tmp_path):
+    text = run_icarus(tmp_path, counter_sources())
     assert figure(text, "boundary reversals") > 1000
+    assert figure(text, "first edge reversals") > 50
     assert figure(text, "counter errors") == 0
 
 
-def test_counter_check_catches_a_lost_borrow(tmp_path):
-    source = (ROOT / "rtl" / "coarse_counter.sv").read_text()
-    broken = source.replace("else if (borrow)", "else if (borrow && !count[0])")
-    assert broken != source
-    copy = tmp_path / "coarse_counter.sv"
-    copy.write_text(broken)
-    text = run_icarus(tmp_path, [CASES / "counter_reversal_tb.sv", ROOT / "rtl" / "gray_counter.sv", copy])
+def test_counter_check_catches_a_wrap_read_at_the_release(tmp_path):
+    # the flip-flop that holds gray[0] an edge late leaves reset low, so the first edge reads a wrap
+    folder = tmp_path / "rtl"
+    folder.mkdir()
+    for name in COUNTER:
+        (folder / name).write_text((ROOT / "rtl" / name).read_text())
+    source = (folder / "gray_counter.sv").read_text()
+    assert source.count(HELD) == 1
+    broken = HELD.replace("gray_n[0]", "gray[0]").replace("(held_n)", "(swap)").replace("(held)", "(held_n)")
+    (folder / "gray_counter.sv").write_text(source.replace(HELD, broken.replace("(swap)", "(held)")))
+    text = run_icarus(tmp_path, counter_sources(folder))
     assert figure(text, "counter errors") > 0

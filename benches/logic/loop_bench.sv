@@ -100,59 +100,95 @@ module loop_bench;
       $display("pass %s %s", name, detail);
   endtask
 
-  // model of the counter, direction and quantizer, started at the release
+  // ideal up/down count beside the pipelined counter. The count moves on each cco_clk edge by the
+  // reference that the direction sampled two edges earlier (its sampler and the copy leave reset
+  // low), and the state that the wrapper reads is the count counter_pkg::LAG edges earlier. The
+  // first counted edge goes down, so the state leaves 64 for 63 LAG edges after the release; the
+  // count is then replayed from the release with the references sampled since
+  localparam int LAG = counter_pkg::LAG;
+  localparam int HISTORY = 64;
+
   bit   model_on = 0;
   int   release_edges = 0;
   int   release_cycles = 0;
+  int   clock_edges = 0;
+  int   released_at = 0;
   logic [6:0] first_state;
-  logic [6:0] model_state;
-  logic model_up;
   logic model_bit;
+  logic sampled_reference [HISTORY];
+  logic [6:0] ideal_count [HISTORY];
   int   model_errors = 0;
   int   held_errors = 0;
   int   reversals_up[4];
   int   reversals_down[4];
+  int   turns_after_carry[2:6];
+  int   turns_after_borrow[2:6];
+  int   first_edge_turns = 0;
   int   wraps_up = 0;
   int   wraps_down = 0;
+
+  function automatic logic counted_up(int index);
+    return index - 2 >= released_at ? sampled_reference[(index - 2) % HISTORY] : 1'b0;
+  endfunction
+
+  // the count after edge index, with the coverage of turns at every fine count, at every carry
+  // and borrow of each coarse stage and at the first edge that can turn
+  task automatic advance(int index);
+    logic [6:0] count_before, count_after, mask;
+    logic up_now, up_last;
+    count_before = index == released_at ? 7'd64 : ideal_count[(index - 1) % HISTORY];
+    up_now = counted_up(index);
+    count_after = up_now ? count_before + 7'd1 : count_before - 7'd1;
+    ideal_count[index % HISTORY] = count_after;
+    if (up_now && count_after == 0) wraps_up++;
+    if (!up_now && count_after == 127) wraps_down++;
+    if (index > released_at) begin
+      up_last = counted_up(index - 1);
+      if (up_now != up_last) begin
+        if (up_now) reversals_up[count_before[1:0]]++;
+        else reversals_down[count_before[1:0]]++;
+        for (int level = 2; level <= 6; level++) begin
+          mask = 7'((1 << level) - 1);
+          if (!up_now && (count_before & mask) == 0) turns_after_carry[level]++;
+          if (up_now && (count_before & mask) == mask) turns_after_borrow[level]++;
+        end
+        if (index == released_at + 2) first_edge_turns++;
+      end
+    end
+  endtask
 
   always @(posedge drive) if (reset_n && !trim_mode) begin
     release_edges++;
     if (model_on)
-      model_bit = model_state[6];
+      model_bit = state[6];
   end
 
-  // the model moves at the edge itself, so that a drive edge right after it reads the new state;
-  // the counter's state is compared once its flip-flops have settled
-  always @(posedge cco_clk) if (reset_n && !trim_mode) begin
+  // the reference is taken at the edge itself, so that a drive edge right after it reads the new
+  // state; the counter's state is compared once its flip-flops have settled
+  always @(posedge cco_clk) if (reset_n) begin
     logic [6:0] previous;
-    logic reference, up_before;
+    int index;
     previous = state;
-    reference = model_bit ? ref_late : ref_early;
+    index = clock_edges;
+    sampled_reference[index % HISTORY] = trim_mode || (model_bit ? ref_late : ref_early);
+    clock_edges++;
     if (release_edges >= 2 && !model_on) release_cycles++;
-    if (model_on) begin
-      up_before = model_up;
-      model_state = up_before ? model_state + 7'd1 : model_state - 7'd1;
-      if (up_before && model_state == 0) wraps_up++;
-      if (!up_before && model_state == 127) wraps_down++;
-      model_up = reference;
-      if (model_up != up_before) begin
-        if (model_up) reversals_up[model_state[1:0]]++;
-        else reversals_down[model_state[1:0]]++;
-      end
-    end
     #1ps;
     if (model_on) begin
-      if (state != model_state) begin
+      advance(index);
+      if (state != ideal_count[(index - LAG) % HISTORY]) begin
         model_errors++;
         if (model_errors <= 3)
-          $display("state %0d where the model has %0d at %0.3f ns", state, model_state, $realtime);
+          $display("state %0d where the count %0d edges earlier is %0d at %0.3f ns", state, LAG,
+                   ideal_count[(index - LAG) % HISTORY], $realtime);
       end
     end else if (state != previous) begin
       model_on = 1;
       first_state = state;
-      model_state = previous - 7'd1;
-      model_up = reference;
-      if (state != model_state) model_errors++;
+      released_at = index - LAG;
+      for (int replay = released_at; replay <= index; replay++)
+        advance(replay);
+      if (state != ideal_count[(index - LAG) % HISTORY]) model_errors++;
     end else if (state != 7'd64)
       held_errors++;
   end
@@ -216,6 +252,7 @@ module loop_bench;
     model_on = 0;
     release_edges = 0;
     release_cycles = 0;
+    clock_edges = 0;
     model_errors = 0;
     held_errors = 0;
     model_bit = 1;
@@ -248,10 +285,12 @@ module loop_bench;
     restart(drive_period, (ring_low + ring_high) / 2, ring_high - ring_low, phase_deg);
     release_at(release_phase);
     run_periods(windows * WINDOW + 5);
-    check({name, ".release"}, model_on && held_errors == 0 && release_cycles inside {3, 4} && first_state == 63,
+    check({name, ".release"}, model_on && held_errors == 0 && release_cycles inside {LAG + 3, LAG + 4}
+          && first_state == 63,
           $sformatf("state held at 64, left for %0d on cco_clk edge %0d after the second drive edge",
                     first_state, release_cycles));
-    check({name, ".counter"}, model_errors == 0, $sformatf("%0d states off the model", model_errors));
+    check({name, ".counter"}, model_errors == 0,
+          $sformatf("%0d states off the count %0d edges earlier", model_errors, LAG));
     check({name, ".decimator"},
           valid_edges == windows && code_errors == 0 && width_errors == 0 && spacing_errors == 0
           && first_valid_edge == WINDOW + 2,
@@ -316,6 +355,10 @@ module loop_bench;
     phases_stopped = !phases_run;
     centre = 437e6;
     half_swing = 0;
+    model_on = 0;
+    clock_edges = 0;
+    model_errors = 0;
+    held_errors = 0;
     #(1000);
     reset_n = 1;
     #(500);
@@ -342,6 +385,9 @@ module loop_bench;
     check({name, ".msb"}, edges == 11 && ((last - first) / 10) * centre / 1e9 > 127.9
           && ((last - first) / 10) * centre / 1e9 < 128.1,
           $sformatf("%0.2f cycles a bitstream period", ((last - first) / 10) * centre / 1e9));
+    check({name, ".counter"}, model_on && model_errors == 0 && held_errors == 0 && first_state == 63,
+          $sformatf("left 64 for %0d, %0d states off the count %0d edges earlier", first_state,
+                    model_errors, LAG));
     check({name, ".dither"}, dither == 3'b100);
     check({name, ".no_fault"}, raised == 0, $sformatf("fault or code_valid raised for %0d ns", raised));
     trim_mode = 0;
@@ -374,6 +420,12 @@ module loop_bench;
       check($sformatf("coverage.reversal_down_at_%0d", fine), reversals_down[fine] > 0,
             $sformatf("%0d times", reversals_down[fine]));
     end
+    for (int level = 2; level <= 6; level++) begin
+      check($sformatf("coverage.borrow_after_carry_%0d", level), turns_after_carry[level] > 0,
+            $sformatf("%0d times", turns_after_carry[level]));
+      check($sformatf("coverage.carry_after_borrow_%0d", level), turns_after_borrow[level] > 0,
+            $sformatf("%0d times", turns_after_borrow[level]));
+    end
     check("coverage.wrap_up", wraps_up > 0, $sformatf("%0d times", wraps_up));
     check("coverage.wrap_down", wraps_down > 0, $sformatf("%0d times", wraps_down));
 
@@ -393,6 +445,7 @@ module loop_bench;
 
     trim("trim_drive_stopped", 0);
     trim("trim_drive_running", 1);
+    check("coverage.turn_on_first_edge", first_edge_turns > 0, $sformatf("%0d times", first_edge_turns));
 
     $display("checks %0d", checks);
     $display("failures %0d", failures);

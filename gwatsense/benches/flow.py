@@ -33,7 +33,8 @@ def routed_files():
 
 def session(liberty, files):
     # one corner a session; the derate is applied here as well as in the constraints, and every
-    # driver that the extraction left out must drive no net (the tree's dummy loads)
+    # driver that the extraction left out must drive no load (the tree's dummy loads, and the
+    # counter's flip-flop outputs that nothing reads)
     return f"""
 read_liberty {liberty}
 read_verilog {files['netlist']}
@@ -49,7 +50,8 @@ foreach line [split $listing "\\n"] {{
   set name [string trim $line]
   if {{$name == "" || [string match "Found*" $name]}} continue
   set net [get_nets -quiet -of_objects [get_pins $name]]
-  if {{[llength $net] > 0 && $net != "NULL"}} {{ incr loaded }}
+  if {{[llength $net] == 0 || $net == "NULL"}} continue
+  if {{[llength [get_pins -quiet -of_objects $net -filter "direction == input"]] > 0}} {{ incr loaded }}
 }}
 puts "unannotated_nets $loaded"
 puts "fine_clock_period [get_property [get_clocks {FINE_CLOCK}] period]"

@@ -9,6 +9,7 @@ from gwatsense.benches import common
 BENCHES = common.ROOT / "benches" / "logic"
 RTL = common.ROOT / "rtl"
 WRAPPER = "conversion_loop_cosim.v"
+PACKAGE = "counter_pkg.sv"
 BUILD_JOBS = "2"
 
 
@@ -30,10 +31,15 @@ def tool(command, folder, name):
     return result.stdout
 
 
+def rtl_sources(rtl):
+    # the package first, since Verilator and Icarus read files in order
+    return [rtl / PACKAGE, *sorted(path for path in rtl.glob("*.sv") if path.name != PACKAGE)]
+
+
 def loop_bench(folder, rtl=RTL):
     # self-checking bench around the conversion loop and the real-number ring, in Verilator
     folder.mkdir(parents=True, exist_ok=True)
-    sources = [BENCHES / "loop_bench.sv", rtl / WRAPPER, *sorted(rtl.glob("*.sv"))]
+    sources = [*rtl_sources(rtl), BENCHES / "loop_bench.sv", rtl / WRAPPER]
     tool(["verilator", "--binary", "--timing", "--no-sched-zero-delay", "-Wno-fatal", "-j", BUILD_JOBS,
           "--top-module", "loop_bench", "-Mdir", "loop_bench", "-o", "loop_bench", *map(str, sources)],
          folder, "verilator")
@@ -54,7 +60,7 @@ def tally(text):
 def reset_test(folder, rtl=RTL):
     # outputs that are unknown after reset, in Icarus, whose flip-flops start unknown
     folder.mkdir(parents=True, exist_ok=True)
-    sources = [BENCHES / "reset_bench.sv", *sorted(rtl.glob("*.sv"))]
+    sources = [*rtl_sources(rtl), BENCHES / "reset_bench.sv"]
     tool(["iverilog", "-g2012", "-o", "reset_bench.vvp", *map(str, sources)], folder, "iverilog")
     text = tool(["vvp", "-n", "reset_bench.vvp"], folder, "reset_bench")
     if figure(text, "looks") == 0:

@@ -12,7 +12,7 @@ The conversion loop goes through the kit's stock OpenROAD flow (OpenROAD-flow-sc
 | NUM_CORES | 2 | on a block this small the placer's threads spin, and eight of them took four times the CPU of two for the same result |
 | CORE_UTILIZATION, PLACE_DENSITY | 35 %, 0.60 | |
 | CORE_MARGIN | 20 µm | see the note on the router at the die's edge |
-| CTS_ARGS | clusters of 8, buffers every 100 µm, trees on cco_clk and drive only | the kit's fanout limit of 8 holds on the tree; a tree on a reference would add its buffers to the reference phase |
+| CTS_ARGS | clusters of 8, buffers every 100 µm, trees on cco_clk and drive only, buf_2 throughout | the kit's fanout limit of 8 holds on the tree; a tree on a reference would add its buffers to the reference phase; the platform's buf_8 took 0.31 mW on cco_clk |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.05 ns, 0.02 ns | |
 | MAKE_TRACKS | 0.48 µm in x, 0.42 µm in y on Metal1 to Metal5 | tracks on the cells' grid |
 | FASTROUTE_TCL | layer adjustment 0.3 | |
@@ -25,7 +25,7 @@ The conversion loop goes through the kit's stock OpenROAD flow (OpenROAD-flow-sc
 | item | value | reason |
 |---|---|---|
 | cco_clk | 0.8333 ns (1200 MHz) | the highest ring frequency of any corner (the specification's limit on cco.fmax_mhz) |
-| coarse counter enable | single-cycle | a borrow can follow a carry on the next edge at a reversal |
+| counter paths | single-cycle | a borrow can follow a carry on the next edge at a reversal |
 | drive | 500 ns | |
 | ref_early, ref_late | 500 ns, rising at 97.2 and 152.8 ns | the phase generator's 70 and 110 degrees; they clock the monitor's watchdogs |
 | derate | 0.95 early, 1.05 late | cells and nets |
@@ -35,7 +35,7 @@ Every crossing is bounded by a maximum delay that ignores clock latency, with it
 
 | crossing | bound | reason |
 |---|---|---|
-| ref_early, ref_late and trim_mode to the direction flip-flop | 0.833 ns | the reference is asynchronous to cco_clk and only this flip-flop samples it; its delay adds to the reference phase |
+| ref_early, ref_late and trim_mode to the direction's sampler | 0.833 ns | the reference is asynchronous to cco_clk and only this flip-flop samples it; its delay adds to the reference phase |
 | drive_run and trim_mode to the first flip-flop of the counter's release | 0.833 ns | a two-stage synchroniser |
 | reset_n to every flip-flop it releases | 0.833 ns | each is the first stage of a release synchroniser, or part of the monitor, whose first period may be lost |
 | the state's msb to the quantizer | 0.833 ns | the quantizer's output is used only after the reference's 97 ns low |
@@ -46,12 +46,12 @@ The quantizer's output reaches the direction flip-flop through the reference mux
 
 ## Results
 
-| figure (flow bench) | slow | fast |
+| figure (flow bench, working tree of the pipelined counter) | slow | fast |
 |---|---|---|
-| worst setup slack (ns) | **-0.552** | 0.256 |
-| worst hold slack (ns) | 0.251 | 0.105 |
+| worst setup slack (ns) | 0.022 | 0.495 |
+| worst hold slack (ns) | 0.248 | 0.104 |
 
-The detailed router leaves no violation, and the fine clock is 1200.05 MHz. The block holds 377 cells, 87 of them flip-flops, on 7024 µm² (41 % of the core). At the slow corner only the counter misses: the coarse counter's five flip-flops by 0.475 to 0.552 ns and the fine counter's two by 0.104 and 0.181 ns (see the note on the counter at 1.2 GHz). Every other path of both corners meets.
+The detailed router leaves no violation, and the fine clock is 1200.05 MHz. The worst setup path at the slow corner is the counter's release, from count_sync[1] through one buffer to the reset of the direction flip-flops (a recovery check); the counter's own paths have 0.046 ns or more. The counter's registers are the kit's flip-flop with both outputs (sg13g2_dfrbp_1, 23 of them). The first counter missed setup at the slow corner by 0.552 ns (design note Counter at 1.2 GHz on the slow corner).
 
 ## Delays and power for the model
 
