@@ -95,6 +95,11 @@ re-timed into cco_clk, so the counter leaves 64 a few ring cycles after a drive 
 first bit after the release is sampled one period later. The drive and the ring must be running
 while reset_n is low, because the flip-flops reset on an edge.
 
+The counter is pipelined for 1.2 GHz. Carries and borrows move up the coarse counter as registered
+tokens, one 1-bit stage a ring cycle, so the MSB that the quantizer samples follows the count six
+ring cycles late. Both references are low for at least 97 ns before each drive edge, so the sampled
+state is the count plus six and the bitstream density is unchanged.
+
 Activity monitor
 ----------------
 

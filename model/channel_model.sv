@@ -376,12 +376,13 @@ module channel_model;
       segment(rise, fall, 1'b1, dither_frequency);
       segment(fall, length, 1'b0, dither_frequency);
 
-      // the next drive edge clocks the quantizer, the lfsr and the decimator; both references have
-      // been low for LAG edges or more, so the state that it samples is the count plus LAG
+      // the next drive edge clocks the quantizer, the lfsr and the decimator. The counter leaves
+      // reset at 64 - LAG and its msb follows it LAG edges late; both references have been low for
+      // LAG edges or more, so the state sampled is the count plus LAG, which state holds from 64
       if (down_edges < LAG)
         $fatal(1, "case %0d period %0d: only %0d edges counted down before the drive edge", index, n,
                down_edges);
-      sampled = 7'((state + LAG) % 128);
+      sampled = 7'(state);
       msb = sampled[6];
       drive = 1'b1;
       #1;

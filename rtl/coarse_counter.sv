@@ -30,14 +30,28 @@ module coarse_counter (
   assign step_q[0]    = step;
   assign step_qn[0]   = step_n;
 
+  localparam logic [4:0] START = counter_pkg::START[6:2];
+
   for (genvar k = 0; k < 4; k++) begin : g_stage
-    counter_flop u_bit (
-      .clk     (clk),
-      .reset_n (reset_n),
-      .d       (!((bit_q[k] && step_q[k]) || (bit_n[k] && step_qn[k]))),
-      .q       (bit_q[k]),
-      .q_n     (bit_n[k])
-    );
+    // a bit that leaves reset high is held as its complement, whose next state pairs the bit with
+    // the other polarity of its step
+    if (START[k]) begin : g_high
+      counter_flop u_bit (
+        .clk     (clk),
+        .reset_n (reset_n),
+        .d       (!((bit_q[k] && step_qn[k]) || (bit_n[k] && step_q[k]))),
+        .q       (bit_n[k]),
+        .q_n     (bit_q[k])
+      );
+    end else begin : g_low
+      counter_flop u_bit (
+        .clk     (clk),
+        .reset_n (reset_n),
+        .d       (!((bit_q[k] && step_q[k]) || (bit_n[k] && step_qn[k]))),
+        .q       (bit_q[k]),
+        .q_n     (bit_n[k])
+      );
+    end
 
     // a carry passes from 1 and a borrow from 0; with at most one of them, no step is
     // !carry && bit || !borrow && !bit
@@ -68,14 +82,23 @@ module coarse_counter (
     end
   end
 
-  // the msb resets to 1 for mid-scale, so its flip-flop holds the complement
-  counter_flop u_msb (
-    .clk     (clk),
-    .reset_n (reset_n),
-    .d       (!((bit_q[4] && step_qn[4]) || (bit_n[4] && step_q[4]))),
-    .q       (bit_n[4]),
-    .q_n     (bit_q[4])
-  );
+  if (START[4]) begin : g_msb_high
+    counter_flop u_msb (
+      .clk     (clk),
+      .reset_n (reset_n),
+      .d       (!((bit_q[4] && step_qn[4]) || (bit_n[4] && step_q[4]))),
+      .q       (bit_n[4]),
+      .q_n     (bit_q[4])
+    );
+  end else begin : g_msb_low
+    counter_flop u_msb (
+      .clk     (clk),
+      .reset_n (reset_n),
+      .d       (!((bit_q[4] && step_q[4]) || (bit_n[4] && step_qn[4]))),
+      .q       (bit_q[4]),
+      .q_n     (bit_n[4])
+    );
+  end
 
   assign count = bit_q;
 

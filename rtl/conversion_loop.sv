@@ -97,8 +97,7 @@ module conversion_loop (
   );
 
   // the registers as they stand: coarse bit k follows the count k + 2 edges late and the msb
-  // counter_pkg::LAG edges late; both references are low for far longer than that before each
-  // drive edge, so the msb that the quantizer samples is that of the count plus LAG
+  // counter_pkg::LAG edges late, from counter_pkg::START at the release
   assign state = {coarse, fine};
 
   // drive domain

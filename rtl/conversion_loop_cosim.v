@@ -30,7 +30,7 @@ module conversion_loop_cosim (
   always_ff @(posedge in[3] or negedge loop.count_run)
     if (!loop.count_run)
       for (int n = 1; n <= LAG; n++)
-        delayed[n] <= 7'd64;
+        delayed[n] <= counter_pkg::START;
     else begin
       delayed[1] <= loop.state;
       for (int n = 2; n <= LAG; n++)

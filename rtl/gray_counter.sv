@@ -19,25 +19,41 @@ module gray_counter (
 
   assign count = {gray[1], gray[1] ^ gray[0]};
 
-  // gray count, up 00 01 11 10, one and-or-invert of the direction and the other bit each
-  counter_flop u_gray0 (
-    .clk     (clk),
-    .reset_n (reset_n),
-    .d       (!((up && gray[1]) || (up_n && gray_n[1]))),
-    .q       (gray[0]),
-    .q_n     (gray_n[0])
-  );
+  // gray count, up 00 01 11 10, one and-or-invert of the direction and the other bit each; a
+  // bit that leaves reset high is held as its complement, whose next state is the other pairing
+  localparam logic [1:0] START = {counter_pkg::START[1], counter_pkg::START[1] ^ counter_pkg::START[0]};
 
-  counter_flop u_gray1 (
-    .clk     (clk),
-    .reset_n (reset_n),
-    .d       (!((up && gray_n[0]) || (up_n && gray[0]))),
-    .q       (gray[1]),
-    .q_n     (gray_n[1])
-  );
+  logic [1:0] next_gray;
+  logic [1:0] next_gray_n;
+
+  assign next_gray[0]   = !((up && gray[1]) || (up_n && gray_n[1]));
+  assign next_gray_n[0] = !((up && gray_n[1]) || (up_n && gray[1]));
+  assign next_gray[1]   = !((up && gray_n[0]) || (up_n && gray[0]));
+  assign next_gray_n[1] = !((up && gray[0]) || (up_n && gray_n[0]));
+
+  for (genvar b = 0; b < 2; b++) begin : g_gray
+    if (START[b]) begin : g_high
+      counter_flop u_bit (
+        .clk     (clk),
+        .reset_n (reset_n),
+        .d       (next_gray_n[b]),
+        .q       (gray_n[b]),
+        .q_n     (gray[b])
+      );
+    end else begin : g_low
+      counter_flop u_bit (
+        .clk     (clk),
+        .reset_n (reset_n),
+        .d       (next_gray[b]),
+        .q       (gray[b]),
+        .q_n     (gray_n[b])
+      );
+    end
+  end
 
   // the count moves on every edge, so it wraps (3 to 0 or 0 to 3) exactly when gray[0] stays low
-  // for two edges; held is gray[0] one edge late, reset high so that the release reads no wrap
+  // for two edges; held is gray[0] one edge late, reset high as gray[0] is, so that the release
+  // reads no wrap
   counter_flop u_held (
     .clk     (clk),
     .reset_n (reset_n),

@@ -74,11 +74,11 @@ def test_state_leaves_64_at_drive_edge(library, tmp_path):
     measures = run_deck(CASES / "cosim_reset.sp", names, tmp_path)
 
     # release at 1.13 us, first drive edge after it at 1.5 us, counter released at 2.0 us; the
-    # state read out is the count LAG edges earlier
+    # count leaves reset at 64 - LAG, and the state read out is the count LAG edges earlier
     release_edge = 4 * TPER
     cco_period = 1 / 200e6
-    assert measures["state_before"] == 64
-    assert measures["state_held"] == 64
+    assert measures["state_before"] == 64 - LAG
+    assert measures["state_held"] == 64 - LAG
     assert LAG * cco_period < measures["t_leave"] - release_edge <= (LAG + 4) * cco_period
 
     # first period counts down until the late reference, 152.8 ns after the edge, which the

@@ -96,21 +96,21 @@ def test_block_parameters_refuse_missing_or_garbled_values(change):
 def test_a_steady_ring_holds_two_edges_after_the_release():
     # 250 cycles a period from half a cycle before the first edge, under the late reference: 76
     # edges before it rises, of which 2 are held and 74 count down, then 125 with the first two
-    # still down and 49 with the first two still up, so +2 in the first period and 0 after it;
-    # the sampled state is the count 6 edges earlier, which is 6 higher
+    # still down and 49 with the first two still up, so +2 in the first period and 0 after it
     p = parameters(bridge_amplitude=[0.0] * 5, curve_frequency=np.full(13, 500e6))
     result = model.run([model.Case(p, 6, dither=False, ring_phase=0.5)])[0]
-    assert result.states.tolist() == [64, 72, 72, 72, 72, 72, 72]
+    assert result.states.tolist() == [64, 66, 66, 66, 66, 66, 66]
     assert result.bits.tolist() == [1] * 6
     assert result.words.tolist() == [0] * 6
 
 
 def steady_ring_states(frequencies, words, ring_phase, periods, references=(70.0, 110.0), lag=6):
     # the counter written out edge by edge for a ring that holds its frequency through each
-    # period: each counted edge goes the way the reference stood two edges earlier, and the state
-    # that the quantizer samples is the count lag edges earlier
+    # period: each counted edge goes the way the reference stood two edges earlier, the count
+    # leaves reset at 64 - lag, and the state that the quantizer samples is the count lag edges
+    # earlier
     phase, held, late = 1 - ring_phase, 2, True
-    samples, counts = [0, 0], [64] * (lag + 1)
+    samples, counts = [0, 0], [64 - lag] * (lag + 1)
     states = [64]
     for n in range(periods):
         reference = references[1] if late else references[0]

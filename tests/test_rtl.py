@@ -5,10 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 COUNTER = ["counter_pkg.sv", "counter_flop.sv", "direction.sv", "gray_counter.sv", "coarse_counter.sv"]
-HELD = """    .d       (gray_n[0]),
-    .q       (held_n),
-    .q_n     (held)
-"""
+CARRY = "    .d       (!(gray[0] || held || gray[1])),"
 
 
 def run_icarus(tmp_path, sources):
@@ -43,15 +40,14 @@ def test_counter_agrees_with_the_count_lag_edges_earlier(tmp_path):
     assert figure(text, "counter errors") == 0
 
 
-def test_counter_check_catches_a_wrap_read_at_the_release(tmp_path):
-    # the flip-flop that holds gray[0] an edge late leaves reset low, so the first edge reads a wrap
+def test_counter_check_catches_a_carry_taken_for_a_borrow(tmp_path):
+    # the carry token set where the count lands on 3 (gray 10), which is where a borrow lands
     folder = tmp_path / "rtl"
     folder.mkdir()
     for name in COUNTER:
         (folder / name).write_text((ROOT / "rtl" / name).read_text())
     source = (folder / "gray_counter.sv").read_text()
-    assert source.count(HELD) == 1
-    broken = HELD.replace("gray_n[0]", "gray[0]").replace("(held_n)", "(swap)").replace("(held)", "(held_n)")
-    (folder / "gray_counter.sv").write_text(source.replace(HELD, broken.replace("(swap)", "(held)")))
+    assert source.count(CARRY) == 1
+    (folder / "gray_counter.sv").write_text(source.replace(CARRY, CARRY.replace("gray[1]", "gray_n[1]")))
     text = run_icarus(tmp_path, counter_sources(folder))
     assert figure(text, "counter errors") > 0

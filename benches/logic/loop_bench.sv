@@ -103,10 +103,12 @@ module loop_bench;
   // ideal up/down count beside the pipelined counter. The count moves on each cco_clk edge by the
   // reference that the direction sampled two edges earlier (its sampler and the copy leave reset
   // low), and the state that the wrapper reads is the count counter_pkg::LAG edges earlier. The
-  // first counted edge goes down, so the state leaves 64 for 63 LAG edges after the release; the
-  // count is then replayed from the release with the references sampled since
+  // count leaves reset at counter_pkg::START and its first counted edge goes down, so the state
+  // leaves START for START - 1 LAG edges after the release; the count is then replayed from the
+  // release with the references sampled since
   localparam int LAG = counter_pkg::LAG;
   localparam int HISTORY = 64;
+  localparam logic [6:0] START = counter_pkg::START;
 
   bit   model_on = 0;
   int   release_edges = 0;
@@ -136,7 +138,7 @@ module loop_bench;
   task automatic advance(int index);
     logic [6:0] count_before, count_after, mask;
     logic up_now, up_last;
-    count_before = index == released_at ? 7'd64 : ideal_count[(index - 1) % HISTORY];
+    count_before = index == released_at ? START : ideal_count[(index - 1) % HISTORY];
     up_now = counted_up(index);
     count_after = up_now ? count_before + 7'd1 : count_before - 7'd1;
     ideal_count[index % HISTORY] = count_after;
@@ -189,7 +191,7 @@ module loop_bench;
       for (int replay = released_at; replay <= index; replay++)
         advance(replay);
       if (state != ideal_count[(index - LAG) % HISTORY]) model_errors++;
-    end else if (state != 7'd64)
+    end else if (state != START)
       held_errors++;
   end
 
@@ -286,8 +288,8 @@ module loop_bench;
     release_at(release_phase);
     run_periods(windows * WINDOW + 5);
     check({name, ".release"}, model_on && held_errors == 0 && release_cycles inside {LAG + 3, LAG + 4}
-          && first_state == 63,
-          $sformatf("state held at 64, left for %0d on cco_clk edge %0d after the second drive edge",
+          && first_state == START - 7'd1,
+          $sformatf("state held at %0d, left for %0d on cco_clk edge %0d after the second drive edge", START,
                     first_state, release_cycles));
     check({name, ".counter"}, model_errors == 0,
           $sformatf("%0d states off the count %0d edges earlier", model_errors, LAG));
@@ -385,8 +387,8 @@ module loop_bench;
     check({name, ".msb"}, edges == 11 && ((last - first) / 10) * centre / 1e9 > 127.9
           && ((last - first) / 10) * centre / 1e9 < 128.1,
           $sformatf("%0.2f cycles a bitstream period", ((last - first) / 10) * centre / 1e9));
-    check({name, ".counter"}, model_on && model_errors == 0 && held_errors == 0 && first_state == 63,
-          $sformatf("left 64 for %0d, %0d states off the count %0d edges earlier", first_state,
+    check({name, ".counter"}, model_on && model_errors == 0 && held_errors == 0 && first_state == START - 7'd1,
+          $sformatf("left %0d for %0d, %0d states off the count %0d edges earlier", START, first_state,
                     model_errors, LAG));
     check({name, ".dither"}, dither == 3'b100);
     check({name, ".no_fault"}, raised == 0, $sformatf("fault or code_valid raised for %0d ns", raised));

@@ -40,7 +40,8 @@ def loop_bench(folder, rtl=RTL):
     # self-checking bench around the conversion loop and the real-number ring, in Verilator
     folder.mkdir(parents=True, exist_ok=True)
     sources = [*rtl_sources(rtl), BENCHES / "loop_bench.sv", rtl / WRAPPER]
-    tool(["verilator", "--binary", "--timing", "--no-sched-zero-delay", "-Wno-fatal", "-j", BUILD_JOBS,
+    tool(["verilator", "--binary", "--timing", "--no-sched-zero-delay", "-Wno-fatal", "--timescale", "1ns/1fs",
+          "-j", BUILD_JOBS,
           "--top-module", "loop_bench", "-Mdir", "loop_bench", "-o", "loop_bench", *map(str, sources)],
          folder, "verilator")
     return tally(tool([str(folder / "loop_bench" / "loop_bench")], folder, "loop_bench"))

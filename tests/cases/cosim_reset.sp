@@ -1,12 +1,14 @@
 conversion loop in d_cosim leaving reset
 
 * run from the repository root after make cosim
-* the release falls inside a drive period, so the counter must stay at 64
-* until the second drive rising edge after it
+* the release falls inside a drive period, so the counter must stay at its
+* reset state, 64 less the msb's lag of 6 edges, until the second drive rising
+* edge after it
 
 .param vdd = 1.2
 .param tper = 500n
 .param trelease = 1.13u
+.param start = 58
 
 * drive and phase references, 50 % duty, edges centred on 0, 70 and 110 degrees
 vdrive drive 0 pulse(0 {vdd} 0 100p 100p {tper/2-100p} {tper})
@@ -43,7 +45,7 @@ bstate state 0 v=64*v(s6) + 32*v(s5) + 16*v(s4) + 8*v(s3) + 4*v(s2) + 2*v(s1) + 
 
 .meas tran state_before find v(state) at={2*tper}
 .meas tran state_held find v(state) at={4*tper-1n}
-.meas tran t_leave when v(state)=63.5 fall=1
+.meas tran t_leave when v(state)={start-0.5} fall=1
 * the quantizer starts as if it had sampled 64, so the first period counts
 * down until the late reference rises
 .meas tran t_turn min_at v(state) from={4*tper} to={4.5*tper}

@@ -32,8 +32,8 @@ module counter_reversal_tb;
     force_up = start_up;
     #1;
     for (int n = 0; n <= LAG; n++) begin
-      ideal[n] = 64;
-      history[n] = 64;
+      ideal[n] = counter_pkg::START;
+      history[n] = counter_pkg::START;
     end
     reset_n = 1;
   endtask

@@ -35,8 +35,14 @@ The counter was closed alone in the flow first (a 150 um block with its own cons
 | both polarities, the platform's buf_8 clock tree | +0.048 / +0.505 | 1.068 |
 | both polarities, a clock tree of buf_2 | +0.022 / +0.495 | 0.910 |
 | as above without the direction copy | -0.051 / +0.464 | 0.910 |
+| with the copy, the count leaving reset at 58 (now) | +0.005 / +0.490 | 0.907 |
+| as above, the release's recovery taken over two cycles | -0.041 / +0.479 | 0.908 |
 
-The last form kept its fifth clock buffer and lost setup on the reset's release and on gray[0], whose placement moved, so the copy stays.
+The form without the copy kept its fifth clock buffer and lost setup on the reset's release and on gray[0], whose placement moved, so the copy stays. The results move by several tens of picoseconds with any change to the netlist or the constraints, because the placement and the repair move with them; the flow itself is repeatable (the same inputs gave the same slack and power three times). The worst path now is the release's recovery (count_sync[1] through one buffer to the fine counter's resets). A release that reaches a flip-flop an edge late would change nothing, since at the first counted edge only gray[1] leaves its reset value, but the run that took the recovery over two cycles placed a buffer on gray[0] and missed by 0.041 ns, so the constraint was not kept.
+
+## Start of the loop
+
+With the count leaving reset at 64, the state that the quantizer samples started at 70 (the count plus the lag), and at ss and 125 C, where the loop balances at a density of 0.966, the channel bench's 7 periods all counted under the late reference, so the loop density was not defined and the bench failed (CI run of commit 16c7e25 on a clean clone). The count now leaves reset at 64 - LAG (`counter_pkg::START`, 58), so the sampled state starts at 64 as the first counter's did; the gray bits and coarse bits that leave reset high hold their complements.
 
 ## Power
 

@@ -48,10 +48,10 @@ The quantizer's output reaches the direction flip-flop through the reference mux
 
 | figure (flow bench, working tree of the pipelined counter) | slow | fast |
 |---|---|---|
-| worst setup slack (ns) | 0.022 | 0.495 |
-| worst hold slack (ns) | 0.248 | 0.104 |
+| worst setup slack (ns) | 0.005 | 0.490 |
+| worst hold slack (ns) | 0.247 | 0.100 |
 
-The detailed router leaves no violation, and the fine clock is 1200.05 MHz. The worst setup path at the slow corner is the counter's release, from count_sync[1] through one buffer to the reset of the direction flip-flops (a recovery check); the counter's own paths have 0.046 ns or more. The counter's registers are the kit's flip-flop with both outputs (sg13g2_dfrbp_1, 23 of them). The first counter missed setup at the slow corner by 0.552 ns (design note Counter at 1.2 GHz on the slow corner).
+The detailed router leaves no violation, and the fine clock is 1200.05 MHz. The worst setup path at the slow corner is the counter's release, from count_sync[1] through one buffer to the reset of the fine counter (a recovery check, 0.005 ns); the counter's own paths have 0.045 ns or more. The counter's registers are the kit's flip-flop with both outputs (sg13g2_dfrbp_1, 23 of them). The first counter missed setup at the slow corner by 0.552 ns (design note Counter at 1.2 GHz on the slow corner).
 
 ## Delays and power for the model
 
@@ -71,10 +71,10 @@ The corners of the Liberty also differ in temperature (125, 25 and -40 °C), so 
 
 | step | wall | CPU |
 |---|---|---|
-| `make flow` from a clean build | 74 to 101 s | 97 to 133 s |
+| `make flow` from a clean build | 151 to 193 s | 177 to 213 s |
 | flow bench, both corners | 0.4 s | 0.4 s |
 | `path_delays`, one Liberty | 0.2 s | 0.2 s |
 | `logic_power`, 4.2 µs of activity | 0.3 s | 0.3 s |
 | logic bench, Verilator and Icarus, from source | 13 to 21 s | 15 to 28 s |
 
-Detailed routing takes most of the flow's time (27 to 38 s), then global routing with its timing repair (9 to 10 s). The times vary with the router's iterations. With eight threads the flow took 74 to 193 s of wall time and 155 to 520 s of CPU.
+Detailed routing takes most of the flow's time (69 s with the pipelined counter, 27 to 38 s before it), then global routing with its timing repair (30 s, 9 to 10 s before). The times vary with the router's iterations. With eight threads the flow took 74 to 193 s of wall time and 155 to 520 s of CPU.
