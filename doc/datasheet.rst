@@ -210,7 +210,9 @@ Figures
 -------
 
 The figures below come from the CI job's ``signoff run`` of every configuration on a clean clone
-of commit 36f94e8; the drive spread at ss and ff is taken from the same job's model runs of the ten
+of commit 36f94e8, except the supply sensitivity, power, slack and logic bench rows, which come from
+a run of ``.ci/run`` on a clean clone of commit c9fe607 with the pipelined counter (where the
+other rows gave the same figures); the drive spread at ss and ff is taken from the same job's model runs of the ten
 samples there, although its row judges tt alone. The bridge, the ring, the level
 shifter and the buffer are simulated from their extracted layouts (the bridge reduced in
 transients) and the trim DAC from its schematic; figures marked model come from the real-number
@@ -298,9 +300,9 @@ tables by corner, the crossings and the mismatch spreads.
      - **4.3**
    * - supply sensitivity after trim, worst temperature (C/V, at most 3)
      - model
-     - **10.5**
-     - **16.2**
-     - **8.7**
+     - **11.1**
+     - **17.3**
+     - **9.6**
    * - drive phase move from 1.08 to 1.32 V (C-equivalent; at most 0.2 wanted)
      - extracted
      - **0.205**
@@ -323,20 +325,20 @@ tables by corner, the crossings and the mismatch spreads.
      - 0.156
    * - power at 27 C: analog, logic, total (mW, at most 1.2)
      - extracted and routed
-     - 0.247, 0.479, 0.726
+     - 0.247, 0.947, 1.195
      -
      -
    * - setup slack, slow / fast Liberty, 5 % derate, cco_clk at 1200 MHz (ns)
      - routed
-     - **-0.552** / 0.256
+     - 0.0045 / 0.490
      -
      -
    * - hold slack, slow / fast Liberty (ns); route violations
      - routed
-     - 0.251 / 0.105; 0
+     - 0.239 / 0.100; 0
      -
      -
-   * - logic bench failures of 62 checks; unknown outputs after reset
+   * - logic bench failures of 75 checks; unknown outputs after reset
      - RTL
      - 0; 0
      -
@@ -367,7 +369,8 @@ period under the early and the late reference balance. The two-point inaccuracy 
 worst error over -40 to 125 C and over RC 40 % low, nominal and 40 % high with the drive re-centred;
 at ff the case of RC 40 % high binds. The supply sensitivity comes mostly from the level shifter's
 delay and the ring's lag behind its current, which move with vdd while the references do not (design
-note Supply sensitivity). Only the counter misses setup at 1.2 GHz at the slow corner.
+note Supply sensitivity). The pipelined counter closes at 1.2 GHz at the slow corner, and its 25
+flip-flops on cco_clk leave the power 5 uW inside its limit.
 
 Plots
 -----

@@ -305,11 +305,13 @@ project has not covered yet stand in ``signoff/pending`` under their numbers.
        direction is sampled once and copied, and the msb follows the count 6 edges late
        (``counter_pkg::LAG``), which the model and the wrapper's state replay (design note
        Counter at 1.2 GHz on the slow corner).
-     - ``flow`` bench at the slow and fast corners (rows flow_setup, flow_hold, flow_routing);
-       ``logic`` bench with an ideal count beside the counter at every edge, turns at every carry
-       and borrow of each stage and on the first edge that can turn (row logic_bench);
-       ``test_rtl.py``; planted fault ``borrow_from_one``; ``channel`` and ``power`` benches
-       (rows model_agreement, channel_power)
+     - ``flow`` bench at the slow and fast corners (rows flow_setup, flow_hold, flow_routing:
+       0.0045 and 0.490 ns setup, 0.239 and 0.100 ns hold, no violation); ``logic`` bench with an
+       ideal count beside the counter at every edge, turns at every carry and borrow of each
+       stage and on the first edge that can turn (row logic_bench, 0 of 75 checks failed);
+       ``test_rtl.py``; planted fault ``borrow_from_one`` (7 checks fail); ``channel`` and
+       ``power`` benches (rows model_agreement, 0.014 at most, and channel_power, 1.195 mW), all
+       in the run of ``.ci/run`` on a clean clone of commit c9fe607
    * - SC1 to SC4, SC6 to SC12
      - The trim DAC on vcco, the level shifter's tail, the trims and lag readings of the model
        and supply benches, the RC cases' third temperature, the supply budget by stage, the

@@ -26,7 +26,8 @@ Magic Tcl, pass DRC and LVS in their own configurations, and are simulated from 
 layouts everywhere above them; only the trim DAC is simulated from its schematic. The transient
 benches take the extracted bridge with its fingers and resistor units merged
 (`gwatsense/reduce.py`), which the reduction bench checks against the extraction as it is. The
-counter is pipelined so that the logic closes at 1.2 GHz on the slow corner. Four rows of the
+counter is pipelined so that the logic closes at 1.2 GHz on the slow corner, which leaves the
+channel's power 5 uW inside its limit. Four rows of the
 specification are still missed: the two-point inaccuracy at ff (1.011 C against 1.0), the supply
 sensitivity, the drive's move over supply at tt and ss, and the ring's swing at ss and 125 C.
 `signoff/pending` lists them, with their reasons, and the faults of the second review that are not
@@ -41,10 +42,10 @@ corner. The view of every transistor figure is the bridge, the ring, the level s
 buffer extracted from their layouts, with the trim DAC from its schematic; the transient benches
 take the extracted bridge reduced (see Drawn core). Figures marked model come from the real-number
 model, whose block parameters the model and supply benches simulate on that view at the same
-corner and sample. The rows' figures and the detail tables come from the CI job's `signoff run` of
-every configuration in `signoff/` on a clean clone of commit 36f94e8 (drawn cells' rows from their
-own configurations), except where a table names other runs; the later CI jobs of commits 019a8b0
-and 5d047d2 gave the same figures.
+corner and sample. The rows' figures and the channel table come from a run of `.ci/run` (every
+configuration in `signoff/`) on a clean clone of commit c9fe607 with an empty HOME on this
+project's machine, drawn cells' rows from their own configurations; the other detail tables name
+their runs (most are the CI job of commit 36f94e8, before the pipelined counter).
 
 | row | limit | tt | ss | ff | view | verdict |
 |---|---|---|---|---|---|---|
@@ -56,15 +57,15 @@ and 5d047d2 gave the same figures.
 | resolution, model.resolution_c (noise an estimate) | at most 0.3 C rms | 0.235 | 0.241 | 0.228 | model | met |
 | inaccuracy_two_point, model.inaccuracy_2pt_c, mean + 3 sigma of 10 samples | within +-1.0 C | 0.893 | 0.865 | **1.011** | model | missed at ff; pending |
 | inaccuracy_one_point (stretch), model.inaccuracy_1pt_c, mean + 3 sigma | within +-2.0 C | **5.02** | **5.81** | **4.28** | model | missed; gates nothing |
-| supply_sensitivity, supply.sensitivity_c_per_v | at most 3 C/V | **10.5** | **16.2** | **8.7** | model | missed; pending |
-| channel_power, power.total_mw | at most 1.2 mW | 0.726 | | | extracted and routed netlist | met |
+| supply_sensitivity, supply.sensitivity_c_per_v | at most 3 C/V | **11.1** | **17.3** | **9.6** | model | missed; pending |
+| channel_power, power.total_mw | at most 1.2 mW | 1.195 | | | extracted and routed netlist | met, by 5 uW |
 | function_typical, channel.density_room | 0.05 to 0.95 | 0.40 | | | extracted | met |
 | function_corners, channel.density_rise | at least 0.1 | 0.40 | 0.60 | 0.60 | extracted | met |
 | model_agreement, channel.model_difference | at most 0.03 | 0.011 | 0.013 | 0.014 | model against extracted | met |
-| logic_bench, logic.failures | at most 0 | 0 of 62 checks | | | RTL | met |
+| logic_bench, logic.failures | at most 0 | 0 of 75 checks | | | RTL | met |
 | logic_reset, logic.unknown_outputs | at most 0 | 0 | | | RTL | met |
-| flow_setup, flow.setup_slack_ns, slow / fast | at least 0 ns | **-0.552** / 0.256 | | | routed | missed at slow; pending |
-| flow_hold, flow.hold_slack_ns, slow / fast | at least 0 ns | 0.251 / 0.105 | | | routed | met |
+| flow_setup, flow.setup_slack_ns, slow / fast | at least 0 ns | 0.005 / 0.490 | | | routed | met |
+| flow_hold, flow.hold_slack_ns, slow / fast | at least 0 ns | 0.239 / 0.100 | | | routed | met |
 | flow_routing, flow.route_violations | at most 0 | 0 | | | routed | met |
 | flow_clock, flow.fine_clock_mhz | at least 1200 MHz | 1200.05 | | | constraints | met |
 | regulator_stability, regulator_loop.phase_margin_deg | at least 45 degrees | 51.2 | 52.3 | 50.3 | extracted | met |
@@ -96,22 +97,24 @@ with the run's (row model_agreement).
 |---|---|---|---|
 | trim code found from the bitstream pin | 39 | 26 | 51 |
 | ring centre at that code (MHz) | 499.7 | 498.6 | 502.8 |
-| counts a period, early / late reference, -40 C | +19.4 / -35.7 | +27.0 / -23.0 | +6.0 / -48.0 |
-| counts a period, early / late reference, 125 C | +36.5 / -10.7 | +40.0 / -1.4 | +30.3 / -22.2 |
-| loop density at -40 / 125 C (27 C at tt: 0.553) | 0.352 / 0.774 | 0.540 / 0.966 | 0.111 / 0.577 |
+| counts a period, early / late reference, -40 C | +19.2 / -35.3 | +27.0 / -23.0 | +6.0 / -48.0 |
+| counts a period, early / late reference, 125 C | +36.5 / -10.7 | +40.0 / -1.1 | +29.7 / -21.8 |
+| loop density at -40 / 125 C (27 C at tt: 0.553) | 0.352 / 0.774 | 0.540 / 0.972 | 0.111 / 0.576 |
 | model's loop density at -40 / 125 C, same periods (27 C at tt: 0.554) | 0.354 / 0.784 | 0.553 / 0.978 | 0.125 / 0.564 |
 | start-up bit density (5 periods) at -40 / 125 C | 0.40 / 0.80 | 0.40 / 1.00 | 0.00 / 0.60 |
 | bit averages of 7 periods, transistors / model, -40 C | 0.29 / 0.29 | 0.43 / 0.43 | 0.00 / 0.00 |
 | bit averages of 7 periods, transistors / model, 125 C | 0.71 / 0.71 | 0.86 / 0.86 | 0.57 / 0.43 |
-| largest count difference in a period, -40 / 125 C | 2 / 2 | 2 / 42 | 3 / 54 |
-| peak excursion from 64 (counts), -40 / 125 C | 34 / 32 | 21 / 37 | 48 / 26 |
-| CPU of one run of 7 periods (s), -40 / 125 C | 436 / 454 (442 at 27 C) | 415 / 421 | 447 / 470 |
+| largest count difference in a period, -40 / 125 C | 2 / 2 | 2 / 42 | 3 / 52 |
+| peak excursion from 64 (counts), -40 / 125 C | 34 / 32 | 21 / 39 | 48 / 24 |
+| CPU of one run of 7 periods (s), -40 / 125 C | 839 / 882 (870 at 27 C) | 792 / 784 | 836 / 911 |
 
 At 125 C at ss and ff one period's bit differs between the model and the transistors, after which
-the two count under different references for a period (hence the count differences of 42 and 54);
-the densities at which the counts balance still agree within 0.014.
+the two count under different references for a period (hence the count differences of 42 and 52);
+the densities at which the counts balance still agree within 0.014. The state read out of the
+channel is the count 6 ring cycles earlier (`counter_pkg::LAG`), which is what the quantizer
+samples; the count leaves reset at 58, so that state starts at 64.
 
-Two cases sit near the ends of the loop's range: ss at 125 C balances at a density of 0.964, and ff
+Two cases sit near the ends of the loop's range: ss at 125 C balances at a density of 0.972, and ff
 at -40 C at 0.115, where the first period after the release takes the counter down by 48 counts,
 8 short of the 56 at which it would wrap. The model judges both over temperature and RC spread
 (rows counter_excursion and density_monotonic, see Model).
@@ -171,23 +174,27 @@ table below gives the two densities.
 
 | figure (CI) | tt | ss | ff |
 |---|---|---|---|
-| trimmed reading's move from 1.08 to 1.32 V, worst temperature (C/V, `supply`) | 10.5 (100 C) | 16.2 (125 C) | 8.7 (105 C) |
+| trimmed reading's move from 1.08 to 1.32 V, worst temperature (C/V, `supply`, CI of commit c9fe607) | 11.1 | 17.3 (125 C) | 9.6 |
 | level shifter delay at 1.08 / 1.20 / 1.32 V, 27 C (ps, `supply`) | 348 / 297 / 265 | 402 / 340 / 293 | 295 / 261 / 253 |
 | drive phase's move from 1.08 to 1.32 V, -40 / 125 C (C, `supply`) | 0.205 / 0.117 | 0.279 / 0.405 | 0.156 / 0.061 |
 
-| figure (CI, no corner) | value |
+| figure (CI of commit c9fe607, no corner) | value |
 |---|---|
-| logic bench: checks, failures (`logic`) | 62, 0 |
+| logic bench: checks, failures (`logic`) | 75, 0 |
 | reset test: unknown outputs after reset in Icarus (`logic`) | 0 |
-| worst setup slack, slow / fast corner, 5 % derate, cco_clk at 1200.05 MHz (ns, `flow`) | -0.552 / 0.256 |
-| worst hold slack, slow / fast corner (ns, `flow`) | 0.251 / 0.105 |
+| worst setup slack, slow / fast corner, 5 % derate, cco_clk at 1200.05 MHz (ns, `flow`) | 0.0045 / 0.490 |
+| worst hold slack, slow / fast corner (ns, `flow`) | 0.239 / 0.100 |
 | detailed route violations (`flow`) | 0 |
-| analog / logic / total power at tt, 27 C, ring trimmed to code 39 (mW, `power`) | 0.247 / 0.479 / 0.726 |
+| analog / logic / total power at tt, 27 C, ring trimmed to code 39 (mW, `power`) | 0.247 / 0.947 / 1.195 |
 
 The routed netlist's clock and reference paths (0.13 to 0.32 ns) move together over the supply, and
 the level shifter and the ring's lag behind its current carry most of the supply sensitivity (design
-note Supply sensitivity). Only the counter misses setup at the slow corner (design note Counter at
-1.2 GHz on the slow corner). The logic's power is the routed netlist simulated in Icarus with the
+note Supply sensitivity). The pipelined counter closes every path at the slow corner, the worst
+being the release's recovery at 0.0045 ns and its own paths at 0.045 ns or more; its 25
+flip-flops on cco_clk, where the first counter had 10, take the logic from 0.479 to 0.947 mW, so
+the channel meets its power limit by 5 uW only (design note Counter at 1.2 GHz on the slow corner).
+The supply sensitivity rose from 10.5, 16.2 and 8.7 C/V with the new counter and its clock tree;
+the cause is not isolated yet. The logic's power is the routed netlist simulated in Icarus with the
 edges of the power bench's transistor run (drive, cco_clk, references and reset), read by OpenSTA at
 the typical Liberty with the routed parasitics.
 
@@ -311,39 +318,38 @@ degrees at the three corners (CI of commit c1f829f). Two more come with the mode
 one unit of C_p given to C_s in the bridge's common-centroid pattern and in the schematic
 (`tests/faults/bridge_capacitor_unit.patch`) moves the model's counter excursion at ff from 53 to 60
 counts, past the row counter_excursion, and a borrow token of the coarse counter written from the
-carry's line, so that it passes from a 1 (`tests/faults/borrow_from_one.patch`), fails 16 of the
-logic bench's 75 checks (working tree, before the CI job).
+carry's line, so that it passes from a 1 (`tests/faults/borrow_from_one.patch`), fails 7 of the
+logic bench's 75 checks (CI of commit c9fe607).
 
 ## CPU
 
-The CI job on a clean clone of commit 36f94e8 (8 cores) took 28 minutes 59 seconds and 186.7 CPU
-minutes, but its planted fault in the bridge crashed the model bench (a stopped ring read below zero)
-instead of being caught, so its faults took only 1.4 minutes. With that mended, the job on commit
-019a8b0 took 31 minutes 41 seconds and 204.3 CPU minutes (spec check 24.7 minutes, faults 2.1), and
-the job on commit 5d047d2, which builds side by side and runs the drawn cells' configurations beside
-the channel's, took 31 minutes 10 seconds and 203.9 CPU minutes (spec check 26.3 minutes, faults
-2.8), with the same figures. This is over the 30 minutes that CI aims at (design note CI time). The benches off the channel's
-path run at the lowest priority, so the channel's trim and runs, which follow one another, go first;
-the channel at ff finishes last, and the model bench's 33 runs (about 60 CPU minutes) keep the other
-cores full until then. Each command bench prints its own CPU, every ngspice run included, as
-`cpu_total_s`; the table holds the job of commit 36f94e8, whose benches the later jobs repeat.
+`.ci/run` on a clean clone of commit c9fe607, with an empty HOME, took 58 minutes 27 seconds and
+387 CPU minutes on this project's machine (8 cores, a 2.0 GHz Xeon, load average up to 19 while
+signoff ran): build 3 minutes, tests 1, spec check 49.8, faults 4.3. The same benches took about
+2.1 times the CPU seconds that the CI job of commit 36f94e8 recorded, with the same figures where
+the counter does not enter (a model mismatch sample 205 to 227 s against 83 to 123 s), so most of
+the rise is the machine's; that job took 28 to 31 minutes. Either way CI is over the 30 minutes
+that it aims at (design note CI time). signoff started the model bench's 33 runs and the cco
+bench first and the channel bench 18 minutes into the spec check, whose three corners then
+finished last. Each command bench prints its own CPU, every ngspice run included, as
+`cpu_total_s`.
 
-| bench (CI) | tt | ss | ff |
+| bench (CI of commit c9fe607) | tt | ss | ff |
 |---|---|---|---|
-| cco (ring trim in 100 ns probes from a guess of three probes, bridge range, curve) | 260 s | 263 s, and 245 s at 125 C | 252 s |
-| channel (ring trim, one pin read, every temperature, the model's block benches and replay) | 1708 s | 1207 s | 1295 s |
-| one channel run of 7 periods, drawn core | 436 to 454 s | 415 to 421 s | 447 to 470 s |
-| model, nominal sample (block benches and the model) | 107 s | 108 s | 105 s |
-| model, one mismatch sample (30 in all) | 83 to 123 s, 101 s on average | | |
-| supply (block benches at three supplies, path delays, model) | 209 s | 209 s | 206 s |
-| power (ring trim, 4 periods, routed logic in Icarus and OpenSTA) | 472 s | | |
-| regulator_loop | 24 s | 24 s | 22 s |
-| buffer_loop | 69 s | 11 s | 12 s |
-| reduction | 7 s | 8 s | 9 s |
-| logic (Verilator bench and Icarus reset test), flow (OpenSTA at two corners) | 17 s, 0.3 s | | |
-| own configurations' spec checks (wall) | cco 2 s, current_buffer 1 s, level_shifter 3 s, wien_bridge 102 s | | |
+| cco (ring trim in 100 ns probes from a guess of three probes, bridge range, curve) | 513 s | 548 s, and 546 s at 125 C | 500 s |
+| channel (ring trim, one pin read, every temperature, the model's block benches and replay) | 3406 s | 2378 s | 2589 s |
+| one channel run of 7 periods, drawn core | 839 to 882 s | 784 to 792 s | 836 to 911 s |
+| model, nominal sample (block benches and the model) | 216 s | 214 s | 213 s |
+| model, one mismatch sample (30 in all) | 205 to 227 s, 213 s on average | | |
+| supply (block benches at three supplies, path delays, model) | 462 s | 467 s | 451 s |
+| power (ring trim, 4 periods, routed logic in Icarus and OpenSTA) | 1029 s | | |
+| regulator_loop | 42 s | 46 s | 44 s |
+| buffer_loop | 141 s | 21 s | 23 s |
+| reduction | 13 s | 14 s | 17 s |
+| logic (Verilator bench and Icarus reset test), flow (OpenSTA at two corners) | 42 s, 0.8 s | | |
+| own configurations' spec checks (wall) | cco 14 s, current_buffer 5 s, level_shifter 21 s, wien_bridge 184 s | | |
 
-`make all` builds the routed logic with the stock flow in about 100 CPU seconds and the model's
+`make all` builds the routed logic with the stock flow in about 180 to 210 CPU seconds and the model's
 binary in about 10. The model bench's own part, 4 x 34 temperatures of 40,000 periods, takes about
 3 CPU seconds; the rest is its block benches. The bridge and drive benches, which printed the drive
 phase's move over supply and its spread before the supply and model benches took them over, no
@@ -429,9 +435,9 @@ stands here, from the runs named in Results.
 | driver on-resistance | at most 0.3 % of R_s | 0.12 to 0.13 % low side, 0.55 to 1.66 % high side | `bridge` |
 | vcco at ss and -40 C | at most 0.75 V | 0.65 to 0.86 V over a period; the fold source keeps 147 mV and the cascode 80 to 100 mV | `buffer_signal` |
 | CCO fundamental swing F0 | 430 to 510 MHz | 500 MHz (ss) to 515 MHz (ff) over the bridge's whole current range, drawn ring, buffer and bridge | `cco` |
-| power at tt, 1.2 V, 27 C | 0.30 mW analog, 0.30 mW logic, 0.60 mW in all | 0.247 mW analog, 0.479 mW logic (routed netlist with the run's activity), 0.726 mW in all | `power` |
+| power at tt, 1.2 V, 27 C | 0.30 mW analog, 0.30 mW logic, 0.60 mW in all | 0.247 mW analog, 0.947 mW logic (routed netlist with the run's activity, 25 flip-flops on cco_clk), 1.195 mW in all | `power` |
 | buffer's fixed cascode current D | above the bridge current's deepest trough | 12.3 to 13.8 uA against a trough of 7.8 uA | `buffer_signal` |
 | channel run | 96 periods in 10 CPU minutes | 7 periods in 6.9 to 7.8 CPU minutes on the drawn core | `channel` |
 | periods discarded at the start | 8 | 2 (the model replays every period from the release) | `channel` |
 | model bench | 1.5 CPU minutes a corner or sample | 1.4 to 2.1 CPU minutes | `model` |
-| CI run | 200 CPU minutes, 30 minutes on 8 cores | 187 CPU minutes, 29 minutes | CI |
+| CI run | 200 CPU minutes, 30 minutes on 8 cores | 387 CPU minutes, 58 minutes on this project's machine (commit c9fe607), where the benches take about 2.1 times the CPU seconds of the job of commit 36f94e8 (187 CPU minutes, 29 minutes) | CI |

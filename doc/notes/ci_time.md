@@ -11,3 +11,8 @@ The channel configuration's spec check is bound by CPU: about 190 CPU minutes ru
 ## Fix so far
 
 Before these jobs the first job with the new benches (commit 042d8d8) took 33 minutes 56 seconds. Trims now start from three coarse probes (a staircase of codes read the trim several codes off and cost up to five extra pin reads a corner), the channel reads its pin once, runs 7 periods and runs its block benches at the lowest priority, drive transients run 3 periods, and the build and the drawn cells' own configurations run side by side. The next steps are block benches that serve several mismatch samples' needs at less cost (the ring's staircases are half of a sample), and a cheaper trim in the cco bench.
+
+## The pipelined counter
+
+`.ci/run` on a clean clone of commit c9fe607, with an empty HOME, took 58 minutes 27 seconds and 387 CPU minutes on this project's machine (a 2.0 GHz Xeon, 8 cores): build 3 minutes, tests 1, spec check 49.8, faults 4.3. Every bench that the counter does not touch took about 2.1 times the CPU seconds of the job of commit 36f94e8 for the same figures (a model mismatch sample 205 to 227 s against 83 to 123 s, the cco bench 500 to 548 s against 245 to 263 s), and the load average reached 19 while signoff ran. The counter itself added about 2 minutes to the flow (detailed routing 69 s) and a minute to the logic bench. signoff started the model bench's 33 runs first and the channel bench 18 minutes into the spec check, so the channel's three corners finished last. The 30 minutes are not met on this machine; no bench was shortened for it.
+

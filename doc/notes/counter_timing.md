@@ -46,6 +46,8 @@ With the count leaving reset at 64, the state that the quantizer samples started
 
 ## Power
 
-The pipelined counter puts 25 flip-flops on cco_clk where the first counter had 10. Each takes about 30 uW at 500 MHz, and the platform's buf_8 clock tree took another 0.31 mW, which would have taken the channel to about 1.36 mW against the limit of 1.2 mW. The clock tree is now built from buf_2 (`CTS_ARGS` in `flow/config.mk`), which takes 0.15 mW for the same four clusters of eight. The power bench then reads 1.1997 mW at tt, 27 °C (0.247 mW analog, 0.952 mW logic), inside the limit by 0.3 uW. That margin is too small to carry any further logic on cco_clk.
+The pipelined counter puts 25 flip-flops on cco_clk where the first counter had 10. Each takes about 30 uW at 500 MHz, and the platform's buf_8 clock tree took another 0.31 mW, which would have taken the channel to about 1.36 mW against the limit of 1.2 mW. The clock tree is now built from buf_2 (`CTS_ARGS` in `flow/config.mk`), which takes 0.15 mW for the same four clusters of eight. The power bench read 1.1997 mW at tt, 27 °C with the count leaving reset at 64 (working tree, 0.952 mW logic) and reads 1.1949 mW with it leaving at 58 (0.247 mW analog, 0.947 mW logic; run of `.ci/run` on a clean clone of commit c9fe607), inside the limit by 5 uW. That margin is too small to carry any further logic on cco_clk.
+
+Holding the release synchroniser's clock high once the counter runs (an or gate of cco_clk and the release) would save its two flip-flops' 60 uW, but OpenSTA takes a clock pin's activity from the clock's definition, so the power bench would not see the saving; it was tried in the working tree and left out.
 
 Three exact one-gate forms with fewer flip-flops were worked through and rejected. A stage that keeps its bit, a token and the token's type needs the type XOR the bit AND the token, and a stage that keeps its bit, carry and borrow needs the bit XOR (carry OR borrow); neither is one gate of the kit. Taking the token's type from the stage below (its bit, just toggled, is the complement of the type) leaves the same three-input function. Cancelling a carry and a borrow one edge apart at the first stage would let every stage precompute its decision, but the state would then miss the count for an edge after such a pair, so the logic bench's comparison at every edge would fail.
