@@ -26,7 +26,7 @@ The gray count moves on every edge, so it wraps (3 to 0 or 0 to 3) exactly where
 
 The direction copy gives the sampler a whole cycle to settle before the fine counter reads it, and keeps every output of the two at two loads or fewer (the copy drives the two gray gates from each output, the sampler the copy and, through its inverted output, the monitor). The count therefore follows the reference sampled two edges earlier, which the model replays.
 
-The counter was closed alone in the flow first (a 150 um block with its own constraints, outside the repository), then with the whole logic.
+Two early forms of the counter in plain RTL were run alone through the stock flow (a block of 150 um with the counter's own constraints, outside the repository), then the final form with the whole logic. The final form alone (direction, fine and coarse counters, reset and reference from ports held to one cycle) closes at 0.014 ns setup at the slow corner and 0.504 ns at the fast, with 0.316 and 0.134 ns of hold (working tree of commit c9fe607, `make` of the flow with a configuration like `flow/config.mk`).
 
 | attempt (whole logic, `make flow`, flow bench) | setup slow / fast (ns) | logic power at 500 MHz, ideal edges (mW) |
 |---|---|---|
