@@ -44,16 +44,21 @@ done, keyed by their ends. At a fixed drive period a case computes six integrals
 segment under each reference. A replay, whose periods take their lengths from the transistor
 run's drive edges, computes three a period.
 
-The one-edge lag of the direction flip-flop cancels within every period, because the reference
-is low at both drive edges. It shows only at the release and is kept for exactness there.
+The two-edge lag of the direction (its sampler and the copy that the count follows) cancels within
+every period, because the reference is low at both drive edges. It shows only at the release and
+is kept for exactness there. The counter's msb follows the count 6 edges late
+(`counter_pkg::LAG`) and the count leaves reset at 58, so the state that the quantizer samples,
+the count plus 6 once both references have been low for 6 edges, starts at 64. The model's state
+is that sampled state, and the model stops with an error where fewer than 6 edges counted down
+before a drive edge.
 
 ## Release
 
-The counter leaves 64 at the release drive edge, and the quantizer's reset selects the late
+The sampled state leaves 64 at the release drive edge, and the quantizer's reset selects the late
 reference for the first period. The ring's phase at that edge is given as the fraction of a ring
 cycle to the next cco_clk edge, as the channel bench records it. The first two cco_clk edges are
-held by the counter's synchroniser, and the third counts with the direction flip-flop's reset
-value (down). The dither LFSR leaves its seed at the same edge, so the model's words match the
+held by the counter's synchroniser, and the next two count with the reset value (down) of the
+direction's sampler and copy. The dither LFSR leaves its seed at the same edge, so the model's words match the
 transistor run's from the first period.
 
 ## Noise
