@@ -94,6 +94,20 @@ crossings: venv netlist cosim layout
 	  $(RUN) signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
 	    || echo "crossing $$corner: $$bench missed a row or failed"; done; done
 
+# the analog chain's move over supply, stage by stage, at every corner and both temperature ends;
+# by hand and not in CI, each run into build/chain/CORNER.TEMP.log (make -j3 chain runs three at once)
+CHAIN_CORNERS = tt_1p20V_27C ss_1p08V_m40C ff_1p32V_125C
+CHAIN_RUNS = $(foreach corner,$(CHAIN_CORNERS),$(foreach temp,-40 125,build/chain/$(corner).$(temp).log))
+
+.PHONY: chain
+chain: $(CHAIN_RUNS)
+	@grep -H "^ *\(drive\|buffer\|ring\|shifter\|chain\|model_move\|agreement\)_c =" $(CHAIN_RUNS)
+
+build/chain/%.log: venv netlist cosim layout model
+	@mkdir -p build/chain
+	$(RUN) signoff sim signoff/gwatsense.toml chain --corner $(basename $*) --at temp=$(subst .,,$(suffix $*)) \
+	  --out build/chain/$* > $@ 2>&1 || { tail -20 $@; exit 1; }
+
 # committed pictures of the drawn cells
 plots: layout
 	$(KLAYOUT_PYTHON) layout/plot.py doc/plots $(DRAWN)

@@ -10,6 +10,9 @@ rbridge source bridge 32k
 cbridge bridge 0 2.5p
 vsense source in 0
 
+* the bridge at its peak and the whole trim dac into the input, the least current in the common gate
+ipeak 0 in dc 15u
+
 xbuffer vdd 0 ibias in out vbp vbn current_buffer
 vring out 0 0.7
 cw_vbp vbp 0 30f

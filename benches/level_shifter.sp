@@ -14,7 +14,7 @@ vdrive drive_source 0 0
 rdrive drive_source drive 500
 xbuffer vdd 0 ibias bout vcco vbp vbn current_buffer
 ipeak 0 bout pwl(0 6u 100n 6u 100.1n 12u)
-xdac vdd 0 vbp trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 dither2 vcco trim_dac
+xdac vdd 0 vbp trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 dither2 bout trim_dac
 xcco 0 vcco tap_a tap_b cco
 xshifter vdd 0 vbp tap_a tap_b clk level_shifter
 cclock clk 0 10f

@@ -80,12 +80,13 @@ Each trim unit sources current into vcco while its pin is low, which saves an in
 and the drive stopped low, so that no bridge current flows. The frequency on the bitstream pin times
 128 is then the ring's centre, and the code that brings it nearest 500 MHz is kept. The pin must be
 read once the bias and the bridge arms have settled, about 2 us after power-up. Read earlier, the
-ring is still settling, and the code found leaves the ring about 14 % above 500 MHz. The channel bench trims in this
-way, from the bitstream pin alone, starting from a guess that a staircase of three codes on the
-ring, DAC and buffer alone gives, and measuring the two codes around it. The block benches trim on
-the ring, DAC and buffer alone: the cco bench in 100 ns probes corrected by one settled run, the
-model, supply and power benches from staircases of codes in one transient. While trim_mode is high
-the dither is held at a fixed value. The release of the counter in trim mode needs no drive edge.
+ring is still settling, and the code found leaves the ring about 14 % above 500 MHz. The channel
+bench trims in this way, from the bitstream pin alone. It reads the pin first at the code that the
+ring, DAC and buffer alone trim to, and keeps it when it lies within half a DAC step of 500 MHz.
+Every other bench trims on the ring, DAC and buffer alone, in 100 ns probes that start from a guess
+of three coarse probes (codes 16, 32 and 48), corrected by one settled run. The chain bench trims
+this way at 1.2 V and keeps the code at the other supplies. While trim_mode is high the dither is
+held at a fixed value. The release of the counter in trim mode needs no drive edge.
 
 Reset
 -----
@@ -192,9 +193,11 @@ extracted core:
    * - buffer's gain and phase at each harmonic
      - the same .ac deck, against the buffer's own transfer at 1 kHz
    * - CCO curve, dither steps, trim
-     - staircases of currents, codes and dither words on the ring, DAC and buffer alone at -40, 27
-       and 125 C; the ring's lag behind its current (about 1.5 ns, the time constant of vcco) and
-       the level shifter's delay from the same runs
+     - the trim code from 100 ns probes; staircases of currents and dither words on the ring, DAC
+       and buffer alone at that code at -40, 27 and 125 C, and the level shifter's delay from the
+       same runs; the ring's lag behind the current into vcco from a 2 MHz sine into the buffer's
+       input at 27 C, its fundamental fitted over two periods against the frequency of every ring
+       cycle
    * - noise
      - .noise of the current into vcco (bridge, buffer and DAC), taken as white frequency noise of
        the ring; an estimate, since ngspice has no periodic noise analysis and the ring's own

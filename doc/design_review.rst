@@ -312,12 +312,112 @@ project has not covered yet stand in ``signoff/pending`` under their numbers.
        ``test_rtl.py``; planted fault ``borrow_from_one`` (7 checks fail); ``channel`` and
        ``power`` benches (rows model_agreement, 0.014 at most, and channel_power, 1.195 mW), all
        in the run of ``.ci/run`` on a clean clone of commit c9fe607
-   * - SC1 to SC4, SC6 to SC12
-     - The trim DAC on vcco, the level shifter's tail, the trims and lag readings of the model
-       and supply benches, the RC cases' third temperature, the supply budget by stage, the
-       buffer's cascode, the chain bench's CPU, the regulator's headroom, the documents' agreement
-       with the last CI run, the stage-by-stage fit and the buffer at its full current.
-     - serious, SC10 minor
-     - Not built yet.
-     - ``signoff/pending``, a key each
-
+   * - SC1
+     - The trim DAC's sources feed vcco, so at ss and 1.08 V they keep 0.22 to 0.43 V, and their
+       current, conductance and drain capacitance on vcco follow the supply; the ring's lag moves
+       by about 0.13 ns.
+     - serious
+     - The DAC drives the buffer's input node (0.27 to 0.38 V), where every source keeps 0.7 V or
+       more at 1.08 V; the input sink is raised to 20 uA so that the common gate keeps about 5 uA
+       at the bridge's peak with every unit on (design note Trim DAC on the buffer's input). The
+       sources are not cascoded, and the full scale still moves 0.5 to 0.7 % over supply at ss.
+     - ``chain`` bench at ss and 125 C: the ring's own move from 1.08 to 1.32 V fell from -0.71 to
+       +0.03 C and its lag behind the buffer's current from a 90 ps move to 1 ps; ``buffer_loop``
+       with the DAC at codes 0 and 63 (row buffer_stability); ``cco`` (rows cco_swing,
+       cco_nonlinearity, cco_highest)
+   * - SC2
+     - The level shifter's tail leaves saturation at 1.08 V and its delay moves by 51 to 111 ps
+       from 1.08 to 1.32 V, against 15 ps.
+     - serious
+     - Not mended. The taps' timed crossing lies near the top of their swing (0.73 V at ss and
+       -40 C), so a PMOS pair cannot saturate its tail at any supply. Nine trials (own well,
+       longer pair, NMOS inputs in four forms, tapered inverters, a replica in the reference
+       path) are in the design note Level shifter delay over supply; the best moves 3 to 55 ps
+       but breaks the duty cycle at ss.
+     - ``chain`` bench (the shifter's stage, -0.42 C at ss and 125 C, -0.21 C at tt and -40 C);
+       ``supply`` bench's source ``shifter``; ``signoff/pending`` key SC2
+   * - SC3
+     - The model and supply benches trim the ring from a staircase that reads several codes off,
+       read the ring's lag from current steps good to a few tenths of a nanosecond, and run too few
+       periods to tell two supplies apart within 0.1 C.
+     - serious
+     - Every bench trims in 100 ns probes from three coarse ones. The ring's lag is read from a
+       2 MHz sine into the buffer's input, the current averaged over each ring cycle (within 2 ps
+       over windows of one run). The supply bench runs 80,128 periods a case. The level shifter's
+       delay in the model now follows the current, as the staircases read it (design note Supply
+       move stage by stage).
+     - ``test_blocks.py`` (lag of a synthetic ring with and without a ripple), ``test_model.py``
+       (a delay that follows the current); ``chain`` bench, where the model's shifter moves
+       -0.44 C against the transistors' -0.44 C at ss and 125 C on the second cut
+   * - SC4
+     - The RC 0.6 and 1.4 cases take the drive transients at -40 and 125 C only, which drops the
+       drive's bow (about 1.2 C).
+     - serious
+     - Tried and not kept. With every RC case's drive transients at -40, 27 and 125 C the RC 0.6
+       and 1.4 cases read +1.80 and +1.07 C after the trim at ff (nominal sample), against -0.20
+       and -0.96 C with the line through the two ends, while RC nominal reads -0.24 C either way,
+       so the quadratic through three transients does not stand for the bow either. The cause is
+       not found; the RC cases keep the two ends.
+     - ``model`` bench at ff, nominal sample, by hand with and without the third temperature;
+       row inaccuracy_two_point (pending); ``signoff/pending`` key SC4
+   * - SC6
+     - The supply budget did not close and the supply bench did not print the move of each source.
+     - serious
+     - The budget is set stage by stage on the transistor breakdown. The supply bench prints each
+       source's share of the move at both temperature ends (drive, bridge, buffer, ring, lag,
+       shifter, noise and the routed logic), as the move less the move with that source held at
+       its 1.2 V parameters.
+     - ``supply`` bench (``move_SOURCE_c_m40``, ``move_SOURCE_c_125``); ``test_supply.py``
+   * - SC7
+     - The buffer's cascode M10 takes the whole supply change, 80 to 100 mV at 1.08 V at ss and
+       cold.
+     - serious
+     - Attempted, not met. M13 is wider, so M10 keeps about 35 mV more at 1.08 V, and the fold
+       node is lighter (M9 30 by 0.5 um, M10 0.35 um long). The buffer's own move at the full
+       bridge current went from 0.209 to 0.083 degrees at ss and 125 C but from 0.114 to 0.134
+       at ss and -40 C, against 0.0094. Referring vcp to ground and a larger M9 or M10 were worse
+       (design note Buffer phase over supply).
+     - ``buffer_signal`` bench at 1.08 and 1.32 V (``supply_move_deg``); ``chain`` bench (the
+       buffer's stage, -1.12 C at ss and 125 C, +0.34 C at tt and -40 C); ``buffer_loop`` loaded
+       with the DAC at codes 0 and 63 and the bridge at its peak; ``signoff/pending`` key SC7
+   * - SC8
+     - The chain bench was costed at one corner and run at three, without its trims.
+     - serious
+     - The chain bench runs in CI once, at ss and 125 C, with its trim in probes and two
+       transistor runs of 4 counted periods; every corner at both temperature ends is ``make
+       chain``. CI still takes longer than 30 minutes on this project's machine (README, CPU).
+     - CI's CPU by bench in the README
+   * - SC9
+     - The drive phase moves 0.205 C at tt and 0.405 C at ss over supply; the regulator's tail and
+       output sources keep only 0.24 and 0.28 V at 1.08 V.
+     - serious
+     - The headroom was not the main cause. On the drawn bridge the driver's nets, which swing the
+       whole supply at every edge, coupled into the regulator's nodes s1 and reft (12 and 13 fF).
+       The layout now keeps them apart, and M13's gate takes vbp through 100 kOhm. The move is at
+       most 0.069 C at tt, 0.155 C at ss and 0.149 C at ff (design note Drive regulator on the
+       drawn bridge); the stage budget of 0.10 C is still missed at ss and -40 C and at ff and
+       125 C.
+     - ``supply`` bench (row drive_supply); ``regulator_loop`` (row regulator_stability); planted
+       fault ``regulator_no_compensation`` on the new regulator
+   * - SC10
+     - The README's status line, the drive_spread row's corners and the datasheet's trims did not
+       follow the last CI run.
+     - minor
+     - The row drive_spread lists the three corners whose samples it judges, and the README and
+       the datasheet follow the last run of ``.ci/run``.
+     - reading the README against the CI log
+   * - SC11
+     - The supply note's attribution missed the buffer, whose .ac transfer at its operating point
+       does not see the cascode leave saturation at the current's peak.
+     - serious
+     - The chain bench fits the transistor channel stage by stage at 1.08 and 1.32 V and prints
+       the model's move beside it (design note Supply move stage by stage).
+     - ``chain`` bench (row chain_agreement, pending); ``test_chain.py``, ``test_measure.py``
+   * - SC12
+     - The buffer's move is mostly large-signal, and vbp carries a 2 MHz ripple whose phase turns
+       with the supply, put there from vcco through the DAC.
+     - serious
+     - The buffer is judged at the full bridge current over supply, and the DAC is off vcco. vbp's
+       ripple at ss and 125 C fell from 0.19 to 0.074 mV at 1.08 V. The model's buffer still
+       takes an .ac transfer at its operating point, so it misses most of the buffer's move.
+     - ``buffer_signal`` bench; ``chain`` bench (``vbp_ripple_mv``, row chain_agreement, pending)

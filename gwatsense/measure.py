@@ -539,3 +539,112 @@ def line_residual(x0, y0, x1, y1, x, y):
     if x0 == x1:
         raise ValueError("the line needs two different x")
     return y - (y0 + (y1 - y0) * (x - x0) / (x1 - x0))
+
+
+def edge_phase(edges, times):
+    # cycles from the first edge at each time, straight between edges, as a counter that could
+    # count fractions of a cycle would read them
+    edges = _vector("edges", edges)
+    times = _vector("times", times)
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must be at least two strictly rising times")
+    if np.any(times < edges[0]) or np.any(times > edges[-1]):
+        raise ValueError("a time falls outside the edges")
+    return np.interp(times, edges, np.arange(edges.size, dtype=float))
+
+
+def trace_integral(t, x, times):
+    # the integral of a drawn trace from its start to each time
+    t, x = _trace(t, x, "t", "x")
+    times = _vector("times", times)
+    if np.any(times < t[0]) or np.any(times > t[-1]):
+        raise ValueError("a time falls outside the trace")
+    return _integral(t, x, times)
+
+
+def switched_counts(cumulative, bounds, rises, falls):
+    """Each period's integral from bounds[n] to bounds[n + 1], counted up while the reference is
+    high and down while it is low, as the counter counts; cumulative maps times to the integral
+    from a fixed start. rises and falls are the reference's edges, which must alternate."""
+    bounds = _vector("bounds", bounds)
+    rises, falls = np.sort(_vector("rises", rises)), np.sort(_vector("falls", falls))
+    if bounds.size < 2 or np.any(np.diff(bounds) <= 0):
+        raise ValueError("bounds must be at least two strictly rising times")
+    edges = np.concatenate([rises, falls])
+    levels = np.concatenate([np.ones(rises.size), -np.ones(falls.size)])
+    order = np.argsort(edges, kind="stable")
+    edges, levels = edges[order], levels[order]
+    if np.any(np.diff(levels) == 0) or np.any(np.diff(edges) <= 0):
+        raise ValueError("the reference's rises and falls do not alternate")
+    counts = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        inside = edges[(edges > start) & (edges < stop)]
+        before = np.flatnonzero(edges <= start)
+        if before.size == 0:
+            raise ValueError(f"the reference's level at {start:.6g} is not known")
+        level = levels[before[-1]]
+        points = np.concatenate(([start], inside, [stop]))
+        pieces = np.diff(cumulative(points))
+        signs = level * (-1.0) ** np.arange(pieces.size)
+        counts.append(float(np.sum(signs * pieces)))
+    return np.array(counts)
+
+
+def balance_density(c_early, c_late):
+    # loop_density whichever way the counts are signed, since the density is their ratio
+    c_early, c_late = _number("c_early", c_early), _number("c_late", c_late)
+    if c_early < 0 < c_late:
+        c_early, c_late = -c_early, -c_late
+    return loop_density(c_early, c_late)
+
+
+def interval_harmonics(t, x, period, bounds, orders=(1, 3, 5, 7, 9)):
+    """Amplitudes and phases (sine convention from bounds[0], as harmonics) of x over the
+    intervals between bounds, fitted by least squares with one constant an interval, so that a
+    step between intervals (a dither word) does not leak into the harmonics."""
+    t, x = _trace(t, x, "t", "x")
+    period = _number("period", period)
+    if period <= 0:
+        raise ValueError(f"period must be positive, got {period}")
+    bounds = _vector("bounds", bounds)
+    orders = _orders(orders)
+    if bounds.size < 2 or np.any(np.diff(bounds) <= 0):
+        raise ValueError("bounds must be at least two strictly rising times")
+    if bounds[0] < t[0] or bounds[-1] > t[-1]:
+        raise ValueError("the bounds reach outside the record")
+    steps = np.diff(t)
+    typical = np.median(steps[steps > 0])
+    points = int(np.clip(math.ceil((bounds[-1] - bounds[0]) / typical), 64 * orders.max(), 2**18))
+    times = bounds[0] + (bounds[-1] - bounds[0]) * (np.arange(points) + 0.5) / points
+    values = np.interp(times, t, x)
+    angle = 2 * np.pi * orders[None, :] * (times[:, None] - bounds[0]) / period
+    interval = np.searchsorted(bounds, times, side="right") - 1
+    constants = (interval[:, None] == np.arange(bounds.size - 1)[None, :]).astype(float)
+    design = np.hstack([np.sin(angle), np.cos(angle), constants])
+    solution = np.linalg.lstsq(design, values, rcond=None)[0]
+    in_phase, quadrature = solution[:orders.size], solution[orders.size:2 * orders.size]
+    return np.hypot(in_phase, quadrature), np.degrees(np.arctan2(quadrature, in_phase))
+
+
+def edge_frequency(edges):
+    # the frequency of each cycle between rising edges, placed at the cycle's middle
+    edges = _vector("edges", edges)
+    if edges.size < 3 or np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must be at least three strictly rising times")
+    return (edges[1:] + edges[:-1]) / 2, 1 / np.diff(edges)
+
+
+def cycle_lag(t, current, taps, period, bounds):
+    """How far a ring's frequency lags its current: both taken one ring cycle at a time, between
+    rising zero crossings of the differential taps (the current as its mean over the cycle), and
+    their fundamentals fitted over the intervals between bounds on a uniform grid."""
+    t, current = _trace(t, current, "t", "current")
+    _, taps = _trace(t, taps, "t", "taps")
+    edges = crossings(t, taps, 0.0)
+    middle, frequency = edge_frequency(edges)
+    mean = np.diff(trace_integral(t, current, edges)) / np.diff(edges)
+    fits = [interval_harmonics(middle, values, period, bounds, (1,)) for values in (mean, frequency)]
+    if not fits[0][0][0] > 0 or not fits[1][0][0] > 0:
+        raise ValueError("the current or the ring's frequency carries no modulation")
+    lag = (fits[0][1][0] - fits[1][1][0] + 180) % 360 - 180
+    return float(lag / 360 * period)

@@ -56,6 +56,9 @@ class BlockParameters:
     curve_word: int = 0
     log_rc: float | None = None
     references: tuple = REFERENCES
+    # the level shifter's delay beyond its part of clock_delay against the curve's current
+    delay_current: tuple = ()
+    delay_extra: tuple = ()
 
     def __post_init__(self):
         set_field = object.__setattr__
@@ -95,6 +98,13 @@ class BlockParameters:
         if self.log_rc is not None:
             set_field(self, "log_rc", _number("log_rc", self.log_rc))
         set_field(self, "references", _floats("references", self.references, 2))
+        if len(self.delay_current) or len(self.delay_extra):
+            set_field(self, "delay_current", _floats("delay_current", self.delay_current))
+            set_field(self, "delay_extra", _floats("delay_extra", self.delay_extra, len(self.delay_current)))
+            if np.any(np.diff(self.delay_current) <= 0):
+                raise ValueError("delay_current must rise")
+            if any(abs(value) >= self.period / 4 for value in self.delay_extra):
+                raise ValueError("a delay_extra value is not a path delay")
 
         # both references must rise after the drive edge and fall before the next one
         for degrees, rise, fall in zip(self.references, self.reference_delays[0::2], self.reference_delays[1::2]):
@@ -186,6 +196,9 @@ def _case_text(index, case):
         lines.append(" ".join([str(row[0])] + [number(float(value)) for value in row[1:]]))
     lines.append(f"curve {len(p.curve_current)}")
     for row in zip(p.curve_current, p.curve_frequency, slopes):
+        lines.append(" ".join(number(float(value)) for value in row))
+    lines.append(f"delays {len(p.delay_current)}")
+    for row in zip(p.delay_current, p.delay_extra):
         lines.append(" ".join(number(float(value)) for value in row))
     lengths = case.lengths or ()
     lines.append(f"lengths {len(lengths)}")

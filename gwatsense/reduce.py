@@ -27,7 +27,7 @@ import collections
 import re
 from typing import NamedTuple
 
-from gwatsense.benches.common import MOS_MODELS, subcircuit
+from gwatsense.spiceio import MOS_MODELS, subcircuit
 
 _SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15, "a": 1e-18}

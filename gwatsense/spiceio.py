@@ -113,3 +113,70 @@ def _is_number(field):
     except ValueError:
         return False
     return True
+
+
+def subcircuit(netlist_text, name):
+    # ports and body lines of one subcircuit in a netlist
+    match = re.search(rf"^\.subckt {name} (.*?)$(.*?)^\.ends", netlist_text, re.S | re.M | re.I)
+    if not match:
+        raise ValueError(f"no {name} subcircuit in the netlist")
+    return match.group(1).split(), match.group(2).splitlines()
+
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def logical_lines(body):
+    lines = []
+    for line in body:
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def open_loop(netlist_text, cell, net):
+    # the cell again, as CELL_open with one more port NET_open, where every MOS gate on NET now
+    # sits; found by net name, so it works on the schematic and on a flat extracted netlist whose
+    # devices are renumbered
+    ports, body = subcircuit(netlist_text, cell)
+    opened = f"{net}_open"
+    if net.lower() in (port.lower() for port in ports) or opened in ports:
+        raise ValueError(f"{net} is a port of {cell}, so the loop cannot be opened inside it")
+    lines, count = [], 0
+    for line in logical_lines(body):
+        fields = line.split()
+        if fields and fields[0][0] in "xXmM":
+            nodes = [field for field in fields[1:] if "=" not in field]
+            model = nodes[-1].lower() if nodes else ""
+            if model in MOS_MODELS and len(nodes) == 5 and nodes[1].lower() == net.lower():
+                fields[2] = opened
+                line = " ".join(fields)
+                count += 1
+        lines.append(line)
+    if count == 0:
+        raise ValueError(f"no MOS gate on {net} in {cell}")
+    return "\n".join([f".subckt {cell}_open {' '.join(ports)} {opened}", *lines, ".ends"]) + "\n"
+
+
+def sense_outputs(text, netlist_text, senses):
+    # each instance of a cell in senses with its port out moved onto NAME_sense and a zero-volt
+    # source vsense_NAME from there to the net it drove, NAME being the cell's entry in senses;
+    # the port is found by name in the cell's own definition, so a reordered cell is sensed alike
+    lines, found = [], set()
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "xX" and fields[-1] in senses:
+            cell, name = fields[-1], senses[fields[-1]]
+            ports, _ = subcircuit(netlist_text, cell)
+            index = 1 + [port.lower() for port in ports].index("out")
+            net, fields[index] = fields[index], f"{name}_sense"
+            lines += [" ".join(fields), f"vsense_{name} {name}_sense {net} 0"]
+            found.add(cell)
+        else:
+            lines.append(line)
+    missing = set(senses) - found
+    if missing:
+        raise ValueError(f"no instance of {', '.join(sorted(missing))} to sense")
+    return "\n".join(lines) + "\n"

@@ -140,10 +140,10 @@ set y [channel [expr {$y + 8.0}] {master_drains {vcg ibias vbn vcn vdd}}]
 dict set rails vdd1 [expr {$y + 0.2}]
 set top [expr {$y + 0.4}]
 
-# mirror row: M7 (in) single at the left and in two pairs, M2 (vbn) and M12 (sink) in two pairs,
-# the two fingers of the bleed M15 (out) at the ends
-set mirror [fingers 4 vbn {in vss vbn vss sink vss in vss sink vss in vss vbn vss}]
-set bleed [list 2.5 [fingers 4 vbn {out vss}] 2 $mirror 2.5 [fingers 4 vbn {vss out}]]
+# mirror row: M7 (in) single at both ends and in three pairs, M2 (vbn) as one pair in the middle,
+# M12 (sink) in two pairs, the two fingers of the bleed M15 (out) at the ends
+set mirror [fingers 4 vbn {in vss sink vss in vss vbn vss in vss sink vss in vss in}]
+set bleed [list 2 [fingers 4 vbn {out vss}] 2 $mirror 2 [fingers 4 vbn {vss out}]]
 set nmos_right [row n 0 $mirror_y bottom {mirror_drains input} mirror_gates $bleed]
 
 # fast row: M20 and M14, the boost amplifier M6 beside the common gate M8, the fold bias cascode
@@ -158,19 +158,19 @@ set fast_right [row n 0 $fast_y top {fast_drains input} fast_gates $fast]
 set nmos_right [expr {max($nmos_right, $fast_right)}]
 
 # master row: M5, then M0 (ibias) and M1 (vbn) as pairs in A B A order, then M18 apart at 4 um
-set master [list {s vcg} {g 2 vbp} {s vdd} {g 4 ibias} {s ibias} {g 4 ibias} {s vdd} {g 2 vbp} \
-    {s vbn} {g 2 vbp} {s vdd} {g 4 ibias} {s ibias} {g 4 ibias} {s vdd}]
-set pmos_right [row p 0 $master_y bottom master_drains master_gates [list 8 $master 4 [fingers 2 vbp {vdd vcn}]]]
+set master [list {s vcg} {g 2.5 vbp} {s vdd} {g 4 ibias} {s ibias} {g 4 ibias} {s vdd} {g 4 vbp} \
+    {s vbn} {g 4 vbp} {s vdd} {g 4 ibias} {s ibias} {g 4 ibias} {s vdd}]
+set pmos_right [row p 0 $master_y bottom master_drains master_gates [list 8 $master 4 [fingers 3.3 vbp {vdd vcn}]]]
 
-# fold source row: M9 (fold) and M11 (replica) pairs in the order 9 9 11 9 11 9 9
-set fold [fingers 1 vbf {vdd fold vdd fold vdd replica vdd fold vdd replica vdd fold vdd fold vdd}]
-set pmos_right [expr {max($pmos_right, [row p 0 $fold_y top fold_drains fold_gates [list 5 $fold]])}]
+# fold source row: M9 (fold) and M11 (replica) pairs in the order 9 9 11 9 9 11 9 9
+set fold [fingers 0.5 vbf {vdd fold vdd fold vdd replica vdd fold vdd fold vdd replica vdd fold vdd fold vdd}]
+set pmos_right [expr {max($pmos_right, [row p 0 $fold_y top fold_drains fold_gates [list 2.5 $fold]])}]
 
 # cascode row: M16, M10 and the narrow diode M13
 set cascode [list \
-    5 [fingers 0.5 vcp {replica vbf replica vbf replica}] \
-    5 [fingers 0.5 vcp {fold out fold out fold}] \
-    0.3 [fingers 0.5 vcp {vdd vcp}]]
+    5 [fingers 0.35 vcp {replica vbf replica vbf replica}] \
+    5 [fingers 0.35 vcp {fold out fold out fold}] \
+    0.45 [fingers 0.5 vcp {vdd vcp}]]
 set pmos_right [expr {max($pmos_right, [row p 0 $cascode_y bottom cascode_drains cascode_gates $cascode])}]
 set right [expr {max($nmos_right, $pmos_right)}]
 
@@ -199,26 +199,30 @@ foreach n [dict keys $centres] {
         lappend wanted [list $n [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]]
     }
 }
+# a trunk that lands on the loop capacitor's via stack would join vcg, so it steps past it
+# TopVia1 stands 1.17 um clear of a top plate's contact, which lies 0.2 um inside the mim
+set clear 1.58
+set loop_cap_x [expr {$fast_right + 2.0 + 1.6 + 3.2}]
+set loop_via [expr {$loop_cap_x - 2.4 - $clear}]
 set x -1e9
 foreach item [lsort -real -index 1 $wanted] {
     lassign $item n want
     set x [expr {round(max($want, $x + 1.2) * 20) / 20.0}]
+    if {$n ne "vcg" && abs($x - $loop_via) < 0.8} {
+        set x [expr {round(($loop_via + 0.8) * 20) / 20.0}]
+    }
     dict set trunk $n $x
 }
 
 # the bias filter resistor and the capacitors beside the shorter rows, the resistor outside the
 # n-well; each joint to a trunk runs in metal2 at a height within a diffusion row, where there
 # are no tracks
-# TopVia1 stands 1.17 um clear of a top plate's contact, which lies 0.2 um inside the mim
-set clear 1.58
 set filter_x [expr {$pmos_right + 2.5}]
 set filter_y [expr {$fold_y - 2.5 + 4.955}]
 set filter_cap_x [expr {$filter_x + 2.5 + 10.6 + 1.6}]
 set filter_via [expr {$filter_cap_x - 9.8 - $clear}]
 set filter_cap_y [expr {[dict get $rails vdd1] - 11.5}]
 set filter_via_y [expr {$master_y + 4.0}]
-set loop_cap_x [expr {$fast_right + 2.0 + 1.6 + 3.2}]
-set loop_via [expr {$loop_cap_x - 2.4 - $clear}]
 set loop_cap_y [expr {$fast_y - 2.0}]
 
 set jogs [dict create]

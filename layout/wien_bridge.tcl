@@ -4,10 +4,10 @@
 # metal1 to a metal2 track of its net beside its row, and each net has a metal3 trunk at the right
 #
 # to the right stand the rsil array (R_p, R_s and the replica's rsil interdigitated, a dummy at
-# both ends) and the rppd devices (the rail taps interdigitated with dummies, the replica's rppd
-# and the edge resistor); the capacitors (the reservoir and the Miller capacitor at the left, the
-# bridge array at the right) stand above a bus of metal2 lines, one a net, that joins the trunks,
-# the resistors' ends and the capacitor drops
+# both ends) and the rppd devices (the rail taps interdigitated with dummies, the replica's rppd,
+# the edge resistor and the gate filter of M13); the capacitors (the reservoir and the Miller
+# capacitor at the left, the bridge array at the right) stand above a bus of metal2 lines, one a
+# net, that joins the trunks, the resistors' ends and the capacitor drops
 
 source [file join [file dirname [info script]] lib paint.tcl]
 
@@ -128,7 +128,8 @@ proc strips {first second n} {
 set rsil_unit [device sg13g2 rsil w 0.5 l 49.96 bar 0 guard 0]
 set tap_unit [device sg13g2 rppd w 0.5 l 38.4 bar 0 guard 0]
 set replica_rppd [device sg13g2 rppd w 0.5 l 29.54 bar 0 guard 0]
-set edge_rppd [device sg13g2 rppd w 2 l 12 bar 0 guard 0]
+set edge_length 7
+set edge_rppd [device sg13g2 rppd w 2 l $edge_length bar 0 guard 0]
 set unit 19.76
 set bridge_cap [device sg13g2 cap_cmim w $unit l $unit guard 0]
 set reservoir_cap [device sg13g2 cap_cmim w 21.16 l 21.16 guard 0]
@@ -137,19 +138,20 @@ set miller_cap [device sg13g2 cap_cmim w 22 l 22 guard 0]
 load wien_bridge -silent
 snap internal
 
-# transistor stack
+# transistor stack; gap is a name that no device uses, so it leaves a free track between the
+# gate tracks that swing with vdd and the amplifier's
 set rails {}
 lappend rails [list 0.2 vss]
-set y [channel 0.4 {n_gates {drive driven s1 da}}]
+set y [channel 0.4 {n_gates {drive driven gap da s1}}]
 set n_y $y
 set y [channel [expr {$y + 3.3}] {n_drains {pulled vss d rail s1 da}}]
 lappend rails [list [expr {$y + 0.2}] vss]
 set vdd_well [expr {$y + 1.0}]
 lappend rails [list [expr {$y + 1.7}] vdd]
-set y [channel [expr {$y + 1.9}] {p_gates {drive railt reft vbp}}]
+set y [channel [expr {$y + 1.9}] {p_gates {drive gap vbp railt reft}}]
 set p_y $y
 set y [channel [expr {$y + 8.3}] {p_drains {driven vdd da tail s1 reft}}]
-set y [channel $y {m13_gates vbp}]
+set y [channel $y {m13_gates vbp_filtered}]
 set m13_y $y
 set y [channel [expr {$y + 8.3}] {m13_drains {rail vdd}}]
 lappend rails [list [expr {$y + 0.2}] vdd]
@@ -183,7 +185,7 @@ set pmos_right [row p 0 $p_y bottom p_drains p_gates $pmos]
 
 # M13 right over M7 and M6
 set m13_x [expr {$pmos_right - 36.0}]
-set m13_right [row p $m13_x $m13_y bottom m13_drains m13_gates [list 8 [fingers 2 vbp [strips vdd rail 16]]]]
+set m13_right [row p $m13_x $m13_y bottom m13_drains m13_gates [list 8 [fingers 2 vbp_filtered [strips vdd rail 16]]]]
 set pmos_right [expr {max($pmos_right, $m13_right)}]
 
 # M4 in the rail well
@@ -193,7 +195,7 @@ set right [expr {max($nmos_right, $pmos_right, $m4_right)}]
 # trunks at the right of the transistors
 set trunk [dict create]
 set x [expr {round(($right + 1.0) * 20) / 20.0}]
-foreach n {vss vdd rail vbp drive driven pulled d da tail s1 reft railt} {
+foreach n {drive driven pulled d vss vdd vbp vbp_filtered rail da tail s1 reft railt} {
     dict set trunk $n $x
     set x [expr {$x + 0.6}]
 }
@@ -229,7 +231,7 @@ r nwell -1.5 $rail_well [expr {$right + 0.6}] $rail_top
 
 # rsil array: R_p, R_s and the replica's rsil (P, S, R) as D P S P R ... P S P D, 1 um apart;
 # each resistor's segments join in turn at the top and the bottom on a metal3 track of its own
-set bus_nets {vss rail d reft railt s1 pulled driven xs x rr}
+set bus_nets {pulled driven d vss reft railt s1 rail xs x rr vbp vbp_filtered}
 set drops [dict create]
 set array_x [expr {$edge + 6.0}]
 set array_y 31.0
@@ -297,12 +299,13 @@ foreach kind {P S R} {
 foreach x [list $array_x $array_right] {
     end_to $x $bottom_end [dict get $bottom_track D]
 }
-set vss_rise [expr {$array_x - 2.8}]
+set vss_rise [expr {$array_x - 5.2}]
 span m3 $vss_rise $array_right [dict get $bottom_track D]
 dict lappend drops vss [list up $vss_rise [dict get $bottom_track D]]
 
-# ends: out, d and reft at the left, xs, x and rr at the right
-set left [list P [expr {$array_x - 1.0}] S [expr {$array_x - 1.6}] R [expr {$array_x - 2.2}]]
+# ends: out, d and reft at the left, xs, x and rr at the right; reft rises 3 um from d, whose
+# edges would otherwise reach the regulator's reference
+set left [list P [expr {$array_x - 1.0}] S [expr {$array_x - 1.6}] R [expr {$array_x - 4.6}]]
 foreach {kind rx} $left {
     set x [lindex [dict get $chain $kind] 0]
     set yt [dict get $bottom_track $kind]
@@ -386,17 +389,45 @@ dict lappend drops vss [list up [expr {$rr_x + 1.0}] $rr_low]
 
 set edge_x [expr {$rr_x + 4.0}]
 place $edge_rppd $edge_x $taps_y
-set edge_top [expr {$taps_y + 6.28}]
-set edge_bottom [expr {$taps_y - 6.28}]
+set edge_top [expr {$taps_y + $edge_length / 2.0 + 0.28}]
+set edge_bottom [expr {$taps_y - $edge_length / 2.0 - 0.28}]
 via2 $edge_x $edge_top
 dict lappend drops pulled [list up $edge_x $edge_top]
 set edge_low [expr {$edge_bottom - 1.0}]
 end_to $edge_x $edge_bottom $edge_low
 span m3 $edge_x [expr {$edge_x + 1.6}] $edge_low
 dict lappend drops driven [list up [expr {$edge_x + 1.6}] $edge_low]
-set resistors_right [expr {$edge_x + 2.5}]
 
-# bus of metal2 lines over the transistors and resistors
+# gate filter of M13 (vbp to vbp_filtered): five units in series, joined at the top and the bottom
+# in turn; vbp leaves at the bottom of the first, vbp_filtered at the top of the last
+set filter_x [expr {$edge_x + 6.0}]
+for {set k 0} {$k < 5} {incr k} {
+    set x [expr {$filter_x + 1.3 * $k}]
+    place $tap_unit $x $taps_y
+    set filter_at($k) $x
+}
+set f_top [expr {$taps_top + 1.0}]
+set f_bottom [expr {$taps_bottom - 1.0}]
+foreach {a b} {0 1 2 3} {
+    end_to $filter_at($a) $taps_top $f_top
+    end_to $filter_at($b) $taps_top $f_top
+    span m3 $filter_at($a) $filter_at($b) $f_top
+}
+foreach {a b} {1 2 3 4} {
+    end_to $filter_at($a) $taps_bottom $f_bottom
+    end_to $filter_at($b) $taps_bottom $f_bottom
+    span m3 $filter_at($a) $filter_at($b) $f_bottom
+}
+set f_low [expr {$taps_bottom - 1.6}]
+end_to $filter_at(0) $taps_bottom $f_low
+span m3 [expr {$filter_x - 1.0}] $filter_at(0) $f_low
+dict lappend drops vbp [list up [expr {$filter_x - 1.0}] $f_low]
+pad $filter_at(4) $taps_top
+via2 $filter_at(4) $taps_top
+dict lappend drops vbp_filtered [list up $filter_at(4) $taps_top]
+
+# bus of metal2 lines over the transistors and resistors; the lines that swing with vdd (pulled,
+# driven) and d stand apart from the regulator's (reft, railt, s1), with vss and rail between
 set bus_y [expr {max($stack_top, $array_y + 28.0, $taps_top + 2.0) + 1.5}]
 set line [dict create]
 set i 0

@@ -77,6 +77,9 @@ module channel_model;
   real    curve_current [MAX_POINTS];
   real    curve_frequency [MAX_POINTS];
   real    curve_slope [MAX_POINTS];
+  int     delay_points;
+  real    delay_current [MAX_POINTS];
+  real    delay_extra [MAX_POINTS];
   real    lengths [];
 
   // ring and counter
@@ -178,6 +181,15 @@ module channel_model;
         $fatal(1, "model input: curve currents do not rise at point %0d", j);
     end
 
+    read_word("delays");
+    delay_points = read_int("delays", 0, MAX_POINTS);
+    for (int j = 0; j < delay_points; j++) begin
+      delay_current[j] = read_real("delay current");
+      delay_extra[j] = read_real("delay");
+      if (j > 0 && !(delay_current[j] > delay_current[j - 1]))
+        $fatal(1, "model input: delay currents do not rise at point %0d", j);
+    end
+
     read_word("lengths");
     lengths = new[read_int("lengths", 0, MAX_PERIODS)];
     if (lengths.size() != 0 && lengths.size() != periods)
@@ -231,22 +243,45 @@ module channel_model;
     return curve(buffer_current(t - clock_delay));
   endfunction
 
-  // integral of f(t) over a segment, three-point gauss-legendre on each subinterval
+  // the level shifter's delay beyond its part of clock_delay, which grows as the ring slows and
+  // its taps' edges with it; straight between points and held beyond the ends
+  function automatic real extra_delay(input real t);
+    real current;
+    int  j;
+    if (delay_points == 0)
+      return 0.0;
+    current = buffer_current(t - clock_delay);
+    if (current <= delay_current[0])
+      return delay_extra[0];
+    if (current >= delay_current[delay_points - 1])
+      return delay_extra[delay_points - 1];
+    j = 1;
+    while (delay_current[j] < current)
+      j++;
+    return delay_extra[j - 1] + (delay_extra[j] - delay_extra[j - 1])
+         * (current - delay_current[j - 1]) / (delay_current[j] - delay_current[j - 1]);
+  endfunction
+
+  // ring cycles at the clock pin from start to stop: the integral of f(t) between the instants
+  // whose edges reach the pin then, three-point gauss-legendre on each subinterval
   function automatic real ring_cycles(input real start, input real stop);
     int  steps;
-    real width, middle, half, sum;
+    real width, middle, half, sum, first, last;
     for (int entry = 0; entry < cache_used; entry++)
       if (cache_start[entry] == start && cache_stop[entry] == stop)
         return cache_value[entry];
 
-    steps = $rtoi($ceil((stop - start) / period * SUBINTERVALS));
+    first = start - extra_delay(start);
+    last = stop - extra_delay(stop);
+
+    steps = $rtoi($ceil((last - first) / period * SUBINTERVALS));
     if (steps < 1)
       steps = 1;
-    width = (stop - start) / steps;
+    width = (last - first) / steps;
     half = width / 2.0;
     sum = 0.0;
     for (int step = 0; step < steps; step++) begin
-      middle = start + (step + 0.5) * width;
+      middle = first + (step + 0.5) * width;
       sum += 5.0 / 9.0 * ring_frequency(middle - half * 0.7745966692414834)
            + 8.0 / 9.0 * ring_frequency(middle)
            + 5.0 / 9.0 * ring_frequency(middle + half * 0.7745966692414834);

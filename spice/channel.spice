@@ -7,7 +7,7 @@
 
 xbridge vdd vss drive vbp bridge_out wien_bridge
 xbuffer vdd vss ibias bridge_out vcco vbp vbn current_buffer
-xdac vdd vss vbp trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 dither2 vcco trim_dac
+xdac vdd vss vbp trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 dither2 bridge_out trim_dac
 xcco vss vcco tap_a tap_b cco
 xshifter vdd vss vbp tap_a tap_b cco_clk level_shifter
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from gwatsense.benches.bridge import series_copy, window
-from gwatsense.benches.common import open_loop
+from gwatsense.spiceio import open_loop
 
 CELL = """.subckt wien_bridge vdd vss drive vbp out
 XRS d xs vss rsil w=0.5u l=1148.7u m=1 b=0

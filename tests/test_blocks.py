@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -106,3 +107,60 @@ def test_step_lag_refuses_a_step_that_moves_nothing(tmp_path):
 def test_a_stopped_ring_reads_nearly_zero(tmp_path):
     write_stair(tmp_path, [500e6, 10e6], 0.2e-9)
     assert ring.staircase_frequencies(tmp_path, 2, 0.6)[1] < 30e6
+
+
+def write_lag(folder, lag, amplitude=5e-6, gain=40e12, centre=500e6, points=150001, ripple=0.0):
+    # a ring whose frequency follows the sensed current by a pure delay, and draws a ripple at its
+    # own rate from it
+    stop = blocks.LAG_SETTLE + blocks.LAG_PERIODS * blocks.PERIOD + blocks.LAG_TAIL
+    t = np.linspace(0, stop, points)
+    omega = 2 * np.pi / blocks.PERIOD
+    current = amplitude * np.sin(omega * t)
+    phase = centre * t + gain * amplitude * (1 - np.cos(omega * (t - lag))) / omega
+    current = current + ripple * np.sin(2 * np.pi * phase)
+    taps = np.sin(2 * np.pi * phase)
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = "\n".join(f"{a:.12e} {b:.9e} {c:.9e} {d:.9e}" for a, b, c, d in zip(t, current, taps, -taps))
+    (folder / "lag.txt").write_text(" time i(vsense_buffer) v(tap_a) v(tap_b)\n" + rows + "\n")
+
+
+def test_ring_lag_reads_a_delay(tmp_path):
+    # a ripple at the ring's own rate averages out of each cycle but for the frequency's change
+    # within the cycle, a few picoseconds here
+    for lag, ripple, tolerance in ((1.5e-9, 0.0, 5e-12), (0.4e-9, 0.0, 5e-12), (0.6e-9, 0.2e-6, 10e-12)):
+        write_lag(tmp_path / f"{lag:g}", lag, ripple=ripple)
+        assert blocks.ring_lag(tmp_path / f"{lag:g}") == pytest.approx(lag, abs=tolerance)
+
+
+def test_ring_lag_refuses_a_still_ring(tmp_path):
+    write_lag(tmp_path, 1e-9, amplitude=0.0)
+    with pytest.raises(ValueError):
+        blocks.ring_lag(tmp_path)
+
+
+def test_the_shifter_s_extra_delay_follows_the_current():
+    # at each bench temperature the delay grows as the current falls; the extra delay is taken
+    # against the delay at no current, and carried over temperature
+    currents = np.array([-5e-6, 0.0, 5e-6])
+    delays = {temp: np.array([400e-12, 350e-12, 330e-12]) + 1e-13 * temp for temp in blocks.BENCH_TEMPS}
+    curves = {temp: (currents, delays[temp], np.polyfit(currents, delays[temp], 2)) for temp in blocks.BENCH_TEMPS}
+    found = blocks.Blocks(sweeps={}, high_sweeps={}, drives={}, ring=blocks.Ring(code=1, centre=5e8, shifter_curves=curves),
+                          noise={}, vdd=1.2)
+    extra = blocks.shifter_extra(found, 60.0, currents)
+    assert extra == pytest.approx([50e-12, 0.0, -20e-12], abs=1e-15)
+    assert blocks.shifter_extra(dataclasses.replace(found, ring=blocks.Ring(code=1, centre=5e8)), 60.0, currents) is None
+
+
+def test_the_shifter_s_curve_skips_a_stalled_step(tmp_path):
+    steps = [ring.Step(20, 0, 0.0), ring.Step(20, 0, 5e-6), ring.Step(20, 0, -5e-6)]
+    write_stair(tmp_path / "running", [500e6, 800e6, 300e6], 0.5e-9)
+    currents, delays, fit = blocks.shifter_curve(tmp_path / "running", steps, 0.6)
+    assert currents.tolist() == [-5e-6, 0.0, 5e-6] and fit.size == 3
+    assert delays == pytest.approx(np.polyval(fit, currents), abs=1e-15)
+    # a ring that stalls at the bottom step gives no delay there, and the curve is straight
+    write_stair(tmp_path / "stalled", [500e6, 800e6, 1e6], 0.5e-9)
+    currents, delays, fit = blocks.shifter_curve(tmp_path / "stalled", steps, 0.6)
+    assert currents.tolist() == [0.0, 5e-6] and fit[0] == 0.0
+    write_stair(tmp_path / "still", [1e6, 800e6, 1e6], 0.5e-9)
+    with pytest.raises(ValueError):
+        blocks.shifter_curve(tmp_path / "still", steps, 0.6)

@@ -4,6 +4,13 @@ import numpy as np
 import pytest
 
 from gwatsense.measure import (
+    balance_density,
+    cycle_lag,
+    edge_frequency,
+    edge_phase,
+    interval_harmonics,
+    switched_counts,
+    trace_integral,
     cco_fit,
     crossings,
     demodulate,
@@ -527,3 +534,101 @@ def test_trim_interpolate_rejects_out_of_range_and_short_answers():
         trim_interpolate(lambda codes: [1.0], 500e6)
     with pytest.raises(ValueError):
         trim_interpolate(lambda codes: [float("nan")] * len(codes), 500e6)
+
+# counts of a trace or a ring's edges under a reference, as the chain bench takes them
+
+def reference(degrees, periods):
+    rises = T0 + PERIOD * (np.arange(-1, periods + 1) + degrees / 360)
+    return rises, rises + PERIOD / 2
+
+
+def bounds(periods):
+    return T0 + PERIOD * np.arange(periods + 1)
+
+
+def test_switched_counts_match_demodulation():
+    t = uneven_time(T0 + 5 * PERIOD, 0.2e-9)
+    x = bridge_current(t) + 2e-6
+    cumulative = lambda p: trace_integral(t, x, p)
+    for degrees in (70.0, 110.0):
+        counts = switched_counts(cumulative, bounds(4), *reference(degrees, 4))
+        expected = demodulate_harmonics(AMPLITUDES, PHASES, ORDERS, PERIOD, degrees)
+        assert counts.shape == (4,)
+        assert counts == pytest.approx(expected, rel=1e-4)
+
+
+def test_edge_phase_counts_a_modulated_ring():
+    # a ring at 500 MHz whose frequency carries the wave at 10 MHz an ampere: its edges counted
+    # under each reference give the wave's demodulated value times the gain
+    gain, centre = 10e12, 500e6
+    t = np.linspace(0, T0 + 5 * PERIOD, 400001)
+    phase = np.concatenate(([0.0], np.cumsum(np.diff(t) * (centre + gain * (bridge_current(t[1:]) + bridge_current(t[:-1])) / 2))))
+    edges = np.interp(np.arange(1, math.floor(phase[-1])), phase, t)
+    cumulative = lambda p: edge_phase(edges, p)
+    for degrees in (70.0, 110.0):
+        counts = switched_counts(cumulative, bounds(4), *reference(degrees, 4))
+        expected = gain * demodulate_harmonics(AMPLITUDES, PHASES, ORDERS, PERIOD, degrees)
+        assert np.mean(counts) == pytest.approx(expected, abs=0.01)
+
+
+def test_switched_counts_sign_follows_the_reference():
+    t = np.linspace(0, T0 + 3 * PERIOD, 30001)
+    x = np.ones_like(t)
+    rises, falls = reference(0.0, 2)
+    half = switched_counts(lambda p: trace_integral(t, x, p), np.array([rises[1], rises[1] + PERIOD / 4]),
+                                   rises, falls)
+    assert half[0] == pytest.approx(PERIOD / 4)
+    half = switched_counts(lambda p: trace_integral(t, x, p), np.array([falls[1], falls[1] + PERIOD / 4]),
+                                   rises, falls)
+    assert half[0] == pytest.approx(-PERIOD / 4)
+
+
+def test_switched_counts_refuses_garbled_references():
+    t = np.linspace(0, T0 + 3 * PERIOD, 3001)
+    cumulative = lambda p: trace_integral(t, np.ones_like(t), p)
+    rises, falls = reference(70.0, 2)
+    with pytest.raises(ValueError):
+        switched_counts(cumulative, bounds(2), rises, rises)
+    with pytest.raises(ValueError):
+        switched_counts(cumulative, bounds(2), np.append(rises, rises[-1] + 1e-9), falls)
+    with pytest.raises(ValueError):
+        switched_counts(cumulative, bounds(2), rises[2:], falls[2:])
+    with pytest.raises(ValueError):
+        switched_counts(cumulative, bounds(2)[::-1], rises, falls)
+
+
+def test_edge_phase_refuses_times_outside():
+    with pytest.raises(ValueError):
+        edge_phase([1.0, 2.0, 3.0], [0.5])
+    with pytest.raises(ValueError):
+        edge_phase([1.0, 1.0, 3.0], [2.0])
+
+
+def test_balance_density_either_sign():
+    assert balance_density(19.0, -35.0) == pytest.approx(19 / 54)
+    assert balance_density(-19.0, 35.0) == pytest.approx(19 / 54)
+    assert balance_density(35.0, -19.0) == pytest.approx(35 / 54)
+    with pytest.raises(ValueError):
+        balance_density(19.0, 35.0)
+
+
+def test_interval_harmonics_ignore_steps():
+    t = uneven_time(T0 + 5 * PERIOD, 0.2e-9)
+    edges = bounds(4)
+    steps = np.array([0.0, 3e-6, -2e-6, 1e-6])
+    level = steps[np.clip(np.searchsorted(edges, t, side="right") - 1, 0, 3)]
+    amplitudes, phases = interval_harmonics(t, bridge_current(t) + level, PERIOD, edges, ORDERS)
+    assert np.allclose(amplitudes, np.abs(AMPLITUDES), rtol=0, atol=1e-8)
+    for amplitude, phase, expected in zip(AMPLITUDES, phases, PHASES):
+        if amplitude > 0:
+            assert phase == pytest.approx(expected, abs=math.degrees(1e-8 / amplitude))
+    with pytest.raises(ValueError):
+        interval_harmonics(t, bridge_current(t), PERIOD, edges + 10 * PERIOD, ORDERS)
+
+
+def test_edge_frequency():
+    middle, values = edge_frequency([0.0, 2e-9, 5e-9])
+    assert middle == pytest.approx([1e-9, 3.5e-9])
+    assert values == pytest.approx([500e6, 1 / 3e-9])
+    with pytest.raises(ValueError):
+        edge_frequency([0.0, 2e-9, 1e-9])

@@ -168,6 +168,33 @@ def test_clock_delay_moves_the_count_as_a_later_current():
     assert counts[0] - counts[2] > 0.5
 
 
+def test_a_shifter_delay_that_follows_the_current():
+    # an extra delay the same at every current acts as clock_delay does, and one that grows as
+    # the current falls moves each toggle of the reference by its own amount
+    p = parameters(27.0, references=(70.0, 70.0))
+    currents = (-12e-6, 0.0, 12e-6)
+    flat = replace(p, delay_current=np.array(currents), delay_extra=np.full(3, 1e-9))
+    delayed = replace(p, clock_delay=1e-9)
+    slowing = replace(p, delay_current=currents, delay_extra=(0.5e-9, 0.0, -0.5e-9))
+    results = model.run([model.Case(case, 20000) for case in (flat, delayed, slowing, p)])
+    counts = [((np.diff(result.states) + 64) % 128 - 64)[1:].mean() for result in results]
+    assert counts[0] == pytest.approx(counts[1], abs=0.03)
+    # an edge seen x(t) late moves a toggle of the reference by f(t) x(t) cycles, which counts
+    # twice, up at the rise and down at the fall
+    rise, fall = (PERIOD * degrees / 360 for degrees in (70.0, 250.0))
+    extra = lambda t: -0.5e-9 / 12e-6 * p.current(t)
+    frequency = lambda t: 500e6 + GAIN * p.current(t)
+    expected = 2 * (frequency(rise) * extra(rise) - frequency(fall) * extra(fall))
+    assert counts[2] - counts[3] == pytest.approx(expected, abs=0.05)
+    assert abs(expected) > 0.3
+    with pytest.raises(ValueError):
+        replace(p, delay_current=(1e-6, 0.0, 2e-6), delay_extra=(0.0, 0.0, 0.0))
+    with pytest.raises(ValueError):
+        replace(p, delay_current=currents, delay_extra=(0.0, 0.0))
+    with pytest.raises(ValueError):
+        replace(p, delay_current=currents, delay_extra=(0.0, 0.0, PERIOD / 3))
+
+
 def test_dither_words_and_codes_are_the_rtl_s():
     p = parameters(27.0)
     result = model.run([model.Case(p, 6500)])[0]

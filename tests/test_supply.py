@@ -42,3 +42,41 @@ def test_missing_supply_or_trim_temperature_fails():
         trimmed_readings(curve, TEMPS, {1.20: nominal, 1.08: nominal})
     with pytest.raises(ValueError, match="trim"):
         trimmed_readings(curve, TEMPS + 1.0, {1.20: nominal, 1.08: nominal, 1.32: nominal})
+
+
+def blocks_at(value):
+    # every parameter of a block set carries the one value, so a held source shows where it came from
+    from gwatsense.benches import blocks
+
+    array = np.full(3, float(value))
+    sweep = blocks.Sweep(array, array * 1j, array * 2j, complex(value), float(value))
+    ring = blocks.Ring(code=1, centre=value, curves={27.0: value}, dither_hz={27.0: value},
+                       shifter_delay={27.0: value}, shifter_curves={27.0: value}, lag={27.0: value})
+    return blocks.Blocks(sweeps={27.0: sweep}, high_sweeps={27.0: sweep}, drives={("fixed", 27.0): value}, ring=ring,
+                         noise={27.0: value}, vdd=value)
+
+
+def test_a_held_source_comes_from_the_trim_supply_alone():
+    from gwatsense.benches.blocks import held
+    from gwatsense.benches.supply import SOURCES
+
+    found, nominal = blocks_at(1.0), blocks_at(2.0)
+    buffer = held(found, nominal, "buffer")
+    assert buffer.sweeps[27.0].buffer[0] == 4j and buffer.sweeps[27.0].buffer_dc == 2.0
+    assert buffer.sweeps[27.0].admittance[0] == 1j and buffer.high_sweeps[27.0].admittance[0] == 1j
+    bridge = held(found, nominal, "bridge")
+    assert bridge.sweeps[27.0].admittance[0] == 2j and bridge.sweeps[27.0].series_ohm == 2.0
+    assert bridge.sweeps[27.0].buffer[0] == 2j
+    assert held(found, nominal, "drive").drives[("fixed", 27.0)] == 2.0
+    ring = held(found, nominal, "ring").ring
+    assert ring.curves[27.0] == 2.0 and ring.dither_hz[27.0] == 2.0 and ring.lag[27.0] == 1.0
+    lag = held(found, nominal, "lag").ring
+    assert lag.lag[27.0] == 2.0 and lag.shifter_delay[27.0] == 1.0 and lag.curves[27.0] == 1.0
+    shifter = held(found, nominal, "shifter").ring
+    assert shifter.shifter_delay[27.0] == 2.0 and shifter.shifter_curves[27.0] == 2.0
+    assert held(found, nominal, "noise").noise[27.0] == 2.0
+    # the found set itself is left as it was
+    assert found.sweeps[27.0].buffer[0] == 2j and found.ring.lag[27.0] == 1.0
+    assert "logic" in SOURCES
+    with pytest.raises(ValueError):
+        held(found, nominal, "logic")

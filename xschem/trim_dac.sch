@@ -55,7 +55,7 @@ C {lab_pin.sym} 770 -130 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 770 -70 0 1 {name=l27 sig_type=std_logic lab=source3}
 C {lab_pin.sym} 770 -100 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 750 50 0 0 {name=M8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {upper-bit switches scale with their current, so their drop stays small with 0.2 V of headroom} 690 145 0 0 0.25 0.25 {}
+T {upper-bit switches scale with their current, so their drop stays small} 690 145 0 0 0.25 0.25 {}
 C {lab_pin.sym} 730 50 0 0 {name=l29 sig_type=std_logic lab=trim3}
 C {lab_pin.sym} 770 20 0 1 {name=l30 sig_type=std_logic lab=source3}
 C {lab_pin.sym} 770 80 0 1 {name=l31 sig_type=std_logic lab=out}
@@ -80,18 +80,18 @@ C {lab_pin.sym} 1230 50 0 0 {name=l45 sig_type=std_logic lab=trim5}
 C {lab_pin.sym} 1270 20 0 1 {name=l46 sig_type=std_logic lab=source5}
 C {lab_pin.sym} 1270 80 0 1 {name=l47 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1270 50 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=M13 l=8u w=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=M13 l=8u w=0.21u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 -100 0 0 {name=l49 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1520 -130 0 1 {name=l50 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 -70 0 1 {name=l51 sig_type=std_logic lab=source_d0}
 C {lab_pin.sym} 1520 -100 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {unit finger 0.26u x 8u, 55 nA, one dither step} 1440 -55 0 0 0.25 0.25 {}
+T {unit finger 0.21u x 8u, about 45 nA, one dither step of about 1.15 ring cycles a period at tt} 1440 -55 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 50 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 50 0 0 {name=l53 sig_type=std_logic lab=dither0}
 C {lab_pin.sym} 1520 20 0 1 {name=l54 sig_type=std_logic lab=source_d0}
 C {lab_pin.sym} 1520 80 0 1 {name=l55 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1520 50 0 1 {name=l56 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -100 0 0 {name=M15 l=8u w=0.52u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -100 0 0 {name=M15 l=8u w=0.42u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1730 -100 0 0 {name=l57 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1770 -130 0 1 {name=l58 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1770 -70 0 1 {name=l59 sig_type=std_logic lab=source_d1}
@@ -101,7 +101,7 @@ C {lab_pin.sym} 1730 50 0 0 {name=l61 sig_type=std_logic lab=dither1}
 C {lab_pin.sym} 1770 20 0 1 {name=l62 sig_type=std_logic lab=source_d1}
 C {lab_pin.sym} 1770 80 0 1 {name=l63 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1770 50 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -100 0 0 {name=M17 l=8u w=1.04u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -100 0 0 {name=M17 l=8u w=0.84u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 -100 0 0 {name=l65 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2020 -130 0 1 {name=l66 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 -70 0 1 {name=l67 sig_type=std_logic lab=source_d2}
@@ -116,3 +116,4 @@ C {lab_pin.sym} 2300 20 0 1 {name=l73 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2300 80 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {wire load estimate, removed once drawn} 2240 95 0 0 0.25 0.25 {}
 T {series nodes share diffusion with their switch, so they carry no wire load} -300 -500 0 0 0.25 0.25 {}
+T {out feeds the buffer's input node near 0.3 V, so every source keeps 0.7 V or more and none sits on vcco} -300 -470 0 0 0.25 0.25 {}

@@ -101,7 +101,7 @@ C {lab_pin.sym} 420 900 0 1 {name=l_M12_B lab=vss}
 T {class-a output, sinks the excess} 340 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=M13 w=128u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 930 0 1 {name=l_M13_D lab=rail}
-C {lab_pin.sym} 780 900 0 0 {name=l_M13_G lab=vbp}
+C {lab_pin.sym} 780 900 0 0 {name=l_M13_G lab=vbp_filtered}
 C {lab_pin.sym} 820 870 0 1 {name=l_M13_S lab=vdd}
 C {lab_pin.sym} 820 900 0 1 {name=l_M13_B lab=vdd}
 T {80 uA source, doubled with M12 to settle the rail sooner} 740 950 0 0 0.2 0.2 {}
@@ -113,10 +113,14 @@ C {sg13g2_pr/cap_cmim.sym} 1600 900 0 0 {name=CR w=21.16u l=21.16u model=cap_cmi
 C {lab_pin.sym} 1600 870 0 1 {name=l_CR_c0 lab=rail}
 C {lab_pin.sym} 1600 930 0 1 {name=l_CR_c1 lab=vss}
 T {rail reservoir 6.2 pF in 9 units, larger gains little supply and costs margin} 1540 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 1200 0 0 {name=RSLOW w=2u l=12u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 1200 0 0 {name=RSLOW w=2u l=7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1170 0 1 {name=l_RSLOW_P lab=pulled}
 C {lab_pin.sym} 800 1230 0 1 {name=l_RSLOW_M lab=driven}
-T {1.6 k, the pull-up turns on later at high vdd and offsets the faster gates} 740 1250 0 0 0.2 0.2 {}
+T {about 1 k, the pull-up turns on later at high vdd and offsets the faster gates; 7 um balances ss against ff} 740 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1200 0 0 {name=RFILTER w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1170 0 1 {name=l_RFILTER_P lab=vbp}
+C {lab_pin.sym} 1200 1230 0 1 {name=l_RFILTER_M lab=vbp_filtered}
+T {100 k before the gate of M13, so the rail steps through its Cgd stay off the shared vbp; drawn as 5 units of 38.4 um} 1140 1250 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -500 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -460 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -420 0 0 {name=p3 lab=drive}

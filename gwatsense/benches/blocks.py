@@ -1,8 +1,11 @@
 """The model's block parameters at one corner, sample and supply, from short block benches on the
 reduced netlist: the bridge and buffer from one .ac deck over temperature, the drive node from
-short transients without the ring, the ring's curve and dither steps from staircases on the ring,
-trim DAC and buffer alone, and the .noise estimate of the current into vcco."""
+short transients without the ring, the trim code from 100 ns probes and the ring's curve and
+dither steps from staircases on the ring, trim DAC and buffer alone, and the .noise estimate of
+the current into vcco."""
+import concurrent.futures
 import math
+import dataclasses
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -146,14 +149,14 @@ def read_drive(folder, period):
 
 
 def noise_deck(corner, code, temps, vdd=None):
-    # bridge at rest, buffer and trim dac into vcco, which a noiseless resistor holds near its
-    # working point, so the output noise is the current noise times the resistor
+    # bridge at rest, trim dac into the buffer's input, and vcco held near its working point by a
+    # noiseless resistor, so the output noise is the current noise times the resistor
     lines = ["set wr_singlescale", "set wr_vecnames"]
     for index, temp in enumerate(temps):
         lines += [f"option temp={temp:g}", f"noise v(vcco) itest dec 10 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
                   "setplot previous", f"wrdata noise_{index}.txt onoise_spectrum"]
     text = load().replace(f"vcco vcco 0 {VCCO}", f"rload vcco vfix {NOISE_LOAD:g} noisy=0\nvfix vfix 0 {VCCO}")
-    text += "xdac vdd 0 vbp trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 dither2 vcco trim_dac\n"
+    text += "xdac vdd 0 vbp trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 dither2 bout trim_dac\n"
     text += "\n".join(common.pin_sources(code, (0, 0, 1))) + "\n"
     return common.prologue(corner, 27.0, vdd) + text + """vdrive drive 0 0
 itest 0 xbridge.d dc 0 ac 1
@@ -192,6 +195,10 @@ def probe_guess(corner, temp=27.0, vdd=None):
     return coarse_trim([found[code] for code in COARSE_CODES])
 
 
+def trim_code(corner, vdd=None):
+    return ring.trim(corner, 27.0, vdd=vdd, guess=probe_guess(corner, 27.0, vdd)).code
+
+
 def curve_steps(code, low, high, temp):
     # the ring starts at the trim code in trim mode, whose step reads the centre at 27 C; then the
     # curve with every dither pin low, and at 27 C each dither pin alone; elsewhere the curve's
@@ -211,7 +218,29 @@ class Ring:
     curves: dict = field(default_factory=dict)
     dither_hz: dict = field(default_factory=dict)
     shifter_delay: dict = field(default_factory=dict)
+    shifter_curves: dict = field(default_factory=dict)
     lag: dict = field(default_factory=dict)
+
+
+def shifter_curve(folder, steps, level):
+    # the level shifter's delay at each step of the current alone, in rising current: the taps'
+    # edges slow with the ring, and the delay with them. A ring near its stall at the bottom of the
+    # bridge's range gives too few edges for a delay there, and the curve then runs straight
+    # through the other steps
+    points = []
+    for index, step in enumerate(steps):
+        if step.word != 0:
+            continue
+        try:
+            points.append((step.current, ring.shifter_delay(folder, level, index)))
+        except ValueError:
+            continue
+    if len(points) < 2:
+        raise ValueError(f"{len(points)} current steps of {folder} give the shifter's delay, two are needed")
+    currents, delays = (np.array(values) for values in zip(*sorted(points)))
+    if currents.size == 2:
+        return currents, delays, np.concatenate(([0.0], np.polyfit(currents, delays, 1)))
+    return currents, delays, np.polyfit(currents, delays, 2)
 
 
 def ring_result(found, code, currents):
@@ -235,25 +264,46 @@ def ring_result(found, code, currents):
     return result
 
 
-def ring_lag(folder, temp, level):
-    # vcco lags the current into it, so the ring's frequency follows a current step late by about
-    # the node's time constant; read at every step that changes the current alone, and averaged
-    steps = (2, 3) if temp == 27.0 else (1, 2)
-    lags = []
-    for step in steps:
-        try:
-            lags.append(ring.step_lag(folder, step, level))
-        except ValueError:
-            continue
-    if not lags:
-        raise ValueError(f"no current step of {folder} gives the ring's lag")
-    return float(np.mean(lags))
+LAG_TEMP = 27.0
+# the ring settles from its start for about 300 ns, within a few picoseconds of the lag read later
+LAG_SETTLE = 300e-9
+LAG_PERIODS = 1
+# the run goes on past the fitted periods, so that the last cycle's frequency lies inside them
+LAG_TAIL = 10e-9
+
+
+def lag_deck(corner, code, amplitude, vdd=None):
+    # the ring, dac and buffer with a sine at the drive frequency into the buffer's input and the
+    # buffer's output current sensed on its way into vcco
+    feed = f"sin(0 {amplitude:.6g} {1 / PERIOD:g})"
+    text = spiceio.sense_outputs(ring.fixture(corner, code, feed=feed), corner.netlist.read_text(),
+                                 {"current_buffer": "buffer"})
+    stop = LAG_SETTLE + LAG_PERIODS * PERIOD + LAG_TAIL
+    return common.prologue(corner, LAG_TEMP, vdd) + text + f"""
+.ic v(tap_a)=0
+{common.TRANSIENT_OPTIONS}
+.control
+save i(vsense_buffer) v(tap_a) v(tap_b)
+tran 50p {stop:g}
+set wr_singlescale
+set wr_vecnames
+wrdata lag.txt i(vsense_buffer) v(tap_a) v(tap_b)
+.endc
+"""
+
+
+def ring_lag(folder):
+    # the ring's frequency at its taps behind the current into vcco, both taken a ring cycle at a
+    # time (the current as its mean over the cycle, since the ring draws it in spikes) and their
+    # fundamentals fitted over a whole period of the modulation
+    data = spiceio.read_wrdata(folder / "lag.txt")
+    bounds = LAG_SETTLE + PERIOD * np.arange(LAG_PERIODS + 1)
+    return measure.cycle_lag(data["time"], data["i(vsense_buffer)"], data["v(tap_a)"] - data["v(tap_b)"], PERIOD, bounds)
 
 
 def ring_lag_mean(blocks):
-    # one lag for every temperature: a read at one step is good to a few tenths of a nanosecond,
-    # and a curve through three such reads would bend the phase by a kelvin or two
-    return float(np.mean([blocks.ring.lag[temp] for temp in BENCH_TEMPS]))
+    # one lag for every temperature, read at 27 C
+    return float(blocks.ring.lag[LAG_TEMP])
 
 
 @dataclass
@@ -293,12 +343,12 @@ def measure_blocks(corner, vdd=None, code=None, target=None):
     for temp in BENCH_TEMPS:
         jobs[("drive", "fixed", temp)] = (folder / f"drive_fixed_{common.tag(temp)}C", "drive node",
                                           drive_deck(corner, temp, 1.0, vdd))
-    coarse = [ring.Step(step, TRIM_WORD, 0.0) for step in COARSE_CODES]
-    if code is None:
-        jobs["coarse"] = (folder / "stair_coarse", "ring staircase", ring.staircase_deck(corner, coarse, 27.0, vdd))
-    common.run_all(jobs)
-
-    guess = code if code is not None else coarse_trim(ring.staircase_frequencies(jobs["coarse"][0], len(coarse), 0.5 * supply))
+    # the ring is trimmed in 100 ns probes from three coarse ones, as the cco bench trims, beside the
+    # first benches; a staircase through the codes read the trim several codes off
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        trimmed = None if code is not None else pool.submit(trim_code, corner, vdd)
+        common.run_all(jobs)
+        guess = code if code is not None else trimmed.result()
     sweeps = read_sweeps(jobs["ac"][0], "nominal", AC_TEMPS)
     high_sweeps = read_sweeps(jobs["ac"][0], "high", BENCH_TEMPS)
     drives = {key[1:]: read_drive(job[0], PERIOD) for key, job in jobs.items() if key[0] == "drive"}
@@ -312,6 +362,8 @@ def measure_blocks(corner, vdd=None, code=None, target=None):
         second[temp] = (folder / f"stair_curve_{common.tag(temp)}C", "ring staircase",
                         ring.staircase_deck(corner, steps[temp], temp, vdd))
     second["noise"] = (folder / "noise", "current noise into vcco", noise_deck(corner, guess, BENCH_TEMPS, vdd))
+    amplitude = abs(bridge_phasors(partial, LAG_TEMP)[0])
+    second["lag"] = (folder / "lag", "ring lag", lag_deck(corner, guess, amplitude, vdd))
     shifts = {}
     if target is not None:
         for rc in RC_CASES:
@@ -326,9 +378,39 @@ def measure_blocks(corner, vdd=None, code=None, target=None):
     found = {temp: ring.staircase_frequencies(second[temp][0], len(steps[temp]), 0.5 * supply) for temp in BENCH_TEMPS}
     result = ring_result(found, guess, currents)
     result.shifter_delay = {temp: ring.shifter_delay(second[temp][0], 0.5 * supply) for temp in BENCH_TEMPS}
-    result.lag = {temp: ring_lag(second[temp][0], temp, 0.5 * supply) for temp in BENCH_TEMPS}
+    result.shifter_curves = {temp: shifter_curve(second[temp][0], steps[temp], 0.5 * supply) for temp in BENCH_TEMPS}
+    result.lag = {LAG_TEMP: ring_lag(second["lag"][0])}
     return Blocks(sweeps=sweeps, high_sweeps=high_sweeps, drives=drives, ring=result,
                   noise=read_noise(second["noise"][0], BENCH_TEMPS), vdd=supply)
+
+
+SOURCES = ("drive", "bridge", "buffer", "ring", "lag", "shifter", "noise")
+
+
+def held(found, nominal, source):
+    # the blocks at one supply with one source's parameters taken from the trim supply
+    sweep = lambda mine, other, names: {temp: dataclasses.replace(mine[temp], **{name: getattr(other[temp], name)
+                                                                               for name in names})
+                                        for temp in mine}
+    if source == "drive":
+        return dataclasses.replace(found, drives=nominal.drives)
+    if source == "bridge":
+        return dataclasses.replace(found, sweeps=sweep(found.sweeps, nominal.sweeps, ("admittance", "series_ohm")),
+                                   high_sweeps=sweep(found.high_sweeps, nominal.high_sweeps, ("admittance",)))
+    if source == "buffer":
+        names = ("buffer", "buffer_dc")
+        return dataclasses.replace(found, sweeps=sweep(found.sweeps, nominal.sweeps, names),
+                                   high_sweeps=sweep(found.high_sweeps, nominal.high_sweeps, names))
+    if source == "ring":
+        ring = dataclasses.replace(found.ring, curves=nominal.ring.curves, dither_hz=nominal.ring.dither_hz)
+        return dataclasses.replace(found, ring=ring)
+    if source in ("lag", "shifter"):
+        names = {"lag": ("lag",), "shifter": ("shifter_delay", "shifter_curves")}[source]
+        ring = dataclasses.replace(found.ring, **{name: getattr(nominal.ring, name) for name in names})
+        return dataclasses.replace(found, ring=ring)
+    if source == "noise":
+        return dataclasses.replace(found, noise=nominal.noise)
+    raise ValueError(f"no source {source}")
 
 
 def _over_temperature(temps, values, temp):
@@ -414,6 +496,15 @@ def ring_curve(blocks, temp, points=9):
     return currents, np.maximum(np.polyval(fit, currents), RING_FLOOR), fit
 
 
+def shifter_extra(blocks, temp, currents):
+    # the shifter's delay at each of the curve's currents less its delay at no current, a
+    # quadratic in the current at each bench temperature carried over temperature
+    if not blocks.ring.shifter_curves:
+        return None
+    fit = _over_bench_temps({t: blocks.ring.shifter_curves[t][2] for t in BENCH_TEMPS}, temp)
+    return np.polyval(fit, currents) - np.polyval(fit, 0.0)
+
+
 def parameters(blocks, temp, rc=1.0, clock_delay=0.0, reference_delays=(0.0, 0.0, 0.0, 0.0), shift=None):
     """The model's block parameters at one temperature: at a fixed 2 MHz without a shift, or for
     an RC case with the drive frequency at exp(shift) times 2 MHz / rc; the curve's current is
@@ -428,6 +519,7 @@ def parameters(blocks, temp, rc=1.0, clock_delay=0.0, reference_delays=(0.0, 0.0
     transfer = buffer_phasors(blocks, temp, rc, shift)
     gain = buffer_dc(blocks, temp)
     currents, frequencies, fit = ring_curve(blocks, temp)
+    extra = shifter_extra(blocks, temp, currents)
     density = float(_over_bench_temps(blocks.noise, temp))
     # white frequency noise over a period of equal up and down time: var = S_f * T / 2
     noise = abs(fit[1]) * density * math.sqrt(period / 2)
@@ -439,7 +531,8 @@ def parameters(blocks, temp, rc=1.0, clock_delay=0.0, reference_delays=(0.0, 0.0
         dither_steps=_over_bench_temps({t: np.asarray(v) for t, v in blocks.ring.dither_hz.items()}, temp),
         clock_delay=float(_over_bench_temps(blocks.ring.shifter_delay, temp)) + ring_lag_mean(blocks) + clock_delay,
         reference_delays=reference_delays, noise_cycles=noise, curve_word=0,
-        log_rc=log_resistance(blocks, temp) + math.log(rc))
+        log_rc=log_resistance(blocks, temp) + math.log(rc),
+        delay_current=currents / gain if extra is not None else (), delay_extra=() if extra is None else extra)
 
 
 SHIFTS = np.round(np.arange(-1.2, 1.21, 0.05), 2)

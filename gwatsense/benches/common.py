@@ -1,6 +1,5 @@
 import concurrent.futures
 import os
-import re
 import resource
 import shutil
 import subprocess
@@ -117,51 +116,6 @@ def _run(job):
 
 def run_all(jobs):
     return parallel(_run, jobs)
-
-
-def subcircuit(netlist_text, name):
-    # ports and body lines of one subcircuit in a netlist
-    match = re.search(rf"^\.subckt {name} (.*?)$(.*?)^\.ends", netlist_text, re.S | re.M | re.I)
-    if not match:
-        raise ValueError(f"no {name} subcircuit in the netlist")
-    return match.group(1).split(), match.group(2).splitlines()
-
-
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
-
-
-def _logical_lines(body):
-    lines = []
-    for line in body:
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def open_loop(netlist_text, cell, net):
-    # the cell again, as CELL_open with one more port NET_open, where every MOS gate on NET now
-    # sits; found by net name, so it works on the schematic and on a flat extracted netlist whose
-    # devices are renumbered
-    ports, body = subcircuit(netlist_text, cell)
-    opened = f"{net}_open"
-    if net.lower() in (port.lower() for port in ports) or opened in ports:
-        raise ValueError(f"{net} is a port of {cell}, so the loop cannot be opened inside it")
-    lines, count = [], 0
-    for line in _logical_lines(body):
-        fields = line.split()
-        if fields and fields[0][0] in "xXmM":
-            nodes = [field for field in fields[1:] if "=" not in field]
-            model = nodes[-1].lower() if nodes else ""
-            if model in MOS_MODELS and len(nodes) == 5 and nodes[1].lower() == net.lower():
-                fields[2] = opened
-                line = " ".join(fields)
-                count += 1
-        lines.append(line)
-    if count == 0:
-        raise ValueError(f"no MOS gate on {net} in {cell}")
-    return "\n".join([f".subckt {cell}_open {' '.join(ports)} {opened}", *lines, ".ends"]) + "\n"
 
 
 def loop_sweep(closed, opened, stop):

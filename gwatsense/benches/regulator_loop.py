@@ -40,7 +40,7 @@ iload xbridge.rail 0 {load:.6g}""" + common.loop_sweep("xbridge.railt", "railt_o
 def main():
     corner = common.corner_from_environment()
     common.lower_priority()
-    cell = common.open_loop(corner.netlist.read_text(), "wien_bridge", "railt")
+    cell = spiceio.open_loop(corner.netlist.read_text(), "wien_bridge", "railt")
 
     # the load current from a transient of the reduced bridge (gwatsense.reduce), the loop from the
     # netlist as it is

@@ -44,7 +44,7 @@ def _nodes(fields):
 def bridge_load(netlist_text):
     # a copy of every passive element of the bridge that sits only on its arms, with the driver's
     # output at ground as it rests while the drive is low
-    _, body = common.subcircuit(netlist_text, "wien_bridge")
+    _, body = spiceio.subcircuit(netlist_text, "wien_bridge")
     joined = []
     for line in body:
         if line.startswith("+") and joined:
@@ -71,7 +71,8 @@ def bridge_load(netlist_text):
 
 
 def fixture(corner, code, dither=TRIM_DITHER, feed="0", feed_node="bout"):
-    # the ring, trim dac and current buffer as the channel wires them, the shifter and the clock pin
+    # the ring, trim dac and current buffer as the channel wires them (the dac into the buffer's
+    # input), the shifter and the clock pin
     # as the ring's load; feed is the bridge current into the buffer input, with the bridge arms as
     # its source impedance, and each dither entry is a pin level (0 or 1) or a source value
     if isinstance(code, int) and not 0 <= code < 2**BITS:
@@ -82,7 +83,7 @@ def fixture(corner, code, dither=TRIM_DITHER, feed="0", feed_node="bout"):
              "xbuffer vdd 0 ibias bout vcco vbp vbn current_buffer",
              *bridge_load(corner.netlist.read_text()),
              f"ifeed 0 {feed_node} {feed}",
-             "xdac vdd 0 vbp trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 dither2 vcco trim_dac",
+             "xdac vdd 0 vbp trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 dither2 bout trim_dac",
              "xcco 0 vcco tap_a tap_b cco",
              "xshifter vdd 0 vbp tap_a tap_b clk level_shifter",
              "cclock clk 0 10f", *WIRES]

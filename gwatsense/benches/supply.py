@@ -9,7 +9,8 @@ from gwatsense.benches import blocks, common, reduced
 
 SUPPLIES = (1.08, 1.20, 1.32)
 TRIM_SUPPLY = 1.20
-PERIODS = 2 * model.DISCARD + 4 * model.CODE_PERIODS
+# a density to about 1e-5, well below the smallest stage's share of the supply's move
+PERIODS = 2 * model.DISCARD + 40 * model.CODE_PERIODS
 SEED = 1
 # the kit's Liberty nearest each supply; each also moves process and temperature, so the logic's
 # share of the move is taken at its widest
@@ -47,18 +48,56 @@ def trimmed_readings(master, temps, density):
     if set(density) != set(SUPPLIES):
         raise ValueError(f"densities at {sorted(density)} V, expected {SUPPLIES}")
     temps = np.asarray(temps, dtype=float)
-    low, high = model.TWO_POINT_TRIMS
-    trimmed = master.temperature(density[TRIM_SUPPLY])
-    points = [np.flatnonzero(np.isclose(temps, trim)) for trim in (low, high)]
-    if any(point.size != 1 for point in points):
-        raise ValueError("the sweep does not hold both trim temperatures")
-    first, second = (trimmed[point[0]] for point in points)
-    readings = {vdd: low + (master.temperature(values) - first) * (high - low) / (second - first)
-                for vdd, values in density.items()}
+    trim = trim_line(master, temps, density[TRIM_SUPPLY])
+    readings = {vdd: trim(master.temperature(values)) for vdd, values in density.items()}
     stack = np.array([readings[vdd] for vdd in SUPPLIES])
     spread = stack.max(axis=0) - stack.min(axis=0)
     index = int(np.argmax(spread))
     return readings, float(spread[index]) / (max(SUPPLIES) - min(SUPPLIES)), float(temps[index])
+
+
+SOURCES = (*blocks.SOURCES, "logic")
+ENDS = (model.SPAN[0], model.SPAN[1])
+
+
+def source_moves(found, delays, master, temps, density):
+    """Each source's share of the reading's move from the lowest to the highest supply at both
+    temperature ends: the move less the move with that source's parameters held at their values
+    at the trim supply, every run from the same seed. The reading is the master curve's through
+    the two-point trim at 1.2 V, as the sensitivity takes it."""
+    low, high = min(SUPPLIES), max(SUPPLIES)
+    keys, cases = [], []
+    for source in (None, *SOURCES):
+        for vdd in (low, high):
+            blocks_at = found[vdd] if source in (None, "logic") else blocks.held(found[vdd], found[TRIM_SUPPLY], source)
+            path = delays[TRIM_SUPPLY if source == "logic" else vdd]
+            references = tuple(path[f"{pin}_{sense}"] for pin in ("ref_early", "ref_late") for sense in ("rise", "fall"))
+            for temp in ENDS:
+                keys.append((source, vdd, temp))
+                cases.append(model.Case(blocks.parameters(blocks_at, temp, clock_delay=path["cco_clk_rise"],
+                                                          reference_delays=references), PERIODS, seed=SEED))
+    runs = dict(zip(keys, model.run(cases)))
+    trim = trim_line(master, temps, density[TRIM_SUPPLY])
+    reading = lambda key: trim(master.temperature(model.bit_density(runs[key])))
+    moves = {}
+    for temp in ENDS:
+        total = reading((None, high, temp)) - reading((None, low, temp))
+        moves[("total", temp)] = total
+        for source in SOURCES:
+            moves[(source, temp)] = total - (reading((source, high, temp)) - reading((source, low, temp)))
+    return moves
+
+
+def trim_line(master, temps, density):
+    # the two-point trim taken at 1.2 V, as a function of the master curve's temperature
+    temps = np.asarray(temps, dtype=float)
+    low, high = model.TWO_POINT_TRIMS
+    trimmed = master.temperature(density)
+    points = [np.flatnonzero(np.isclose(temps, trim)) for trim in (low, high)]
+    if any(point.size != 1 for point in points):
+        raise ValueError("the sweep does not hold both trim temperatures")
+    first, second = (float(trimmed[point[0]]) for point in points)
+    return lambda value: low + (value - first) * (high - low) / (second - first)
 
 
 def main():
@@ -89,7 +128,9 @@ def main():
     density = {vdd: np.array([model.bit_density(run) for run in runs[index * count:(index + 1) * count]])
                for index, vdd in enumerate(SUPPLIES)}
 
-    readings, sensitivity, worst = trimmed_readings(model.read_master(), temps, density)
+    master = model.read_master()
+    readings, sensitivity, worst = trimmed_readings(master, temps, density)
+    moves = source_moves(found, delays, master, temps, density)
 
     figures = {"supply.trim_code": code}
     for vdd in SUPPLIES:
@@ -99,10 +140,13 @@ def main():
         figures[f"supply.reference_path_ps_{tag}"] = 1e12 * delays[vdd]["ref_late_rise"]
         figures[f"supply.shifter_ps_{tag}"] = 1e12 * found[vdd].ring.shifter_delay[27.0]
         figures[f"supply.centre_mhz_{tag}"] = found[vdd].ring.centre / 1e6
-    moves = drive_move(found)
-    for tag, move in moves.items():
+        figures[f"supply.ring_lag_ps_{tag}"] = 1e12 * blocks.ring_lag_mean(found[vdd])
+    for (source, temp), move in moves.items():
+        figures[f"supply.move_{source}_c_{common.tag(temp)}"] = move
+    drive = drive_move(found)
+    for tag, move in drive.items():
         figures[f"supply.drive_supply_c_{tag}"] = move
-    figures["supply.drive_supply_c"] = measure.worst(moves, "max")[1]
+    figures["supply.drive_supply_c"] = measure.worst(drive, "max")[1]
     figures["supply.worst_temp_c"] = worst
     figures["supply.sensitivity_c_per_v"] = sensitivity
     common.report(figures)

@@ -60,23 +60,21 @@ the reduction for transients, gives the same move within 0.0003° (0.003 °C) an
 apart.
 
 Cause: with the rail held by an ideal source at its own level, the move at ss and 125 °C is
-0.124 °C, so the rail's response to each rising edge carries the rest. At 1.08 V the regulator's
-tail source M7 keeps 0.24 V across it and the output stage's source M13 0.28 V, both at the edge
-of saturation, so the amplifier's gain and the rail's recovery change with the supply. The drawn
-bridge's regulator loop has 50 to 52 degrees of margin against 59 to 61 on the schematic, and its
-rail overshoots by 30 mV and settles in 171 ns against 114 ns, so that change shows more in the
-drive phase.
+0.124 °C, so the rail's response to each rising edge carries the rest. The headroom of the
+regulator at 1.08 V (the tail source M7 keeps 0.24 V across it and the output stage's source M13
+0.28 V) was the first suspect, but most of the move came from the routing: the tracks of driven and
+pulled, which swing with vdd, ran beside s1, the gate of the output stage, and d ran beside reft
+(design note Drive regulator on the drawn bridge).
 
-Fix: none adopted. The row drive_supply stands in `signoff/pending` with these figures.
+Fix: the regulator's nets are shielded from the driver's in the layout, M13's gate is filtered from
+vbp, and RSLOW is 7 µm long (design note Drive regulator on the drawn bridge). The move is now
+0.069, 0.155 and 0.065 °C at -40 °C and 0.064, 0.095 and 0.149 °C at 125 °C at tt, ss and ff.
 
-| attempt (drawn bridge, ss, 125 °C unless named) | move, °C |
+| attempt before the shielding (drawn bridge, ss, 125 °C unless named) | move, °C |
 |---|---|
-| RSLOW 4, 8, 16, 20, 24 and 28 µm long (12 µm now) | 0.68, 0.53, 0.27, 0.20, 0.13, 0.20; at 24 µm tt and ff reach 0.27 and 0.31 at 125 °C |
+| RSLOW 4, 8, 16, 20, 24 and 28 µm long (12 µm then) | 0.68, 0.53, 0.27, 0.20, 0.13, 0.20; at 24 µm tt and ff reach 0.27 and 0.31 at 125 °C |
 | M2 three times as wide | 0.37; with RSLOW 6 µm 0.59 |
 | M3 twice as wide | 0.32 (ff 0.02); with RSLOW 16 µm 0.22 (ff 0.15) |
 | M2's source and well on the rail instead of vdd | 0.16, but 0.32 at ss and -40 °C and 0.27 at ff and 125 °C |
 | Miller capacitor doubled | 0.27, and 0.27 at -40 °C |
 | rail tap resistors halved | 0.50 |
-
-The mend is headroom for the regulator at 1.08 V: a lower tap ratio with the replica scaled to it,
-so the input pair's tail sits lower, or less overdrive on the shared vbp bias.

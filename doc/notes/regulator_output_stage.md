@@ -10,4 +10,4 @@ The rail taps sit at 0.22 to 0.45 V, so the amplifier's output range is tied to 
 
 ## Fix
 
-The amplifier now drives an NMOS common-source stage on the rail, loaded by a 40 uA PMOS source from vbp (class A), with Miller compensation of 0.5 pF. The phase margin is 57 to 59 degrees at tt at -40 and 125 C (`regulator_loop` bench). The class-A stage costs 48 uW.
+The amplifier now drives an NMOS common-source stage on the rail, loaded by a 40 uA PMOS source from vbp (class A), with Miller compensation of 0.5 pF. The phase margin is 57 to 59 degrees at tt at -40 and 125 C (`regulator_loop` bench). The class-A stage costs 48 uW. The source's gate is fed from vbp through a 100 kOhm filter, so that the rail's steps do not reach the shared bias (design note Drive regulator on the drawn bridge).
