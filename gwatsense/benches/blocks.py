@@ -301,6 +301,21 @@ def ring_lag(folder):
     return measure.cycle_lag(data["time"], data["i(vsense_buffer)"], data["v(tap_a)"] - data["v(tap_b)"], PERIOD, bounds)
 
 
+def step_lag(folder, temp, level):
+    # the lag at every step of a staircase that changes the current alone, averaged; each read is
+    # good to a few tenths of a nanosecond
+    steps = (2, 3) if temp == 27.0 else (1, 2)
+    lags = []
+    for step in steps:
+        try:
+            lags.append(ring.step_lag(folder, step, level))
+        except ValueError:
+            continue
+    if not lags:
+        raise ValueError(f"no current step of {folder} gives the ring's lag")
+    return float(np.mean(lags))
+
+
 def ring_lag_mean(blocks):
     # one lag for every temperature, read at 27 C
     return float(blocks.ring.lag[LAG_TEMP])
@@ -332,10 +347,12 @@ def provisional_shift(blocks, rc, target):
     return float(grid[np.argmin(np.abs(errors))])
 
 
-def measure_blocks(corner, vdd=None, code=None, target=None):
+def measure_blocks(corner, vdd=None, code=None, target=None, staircase=False):
     """Every block bench of the model at one corner and sample, on the reduced netlist; with a
     code, the ring keeps that trim code instead of finding its own, and with a target density at
-    27 C, the drive is also simulated at each RC case's re-centred frequency and bias."""
+    27 C, the drive is also simulated at each RC case's re-centred frequency and bias. With
+    staircase, the trim code and the ring's lag come from the staircases instead of probes and a
+    modulated run, which a bench of many samples cannot pay for (about twice the CPU)."""
     supply = corner.vdd if vdd is None else vdd
     tag = f"{supply:.2f}V"
     folder = corner.folder / f"blocks_{tag}"
@@ -345,10 +362,18 @@ def measure_blocks(corner, vdd=None, code=None, target=None):
                                           drive_deck(corner, temp, 1.0, vdd))
     # the ring is trimmed in 100 ns probes from three coarse ones, as the cco bench trims, beside the
     # first benches; a staircase through the codes read the trim several codes off
+    coarse = [ring.Step(step, TRIM_WORD, 0.0) for step in COARSE_CODES]
+    if code is None and staircase:
+        jobs["coarse"] = (folder / "stair_coarse", "ring staircase", ring.staircase_deck(corner, coarse, 27.0, vdd))
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        trimmed = None if code is not None else pool.submit(trim_code, corner, vdd)
+        trimmed = None if code is not None or staircase else pool.submit(trim_code, corner, vdd)
         common.run_all(jobs)
-        guess = code if code is not None else trimmed.result()
+        if code is not None:
+            guess = code
+        elif staircase:
+            guess = coarse_trim(ring.staircase_frequencies(jobs["coarse"][0], len(coarse), 0.5 * supply))
+        else:
+            guess = trimmed.result()
     sweeps = read_sweeps(jobs["ac"][0], "nominal", AC_TEMPS)
     high_sweeps = read_sweeps(jobs["ac"][0], "high", BENCH_TEMPS)
     drives = {key[1:]: read_drive(job[0], PERIOD) for key, job in jobs.items() if key[0] == "drive"}
@@ -362,8 +387,9 @@ def measure_blocks(corner, vdd=None, code=None, target=None):
         second[temp] = (folder / f"stair_curve_{common.tag(temp)}C", "ring staircase",
                         ring.staircase_deck(corner, steps[temp], temp, vdd))
     second["noise"] = (folder / "noise", "current noise into vcco", noise_deck(corner, guess, BENCH_TEMPS, vdd))
-    amplitude = abs(bridge_phasors(partial, LAG_TEMP)[0])
-    second["lag"] = (folder / "lag", "ring lag", lag_deck(corner, guess, amplitude, vdd))
+    if not staircase:
+        amplitude = abs(bridge_phasors(partial, LAG_TEMP)[0])
+        second["lag"] = (folder / "lag", "ring lag", lag_deck(corner, guess, amplitude, vdd))
     shifts = {}
     if target is not None:
         for rc in RC_CASES:
@@ -379,7 +405,10 @@ def measure_blocks(corner, vdd=None, code=None, target=None):
     result = ring_result(found, guess, currents)
     result.shifter_delay = {temp: ring.shifter_delay(second[temp][0], 0.5 * supply) for temp in BENCH_TEMPS}
     result.shifter_curves = {temp: shifter_curve(second[temp][0], steps[temp], 0.5 * supply) for temp in BENCH_TEMPS}
-    result.lag = {LAG_TEMP: ring_lag(second["lag"][0])}
+    if staircase:
+        result.lag = {LAG_TEMP: float(np.mean([step_lag(second[temp][0], temp, 0.5 * supply) for temp in BENCH_TEMPS]))}
+    else:
+        result.lag = {LAG_TEMP: ring_lag(second["lag"][0])}
     return Blocks(sweeps=sweeps, high_sweeps=high_sweeps, drives=drives, ring=result,
                   noise=read_noise(second["noise"][0], BENCH_TEMPS), vdd=supply)
 

@@ -44,7 +44,8 @@ def main():
     corner, _ = reduced.reduced_corner(corner)
     master = model.read_master()
     target = float(np.interp(27.0, master.temps, master.density))
-    found = blocks.measure_blocks(corner, target=target)
+    # 33 runs a CI job, so the trim and the ring's lag come from the staircases
+    found = blocks.measure_blocks(corner, target=target, staircase=True)
     temps = np.array(model.SWEEP)
     runs, shifts = sweeps(found, target)
 

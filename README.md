@@ -26,12 +26,12 @@ Magic Tcl, pass DRC and LVS in their own configurations, and are simulated from 
 layouts everywhere above them; only the trim DAC is simulated from its schematic. The transient
 benches take the extracted bridge with its fingers and resistor units merged
 (`gwatsense/reduce.py`), which the reduction bench checks against the extraction as it is. The
-counter is pipelined so that the logic closes at 1.2 GHz on the slow corner, which leaves the
-channel's power 5 uW inside its limit. Four rows of the
-specification are still missed: the two-point inaccuracy at ff (1.011 C against 1.0), the supply
-sensitivity, the drive's move over supply at tt and ss, and the ring's swing at ss and 125 C.
-`signoff/pending` lists them, with their reasons, and the faults of the second review that are not
-covered yet.
+counter is pipelined so that the logic closes at 1.2 GHz on the slow corner. The trim DAC drives
+the buffer's input rather than vcco, and the chain bench measures the supply's move stage by stage
+on transistors beside the model's (see Supply rejection). Rows of the specification still missed
+are the two-point inaccuracy, the supply sensitivity and the ring's swing at ss and 125 C, beside
+the project's own row chain_agreement. `signoff/pending` lists them with their reasons and
+attempts, with the faults of the second review that are not mended.
 
 ## Results
 
@@ -170,13 +170,44 @@ RC nominal, and the RC cases within 0.78 C (nominal samples).
 The model replays every transistor channel run from its release (row model_agreement); the channel
 table below gives the two densities.
 
-### Supply, logic, flow and power
+### Supply rejection
 
-| figure (CI) | tt | ss | ff |
-|---|---|---|---|
-| trimmed reading's move from 1.08 to 1.32 V, worst temperature (C/V, `supply`, CI of commit c9fe607) | 11.1 | 17.3 (125 C) | 9.6 |
-| level shifter delay at 1.08 / 1.20 / 1.32 V, 27 C (ps, `supply`) | 348 / 297 / 265 | 402 / 340 / 293 | 295 / 261 / 253 |
-| drive phase's move from 1.08 to 1.32 V, -40 / 125 C (C, `supply`) | 0.205 / 0.117 | 0.279 / 0.405 | 0.156 / 0.061 |
+The chain bench (`chain`) runs the transistor channel with its logic at 1.08 and 1.32 V at one
+corner and temperature, with the code that the ring, DAC and buffer trim to at 1.2 V, and reads
+each stage's output over 4 counted periods: the bridge's current into the buffer, the buffer's
+current into vcco, the ring's taps and cco_clk. Each is counted under both references as the
+counter counts its clock, and a stage's move is the change of its balance density over supply less
+its input's, in kelvin of the model's slope (design note Supply move stage by stage). Beside it the
+bench runs the model of the same chain. In CI it runs at ss and 125 C, where the move is largest,
+and the row chain_agreement holds the two moves within 0.2 C. A positive move reads hotter at
+1.32 V.
+
+| stage's move from 1.08 to 1.32 V (C, `chain`) | tt, -40 C, second cut | tt, -40 C | ss, 125 C, second cut | ss, 125 C |
+|---|---|---|---|---|
+| drive and bridge | +0.24 | +0.12 | +0.10 | CHAIN_DRIVE |
+| current buffer | -0.34 | +0.34 | -2.62 | CHAIN_BUFFER |
+| ring | +0.18 | -0.22 | -0.71 | CHAIN_RING |
+| level shifter | -0.23 | -0.21 | -0.44 | CHAIN_SHIFTER |
+| chain, at the clock | -0.15 | +0.02 | -3.67 | CHAIN_TOTAL |
+| model of the same chain | -0.55 | -0.41 | -2.21 | CHAIN_MODEL |
+| level shifter's delay at 1.08 / 1.32 V (ps) | 361 / 270 | 361 / 269 | 385 / 298 | CHAIN_SHIFTPS |
+| ring's lag behind the buffer's current at 1.08 / 1.32 V (ps) | 209 / 229 | 97 / 76 | 684 / 594 | CHAIN_LAG |
+| vbp's 2 MHz content at 1.08 / 1.32 V (mV) | 0.42 / 0.26 | 0.30 / 0.12 | 0.19 / 0.22 | CHAIN_VBP |
+
+The second cut's columns are the cells of commit 015c0df, the others those of commit fbe8073; the
+ss and 125 C column of the latter is the CI run, the rest were run by hand with `signoff sim
+signoff/gwatsense.toml chain --corner NAME --at temp=T`. The model's column for the second cut
+already lets the level shifter's delay follow the current (without it, -0.96 and -2.47 C), and
+the second cut's lag was fitted to the current as drawn, the others to its mean over each ring
+cycle. The
+other four points of `make chain` (tt at 125 C, ss at -40 C, ff at both ends) were started on the
+cells of commit fbe8073 and stopped to leave the machine to CI, so they are not recorded.
+
+The supply bench (`supply`) trims at 1.2 V in probes and runs the model with the block parameters
+of each supply, 80,128 periods a case, and prints each source's share of the move at both
+temperature ends: the move less the move with that source's parameters held at their 1.2 V values.
+
+SUPPLY_TABLE
 
 | figure (CI of commit c9fe607, no corner) | value |
 |---|---|
@@ -401,7 +432,8 @@ model's binary and the routed logic).
 `.ci/run` is the CI script. `make crossings` runs the block benches at the crossings of the
 specification's ranges (about two CPU hours, not part of CI), `make plots` redraws the layout
 pictures, `make model-plots` the model's plots (about 30 CPU minutes, with matplotlib), and
-`make master` makes the master curve again from the model at tt.
+`make master` makes the master curve again from the model at tt. `make -j3 chain` runs the chain
+bench at every corner at both temperature ends (about 37 CPU minutes a run, not part of CI).
 
 ## Layout of the repository
 

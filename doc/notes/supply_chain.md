@@ -38,3 +38,18 @@ The model's ring lag came from current steps in the staircases, good to a few te
 The model's level shifter was one delay, read at the ring's centre. The shifter's delay grows as the ring slows, because the taps' edges slow with it: at tt, -40 C and 1.08 V it is 309 ps at the top of the bridge current's range, 362 ps at its centre and 598 ps at its bottom, and the swing shrinks at 1.32 V (241 to 409 ps). The swing moves the clock's edges against the references at the drive frequency, and it changes with the supply as the mean delay does. The model now takes the delay from each staircase's current steps, as a quadratic in the current, and moves each end of a counted segment by it. Its level shifter then moves -0.44 C at ss and 125 C (transistors -0.44) and -0.17 C at tt and -40 C (transistors -0.23), where the single delay gave -0.60 and -0.52.
 
 Two sources still disagree. The model's buffer takes its transfer from an .ac sweep at its operating point, which does not see the cascode leave saturation at the current's peak at 1.08 V (-0.55 C in the model against -2.62 C on transistors at ss and 125 C). The model's drive and bridge move -0.74 C at ss and 125 C and -0.27 C at tt and -40 C, against +0.10 and +0.24 C on transistors. The model's drive transient has no ring and no trim DAC, so vbp carries no 2 MHz ripple there, while in the channel vbp also biases the drive regulator. That the ripple accounts for the difference is likely but not shown.
+
+## The changed cells
+
+With the trim DAC on the buffer's input, the lighter fold node and the shielded regulator (commit fbe8073), the same runs give:
+
+| stage | tt, -40 C | ss, 125 C |
+|---|---|---|
+| drive and bridge | +0.12 | -0.35 |
+| current buffer | +0.34 | -1.12 |
+| ring | -0.22 | +0.03 |
+| level shifter | -0.21 | -0.42 |
+| chain, at the clock | +0.02 | -1.86 |
+| model of the same chain | -0.41 | -0.71 |
+
+The ring no longer moves at ss and 125 C (its lag 381 and 382 ps at 1.08 and 1.32 V), and vbp's 2 MHz content there fell to 0.074 and 0.070 mV. At tt and -40 C the ring's lag still moves by 21 ps (97 to 76 ps). The drive and bridge stage, which includes the buffer's input under the drive's edges, went the other way at ss and 125 C. The buffer's boost amplifier slews on current spikes of 45 to 73 uA at each drive edge, and its load M5 was lowered from 5 to 4 uA to keep the supply current flat, which is a likely part of both.

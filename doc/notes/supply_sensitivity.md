@@ -18,4 +18,13 @@ Taking the clock path's delays at their 1.2 V values at every supply in the mode
 
 ## Fix
 
-None yet. The reference path must see the delay that the ring's clock path sees: a replica of the level shifter in each reference's path, biased from the same vbp, or a shifter whose delay does not follow vdd (its output inverter runs from vdd). The ring's lag follows the supply through the trim DAC's and the buffer's output capacitance on vcco. The row stands in the pending list with its figures.
+The attribution above came from the model alone and was wrong in its largest part. The transistor channel, fitted stage by stage (design note Supply move stage by stage), put the current buffer first, then the level shifter, the ring and the drive. The mends since then, each with its own note:
+
+| stage | change | note |
+|---|---|---|
+| ring | the trim DAC drives the buffer's input node, so its sources keep 0.7 V and vcco carries no DAC capacitance; the ring's own move at ss and 125 C fell from -0.71 to +0.03 C and vbp's 2 MHz ripple from 0.19 to 0.07 mV | Trim DAC on the buffer's input |
+| drive | the regulator's layout keeps the driver's nets away from s1 and reft, and M13's gate takes vbp through 100 kOhm; the drive node moves at most 0.155 C | Drive regulator on the drawn bridge |
+| buffer | a lighter fold node and more room for the cascode; 0.083 degrees at ss and 125 C (0.209 before), still ten times its budget | Buffer phase over supply |
+| level shifter | nine designs tried, none within 15 ps | Level shifter delay over supply |
+
+The model now reads the ring's lag from a 2 MHz modulation and lets the level shifter's delay follow the current, and the supply bench prints each source's share of the move. The row still stands in the pending list with its figures.
