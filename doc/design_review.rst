@@ -393,8 +393,8 @@ project has not covered yet stand in ``signoff/pending`` under their numbers.
      - serious
      - The headroom was not the main cause. On the drawn bridge the driver's nets, which swing the
        whole supply at every edge, coupled into the regulator's nodes s1 and reft (12 and 13 fF).
-       The layout now keeps them apart, and M13's gate takes vbp through 100 kOhm. The move is at
-       most 0.069 C at tt, 0.155 C at ss and 0.149 C at ff (design note Drive regulator on the
+       The layout now keeps them apart, and M13's gate takes vbp through 100 kOhm. The move is
+       0.063 C at tt and 0.164 C at ss in the supply bench and 0.149 C at ff (design note Drive regulator on the
        drawn bridge); the stage budget of 0.10 C is still missed at ss and -40 C and at ff and
        125 C.
      - ``supply`` bench (row drive_supply); ``regulator_loop`` (row regulator_stability); planted

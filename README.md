@@ -38,51 +38,54 @@ attempts, with the faults of the second review that are not mended.
 The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C, resistors and capacitors wcs) and ff (1.32 V,
 125 C, bcs). The channel, the model, the supply bench, the loops and the buffer's signal bench set
 their own temperatures (-40 and 125 C, and 27 C where named) and take process and supply from the
-corner. The view of every transistor figure is the bridge, the ring, the level shifter and the
+corner, and the chain bench at ss runs at 125 C. The view of every transistor figure is the bridge, the ring, the level shifter and the
 buffer extracted from their layouts, with the trim DAC from its schematic; the transient benches
 take the extracted bridge reduced (see Drawn core). Figures marked model come from the real-number
 model, whose block parameters the model and supply benches simulate on that view at the same
-corner and sample. The rows' figures and the channel table come from a run of `.ci/run` (every
-configuration in `signoff/`) on a clean clone of commit c9fe607 with an empty HOME on this
-project's machine, drawn cells' rows from their own configurations; the other detail tables name
-their runs (most are the CI job of commit 36f94e8, before the pipelined counter).
+corner and sample. This change (commits fbe8073 and 1c2a75b) altered the buffer, the trim DAC
+and the drive regulator, and no run of `.ci/run` on it finished in this session: a run on commit
+fbe8073 was stopped after 59 minutes, when its model bench had cost three times its CPU (see CPU),
+and the run on commit 1c2a75b was still going when the session ended. Each figure below therefore
+names its run: CI fbe8073 for the benches that the stopped run finished (the drawn cells' own
+configurations, the cco bench, the model bench's nominal samples), "by hand" for `signoff sim`
+runs on the same cells, and CI c9fe607 for rows whose cells and benches did not change.
 
-| row | limit | tt | ss | ff | view | verdict |
+| row | limit | tt | ss | ff | view, run | verdict |
 |---|---|---|---|---|---|---|
-| cco_swing, cco.swing_mhz | at least 400 MHz | 509.5 | 499.8 | 515.0 | extracted | met |
-| cco_nonlinearity, cco.nonlinearity_pct | at most 8 % | 2.08 | 1.80 | 2.68 | extracted | met |
-| cco_highest, cco.fmax_mhz | at most 1200 MHz | 759.1 | 725.4 | 866.4 | extracted | met |
-| counter_excursion, model.excursion_counts | at most 56 counts | 44 | 48 | 53 | model | met |
-| density_monotonic, model.density_reversals | at most 0 steps | 0 | 0 | 0 | model | met |
-| resolution, model.resolution_c (noise an estimate) | at most 0.3 C rms | 0.235 | 0.241 | 0.228 | model | met |
-| inaccuracy_two_point, model.inaccuracy_2pt_c, mean + 3 sigma of 10 samples | within +-1.0 C | 0.893 | 0.865 | **1.011** | model | missed at ff; pending |
-| inaccuracy_one_point (stretch), model.inaccuracy_1pt_c, mean + 3 sigma | within +-2.0 C | **5.02** | **5.81** | **4.28** | model | missed; gates nothing |
-| supply_sensitivity, supply.sensitivity_c_per_v | at most 3 C/V | **11.1** | **17.3** | **9.6** | model | missed; pending |
-| channel_power, power.total_mw | at most 1.2 mW | 1.195 | | | extracted and routed netlist | met, by 5 uW |
-| function_typical, channel.density_room | 0.05 to 0.95 | 0.40 | | | extracted | met |
-| function_corners, channel.density_rise | at least 0.1 | 0.40 | 0.60 | 0.60 | extracted | met |
-| model_agreement, channel.model_difference | at most 0.03 | 0.011 | 0.013 | 0.014 | model against extracted | met |
-| logic_bench, logic.failures | at most 0 | 0 of 75 checks | | | RTL | met |
-| logic_reset, logic.unknown_outputs | at most 0 | 0 | | | RTL | met |
-| flow_setup, flow.setup_slack_ns, slow / fast | at least 0 ns | 0.005 / 0.490 | | | routed | met |
-| flow_hold, flow.hold_slack_ns, slow / fast | at least 0 ns | 0.239 / 0.100 | | | routed | met |
-| flow_routing, flow.route_violations | at most 0 | 0 | | | routed | met |
-| flow_clock, flow.fine_clock_mhz | at least 1200 MHz | 1200.05 | | | constraints | met |
-| regulator_stability, regulator_loop.phase_margin_deg | at least 45 degrees | 51.2 | 52.3 | 50.3 | extracted | met |
-| buffer_stability, buffer_loop.phase_margin_deg | at least 45 degrees | 71.7 | 72.7 | 70.3 | extracted | met |
-| cco_swing_slow_hot (own row), cco.swing_mhz at ss and 125 C | at least 400 MHz | | **362.2** | | extracted | missed; pending |
-| drive_supply (own row), supply.drive_supply_c | at most 0.2 C | **0.205** | **0.405** | 0.156 | extracted | missed at tt and ss; pending |
-| drive_spread (own row), model.drive_residual_c_27, one sigma of 10 samples | at most 0.1 C | 0.050 | 0.043 | 0.051 | extracted | met; the row judges tt, ss and ff from the same job's samples |
-| reduction_error (own row), reduction.error_c | at most 0.15 C | 0.068 | 0.090 | 0.051 | extracted against its reduction | met |
-| ring_frequency (cco), cco_ring.freq_mhz at 11 uA | 300 to 900 MHz | 635.6 | 566.3 | 761.7 | extracted ring | met |
-| clock_duty (level_shifter), shifter_block.duty_pct at 1.2 GHz | 40 to 60 % | 49.2 | 55.0 | 45.3 | extracted | met |
-| clock_duty_mismatch (level_shifter), the same in 10 samples at tt | 40 to 60 % | 45.7 to 52.6 | | | extracted | met |
-| input_impedance (current_buffer), buffer_block.zin_ohm at 2 MHz | at most 1500 ohm | 150.9 | 110.2 | 273.1 | extracted | met |
-| drive_rail (wien_bridge), bridge_block.rail_v | 0.5 to 0.85 V | 0.619 | 0.615 | 0.634 | extracted bridge | met |
+| cco_swing, cco.swing_mhz | at least 400 MHz | 460.4 | 443.0 | 459.0 | extracted, CI fbe8073 | met |
+| cco_nonlinearity, cco.nonlinearity_pct | at most 8 % | 1.83 | 1.71 | 2.14 | extracted, CI fbe8073 | met |
+| cco_highest, cco.fmax_mhz | at most 1200 MHz | 733.5 | 699.4 | 863.9 | extracted, CI fbe8073 | met |
+| counter_excursion, model.excursion_counts, nominal sample | at most 56 counts | 43 | 48 | 52 | model, CI fbe8073 | met in the nominal samples |
+| density_monotonic, model.density_reversals, nominal sample | at most 0 steps | 0 | 0 | 0 | model, CI fbe8073 | met in the nominal samples |
+| resolution, model.resolution_c (noise an estimate), nominal sample | at most 0.3 C rms | 0.247 | 0.273 | 0.275 | model, CI fbe8073 | met in the nominal samples |
+| inaccuracy_two_point, model.inaccuracy_2pt_c, nominal sample (the row takes mean + 3 sigma of 10) | within +-1.0 C | 0.833 | 0.810 | 0.956 | model, CI fbe8073 | not judged on the new cells; pending |
+| supply_sensitivity, supply.sensitivity_c_per_v | at most 3 C/V | **4.32** | **4.99** | not run | model, by hand | missed; pending (was 11.1, 17.3 and 9.6 in CI c9fe607) |
+| channel_power, power.total_mw | at most 1.2 mW | 1.1966 | | | extracted and routed netlist, by hand | met, by 3.4 uW |
+| function_typical, channel.density_room | 0.05 to 0.95 | 0.40 | | | extracted, CI c9fe607 (old cells) | not run on the new cells |
+| function_corners, channel.density_rise | at least 0.1 | 0.40 | 0.60 | 0.60 | extracted, CI c9fe607 (old cells) | not run on the new cells |
+| model_agreement, channel.model_difference | at most 0.03 | 0.011 | 0.013 | 0.014 | model against extracted, CI c9fe607 (old cells) | not run on the new cells |
+| logic_bench, logic.failures | at most 0 | 0 of 75 checks | | | RTL, CI c9fe607 | met; the logic did not change |
+| logic_reset, logic.unknown_outputs | at most 0 | 0 | | | RTL, CI c9fe607 | met |
+| flow_setup, flow.setup_slack_ns, slow / fast | at least 0 ns | 0.005 / 0.490 | | | routed, CI c9fe607 | met |
+| flow_hold, flow.hold_slack_ns, slow / fast | at least 0 ns | 0.239 / 0.100 | | | routed, CI c9fe607 | met |
+| flow_routing, flow.route_violations | at most 0 | 0 | | | routed, CI c9fe607 | met |
+| flow_clock, flow.fine_clock_mhz | at least 1200 MHz | 1200.05 | | | constraints, CI c9fe607 | met |
+| regulator_stability, regulator_loop.phase_margin_deg | at least 45 degrees | 52.2 | 53.0 | 51.6 | extracted, by hand | met |
+| buffer_stability, buffer_loop.phase_margin_deg, DAC at codes 0 and 63 | at least 45 degrees | 63.7 | 65.0 | 62.3 | extracted, by hand | met |
+| cco_swing_slow_hot (own row), cco.swing_mhz at ss and 125 C | at least 400 MHz | | **328.6** | | extracted, by hand | missed; pending |
+| chain_agreement (own row), chain.agreement_c at ss and 125 C | at most 0.2 C | | **1.15** | | model against extracted, by hand | missed; pending |
+| drive_supply (own row), supply.drive_supply_c | at most 0.2 C | 0.063 | 0.164 | 0.149 | extracted, by hand (`supply` bench at tt and ss; at ff the drive transients of the regulator's note, 6 periods) | met |
+| drive_spread (own row), drive.residual_c_27, one sigma of 10 samples | at most 0.1 C | 0.043 | 0.042 | 0.046 | extracted, by hand (`drive` bench; the row takes the model bench's figure) | met |
+| reduction_error (own row), reduction.error_c | at most 0.15 C | 0.068 | 0.090 | 0.051 | extracted against its reduction, CI c9fe607 | the bridge's arms did not change |
+| ring_frequency (cco), cco_ring.freq_mhz at 11 uA | 300 to 900 MHz | 635.6 | 566.3 | 761.7 | extracted ring, CI c9fe607; the cell did not change and its configuration passed again in CI fbe8073 | met |
+| clock_duty (level_shifter), shifter_block.duty_pct at 1.2 GHz | 40 to 60 % | 49.2 | 55.0 | 45.3 | extracted, CI c9fe607; the cell did not change and its configuration passed again in CI fbe8073 | met |
+| clock_duty_mismatch (level_shifter), the same in 10 samples at tt | 40 to 60 % | 45.7 to 52.6 | | | extracted, CI c9fe607 | met |
+| input_impedance (current_buffer), buffer_block.zin_ohm at 2 MHz with 15 uA into the input | at most 1500 ohm | 312 | 198 | 777 | extracted, by hand (`signoff run`); its configuration passed again in CI fbe8073 | met |
+| drive_rail (wien_bridge), bridge_block.rail_v | 0.5 to 0.85 V | 0.619 | 0.615 | 0.634 | extracted bridge, by hand (`signoff run`); its configuration passed again in CI fbe8073 | met |
 
 The two-point inaccuracy is the mean plus three sigma of each die's worst error over -40 to 125 C
 and the three RC cases, taken without its sign (design note RC spread and the bank's bias). The
-lower bound of each row is met (0.59 at tt, 0.66 at ss, 0.44 at ff). The view of signoff's table
+lower bound of each row was met in CI c9fe607 (0.59 at tt, 0.66 at ss, 0.44 at ff). The view of signoff's table
 reads "schematic" for every row, because the trim DAC stays a schematic; every other cell is
 extracted.
 
@@ -93,7 +96,7 @@ model replays each run from the same counter state, ring phase and dither words,
 parameters that the channel bench simulates at its own trim code, and its loop density is compared
 with the run's (row model_agreement).
 
-| channel figure (`channel` bench, CI) | tt | ss | ff |
+| channel figure (`channel` bench, CI c9fe607, the cells before this change) | tt | ss | ff |
 |---|---|---|---|
 | trim code found from the bitstream pin | 39 | 26 | 51 |
 | ring centre at that code (MHz) | 499.7 | 498.6 | 502.8 |
@@ -154,7 +157,7 @@ nominal and 40 % high) with the drive re-centred so that the die reads the maste
 at 27 C, and the bank's bias lowered by the square root of the frequency ratio where RC is high.
 The noise figure is an estimate from .noise (0.13 to 0.16 ring cycles rms a period).
 
-| model figure (`model` bench, CI) | tt | ss | ff |
+| model figure (`model` bench, CI c9fe607, the cells before this change) | tt | ss | ff |
 |---|---|---|---|
 | density at -40 / 125 C, fixed 2 MHz | 0.352 / 0.774 | 0.546 / 0.966 | 0.119 / 0.571 |
 | drive frequency of the re-centred die, RC 0.6 / 1 / 1.4 (MHz) | 3.16 / 2.00 / 1.43 | 2.58 / 1.62 / 1.16 | 3.91 / 2.51 / 1.80 |
@@ -184,19 +187,18 @@ and the row chain_agreement holds the two moves within 0.2 C. A positive move re
 
 | stage's move from 1.08 to 1.32 V (C, `chain`) | tt, -40 C, second cut | tt, -40 C | ss, 125 C, second cut | ss, 125 C |
 |---|---|---|---|---|
-| drive and bridge | +0.24 | +0.12 | +0.10 | CHAIN_DRIVE |
-| current buffer | -0.34 | +0.34 | -2.62 | CHAIN_BUFFER |
-| ring | +0.18 | -0.22 | -0.71 | CHAIN_RING |
-| level shifter | -0.23 | -0.21 | -0.44 | CHAIN_SHIFTER |
-| chain, at the clock | -0.15 | +0.02 | -3.67 | CHAIN_TOTAL |
-| model of the same chain | -0.55 | -0.41 | -2.21 | CHAIN_MODEL |
-| level shifter's delay at 1.08 / 1.32 V (ps) | 361 / 270 | 361 / 269 | 385 / 298 | CHAIN_SHIFTPS |
-| ring's lag behind the buffer's current at 1.08 / 1.32 V (ps) | 209 / 229 | 97 / 76 | 684 / 594 | CHAIN_LAG |
-| vbp's 2 MHz content at 1.08 / 1.32 V (mV) | 0.42 / 0.26 | 0.30 / 0.12 | 0.19 / 0.22 | CHAIN_VBP |
+| drive and bridge | +0.24 | +0.12 | +0.10 | -0.35 |
+| current buffer | -0.34 | +0.34 | -2.62 | -1.12 |
+| ring | +0.18 | -0.22 | -0.71 | +0.03 |
+| level shifter | -0.23 | -0.21 | -0.44 | -0.42 |
+| chain, at the clock | -0.15 | +0.02 | -3.67 | -1.86 |
+| model of the same chain | -0.55 | -0.41 | -2.21 | -0.71 |
+| level shifter's delay at 1.08 / 1.32 V (ps) | 361 / 270 | 361 / 269 | 385 / 298 | 386 / 298 |
+| ring's lag behind the buffer's current at 1.08 / 1.32 V (ps) | 209 / 229 | 97 / 76 | 684 / 594 | 381 / 382 |
+| vbp's 2 MHz content at 1.08 / 1.32 V (mV) | 0.42 / 0.26 | 0.30 / 0.12 | 0.19 / 0.22 | 0.074 / 0.070 |
 
-The second cut's columns are the cells of commit 015c0df, the others those of commit fbe8073; the
-ss and 125 C column of the latter is the CI run, the rest were run by hand with `signoff sim
-signoff/gwatsense.toml chain --corner NAME --at temp=T`. The model's column for the second cut
+The second cut's columns are the cells of commit 015c0df, the others those of commit fbe8073, all
+run by hand with `signoff sim signoff/gwatsense.toml chain --corner NAME --at temp=T`. The model's column for the second cut
 already lets the level shifter's delay follow the current (without it, -0.96 and -2.47 C), and
 the second cut's lag was fitted to the current as drawn, the others to its mean over each ring
 cycle. The
@@ -207,7 +209,26 @@ The supply bench (`supply`) trims at 1.2 V in probes and runs the model with the
 of each supply, 80,128 periods a case, and prints each source's share of the move at both
 temperature ends: the move less the move with that source's parameters held at their 1.2 V values.
 
-SUPPLY_TABLE
+| source's share of the move from 1.08 to 1.32 V (C, `supply`, model, by hand on commit fbe8073's cells) | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C |
+|---|---|---|---|---|
+| drive | -0.09 | -0.01 | -0.09 | -0.15 |
+| bridge (its admittance with the buffer's input) | -0.11 | -0.15 | -0.07 | -0.14 |
+| buffer | -0.15 | -0.34 | -0.14 | -0.24 |
+| ring's curve and dither | -0.07 | -0.05 | -0.01 | -0.11 |
+| ring's lag | -0.08 | -0.15 | 0.00 | -0.04 |
+| level shifter | -0.19 | -0.36 | -0.27 | -0.41 |
+| noise estimate | -0.01 | -0.05 | +0.01 | +0.06 |
+| routed clock and reference paths, at the Liberty corners that stand for each supply | -0.18 | -0.53 | -0.20 | -0.53 |
+| move of the reading | -0.66 | -1.14 | -0.81 | -1.24 |
+| sensitivity, worst temperature (C/V) | 4.32 (125 C) | | 4.99 (125 C) | |
+| drive phase's move, -40 / 125 C (row drive_supply) | 0.063 / 0.061 | | 0.164 / 0.101 | |
+| level shifter delay at 1.08 / 1.20 / 1.32 V, 27 C (ps) | 350 / 298 / 266 | | 402 / 340 / 293 | |
+
+The ff corner was not run. The routed logic's share is the largest at the hot end, although its
+rising clock path less its rising reference path moves by only 6 ps. The Liberty files that stand
+for 1.08 and 1.32 V are also the slow and fast corners, so the share is taken at its widest, and
+the model also takes each reference's falling edge; which of these makes the 0.53 C was not traced.
+The model's buffer moves less than the transistors' (chain bench), so the model reads low.
 
 | figure (CI of commit c9fe607, no corner) | value |
 |---|---|
@@ -218,14 +239,11 @@ SUPPLY_TABLE
 | detailed route violations (`flow`) | 0 |
 | analog / logic / total power at tt, 27 C, ring trimmed to code 39 (mW, `power`) | 0.247 / 0.947 / 1.195 |
 
-The routed netlist's clock and reference paths (0.13 to 0.32 ns) move together over the supply, and
-the level shifter and the ring's lag behind its current carry most of the supply sensitivity (design
-note Supply sensitivity). The pipelined counter closes every path at the slow corner, the worst
-being the release's recovery at 0.0045 ns and its own paths at 0.045 ns or more; its 25
-flip-flops on cco_clk, where the first counter had 10, take the logic from 0.479 to 0.947 mW, so
-the channel meets its power limit by 5 uW only (design note Counter at 1.2 GHz on the slow corner).
-The supply sensitivity rose from 10.5, 16.2 and 8.7 C/V with the new counter and its clock tree;
-the cause is not isolated yet. The logic's power is the routed netlist simulated in Icarus with the
+The pipelined counter closes every path at the slow corner, the worst being the release's recovery
+at 0.0045 ns and its own paths at 0.045 ns or more; its 25 flip-flops on cco_clk, where the first
+counter had 10, take the logic from 0.479 to 0.947 mW, so the channel meets its power limit by a
+few microwatts only (design note Counter at 1.2 GHz on the slow corner; 1.1966 mW on the cells of
+commit fbe8073 by hand). The logic's power is the routed netlist simulated in Icarus with the
 edges of the power bench's transistor run (drive, cco_clk, references and reset), read by OpenSTA at
 the typical Liberty with the routed parasitics.
 
@@ -320,8 +338,8 @@ row on that cell, and the main configuration simulates the extracted cell in its
 |---|---|---|---|
 | cco | 33.6 | five identical columns, one inverter each, the return wire in metal2 | ring_frequency |
 | level_shifter | 328.7 | input pair with a shared tail and dummy poly at both ends; mirror in ABBA, two fingers each; bias filter in four segments | clock_duty |
-| current_buffer | 4537 | master and bias mirrors, fold source and its replica in common centroid, dummy poly on every island | input_impedance |
-| wien_bridge | 52108 | R_s, R_p and the replica's rsil in one array of 93 units of 0.5 by 49.96 um, interdigitated with a dummy at each end; C_s and C_p in 8 and 4 units of 19.76 um in common centroid inside 18 dummies; input pair 8 9 9 8 8 9 9 8, mirror 11 10 10 11; rail taps D A B B A D | drive_rail |
+| current_buffer | 4766 | master and bias mirrors, fold source and its replica in common centroid, dummy poly on every island | input_impedance |
+| wien_bridge | 52402 | R_s, R_p and the replica's rsil in one array of 93 units of 0.5 by 49.96 um, interdigitated with a dummy at each end; C_s and C_p in 8 and 4 units of 19.76 um in common centroid inside 18 dummies; input pair 8 9 9 8 8 9 9 8, mirror 11 10 10 11; rail taps D A B B A D | drive_rail |
 
 The drawn bridge sat 0.07 to 0.12 higher in ln(RC) than its schematic (166 fF from x to vss,
 48 fF across C_s, 47 fF on xs, and about 2.5 % more resistance from the unit segments' contacts),
@@ -364,6 +382,17 @@ that it aims at (design note CI time). signoff started the model bench's 33 runs
 bench first and the channel bench 18 minutes into the spec check, whose three corners then
 finished last. Each command bench prints its own CPU, every ngspice run included, as
 `cpu_total_s`.
+
+The run of `.ci/run` on a clean clone of commit fbe8073 was stopped after 59 minutes: its model
+bench had finished 21 of its 33 runs at about 665 CPU seconds each, three times the 213 s of the
+table below, because each run trimmed the ring in probes (about 1.5 us of ring in all, a settled
+run included) and read the ring's lag from a modulated run of 0.81 us. The channel bench had not
+started. Commit 1c2a75b gives the model bench its staircase trim and lag back, and keeps the
+probes and the modulated run in the supply, chain and channel benches, which run a few times a
+job. Its run of `.ci/run` had not finished when the session ended, so its time is not recorded.
+The chain bench cost 2230 to 2250 CPU seconds a run by hand (two transistor runs of 4 counted
+periods, the block benches at two supplies, the trim), and the cco bench 565 to 575 s in the
+stopped run.
 
 | bench (CI of commit c9fe607) | tt | ss | ff |
 |---|---|---|---|
@@ -463,11 +492,11 @@ stands here, from the runs named in Results.
 | density window in ln(RC) | at least 1.10, 0.05 to spare at each end | 1.02 to 1.10 as swept in frequency on the drawn bridge (1.07 to 1.14 on the schematic), at least 0.075 to spare (ss, 125 C); 1.07 to 1.10 at a fixed drive from the model's inputs, at least 0.077 to spare | `bridge` at the three corners (CI c1f829f), `model` (CI 36f94e8) |
 | bridge sensitivity | at least 1.3e-3 rad/K at 125 C | 15.4 degrees of fundamental phase from -40 to 125 C at tt on the drawn bridge, 1.6e-3 rad/K on average | `bridge`, tt |
 | drive rail | 0.5 to 0.85 V | 0.50 V (ff, -40 C) to 0.80 V (ss, 125 C) | `bridge` |
-| rail dip at the drive edge | not budgeted; the drive phase moves at most 0.2 C over supply | 34 to 52 mV, settled to 2 mV in 116 to 182 ns; drive phase within 0.16 C on the schematic, up to 0.40 C on the drawn bridge (ss) | `bridge` |
+| rail dip at the drive edge | not budgeted; the drive phase moves at most 0.2 C over supply | 34 to 52 mV, settled to 2 mV in 116 to 182 ns; drive phase within 0.16 C on the schematic; on the drawn bridge up to 0.40 C (ss) before the regulator's shielding and 0.164 C after it (`supply`, by hand) | `bridge`, `supply` |
 | driver on-resistance | at most 0.3 % of R_s | 0.12 to 0.13 % low side, 0.55 to 1.66 % high side | `bridge` |
 | vcco at ss and -40 C | at most 0.75 V | 0.65 to 0.86 V over a period; the fold source keeps 147 mV and the cascode 80 to 100 mV | `buffer_signal` |
 | CCO fundamental swing F0 | 430 to 510 MHz | 500 MHz (ss) to 515 MHz (ff) over the bridge's whole current range, drawn ring, buffer and bridge | `cco` |
-| power at tt, 1.2 V, 27 C | 0.30 mW analog, 0.30 mW logic, 0.60 mW in all | 0.247 mW analog, 0.947 mW logic (routed netlist with the run's activity, 25 flip-flops on cco_clk), 1.195 mW in all | `power` |
+| power at tt, 1.2 V, 27 C | 0.30 mW analog, 0.30 mW logic, 0.60 mW in all | 0.247 mW analog, 0.950 mW logic (routed netlist with the run's activity, 25 flip-flops on cco_clk), 1.197 mW in all | `power`, by hand on commit fbe8073's cells |
 | buffer's fixed cascode current D | above the bridge current's deepest trough | 12.3 to 13.8 uA against a trough of 7.8 uA | `buffer_signal` |
 | channel run | 96 periods in 10 CPU minutes | 7 periods in 6.9 to 7.8 CPU minutes on the drawn core | `channel` |
 | periods discarded at the start | 8 | 2 (the model replays every period from the release) | `channel` |

@@ -16,3 +16,7 @@ Before these jobs the first job with the new benches (commit 042d8d8) took 33 mi
 
 `.ci/run` on a clean clone of commit c9fe607, with an empty HOME, took 58 minutes 27 seconds and 387 CPU minutes on this project's machine (a 2.0 GHz Xeon, 8 cores): build 3 minutes, tests 1, spec check 49.8, faults 4.3. Every bench that the counter does not touch took about 2.1 times the CPU seconds of the job of commit 36f94e8 for the same figures (a model mismatch sample 205 to 227 s against 83 to 123 s, the cco bench 500 to 548 s against 245 to 263 s), and the load average reached 19 while signoff ran. The counter itself added about 2 minutes to the flow (detailed routing 69 s) and a minute to the logic bench. signoff started the model bench's 33 runs first and the channel bench 18 minutes into the spec check, so the channel's three corners finished last. The 30 minutes are not met on this machine; no bench was shortened for it.
 
+
+## Supply rejection
+
+The first run of `.ci/run` with the chain bench and the model's new block benches (commit fbe8073) was stopped after 59 minutes. Each of the model bench's 33 runs trimmed the ring in 100 ns probes with a settled run of 0.7 us and read the ring's lag from a modulated run of 0.81 us, which took a run from about 213 to about 665 CPU seconds, and the whole job would have taken close to two hours. The model bench now takes its trim and lag from the staircases as before (`measure_blocks(..., staircase=True)`), and the probes and the modulated run stay in the supply, chain and channel benches, which run a few times a job. The chain bench adds about 37 CPU minutes at one corner. Neither change has a CI time recorded yet.

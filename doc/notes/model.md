@@ -94,10 +94,19 @@ and the ring's curve, dither steps and delays through the three temperatures of 
 | noise_cycles | cycles rms a period | white frequency noise, an estimate from .noise |
 | log_rc | | ln(R_s C_s / 1 s); only its change with temperature is used |
 | references | degrees | 70 and 110 |
+| delay_current, delay_extra | A, s | the level shifter's delay at each of the curve's currents beyond its part of clock_delay (empty for none); each end of a counted segment moves by it |
 
 A delay in the clock path reads as both references moving earlier by w d. At 2 MHz, 100 ps is 0.072
 degrees of the drive, or 0.8 K at the bridge's slope of 0.093 degrees a kelvin, so clock_delay and
 the reference delays must come from the block benches at each temperature.
+
+The level shifter's delay is not one number. Its input edges slow with the ring, so at tt, -40 C and
+1.08 V it runs from 309 ps at the top of the bridge current's range to 598 ps at its bottom. The
+staircases read it at each current step, and the model moves each end of a counted segment by its
+value at the current then. With it, the model's shifter moves with the supply as the transistors'
+does (design note Supply move stage by stage). The model bench takes the ring's trim and lag from
+its staircases, the supply, chain and channel benches from probes and a modulated run (design note
+CI time).
 
 ## Analysis
 

@@ -23,7 +23,7 @@ The attribution above came from the model alone and was wrong in its largest par
 | stage | change | note |
 |---|---|---|
 | ring | the trim DAC drives the buffer's input node, so its sources keep 0.7 V and vcco carries no DAC capacitance; the ring's own move at ss and 125 C fell from -0.71 to +0.03 C and vbp's 2 MHz ripple from 0.19 to 0.07 mV | Trim DAC on the buffer's input |
-| drive | the regulator's layout keeps the driver's nets away from s1 and reft, and M13's gate takes vbp through 100 kOhm; the drive node moves at most 0.155 C | Drive regulator on the drawn bridge |
+| drive | the regulator's layout keeps the driver's nets away from s1 and reft, and M13's gate takes vbp through 100 kOhm; the drive node moves at most 0.164 C (supply bench at ss) | Drive regulator on the drawn bridge |
 | buffer | a lighter fold node and more room for the cascode; 0.083 degrees at ss and 125 C (0.209 before), still ten times its budget | Buffer phase over supply |
 | level shifter | nine designs tried, none within 15 ps | Level shifter delay over supply |
 
