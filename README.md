@@ -47,18 +47,19 @@ and the drive regulator, and no run of `.ci/run` on it finished in this session:
 fbe8073 was stopped after 59 minutes, when its model bench had cost three times its CPU (see CPU),
 and the run on commit 1c2a75b was still going when the session ended. Each figure below therefore
 names its run: CI fbe8073 for the benches that the stopped run finished (the drawn cells' own
-configurations, the cco bench, the model bench's nominal samples), "by hand" for `signoff sim`
-runs on the same cells, and CI c9fe607 for rows whose cells and benches did not change.
+configurations, the cco bench), CI 1c2a75b for the model bench's runs that had finished in the
+unfinished run, "by hand" for `signoff sim` runs on the same cells, and CI c9fe607 for rows whose
+cells and benches did not change.
 
 | row | limit | tt | ss | ff | view, run | verdict |
 |---|---|---|---|---|---|---|
 | cco_swing, cco.swing_mhz | at least 400 MHz | 460.4 | 443.0 | 459.0 | extracted, CI fbe8073 | met |
 | cco_nonlinearity, cco.nonlinearity_pct | at most 8 % | 1.83 | 1.71 | 2.14 | extracted, CI fbe8073 | met |
 | cco_highest, cco.fmax_mhz | at most 1200 MHz | 733.5 | 699.4 | 863.9 | extracted, CI fbe8073 | met |
-| counter_excursion, model.excursion_counts, nominal sample | at most 56 counts | 43 | 48 | 52 | model, CI fbe8073 | met in the nominal samples |
-| density_monotonic, model.density_reversals, nominal sample | at most 0 steps | 0 | 0 | 0 | model, CI fbe8073 | met in the nominal samples |
-| resolution, model.resolution_c (noise an estimate), nominal sample | at most 0.3 C rms | 0.247 | 0.273 | 0.275 | model, CI fbe8073 | met in the nominal samples |
-| inaccuracy_two_point, model.inaccuracy_2pt_c, nominal sample (the row takes mean + 3 sigma of 10) | within +-1.0 C | 0.833 | 0.810 | 0.956 | model, CI fbe8073 | not judged on the new cells; pending |
+| counter_excursion, model.excursion_counts | at most 56 counts | 44 | 48 | 51 | model, CI 1c2a75b (unfinished run) | met |
+| density_monotonic, model.density_reversals | at most 0 steps | 0 | 0 | 0 | model, CI 1c2a75b (unfinished run) | met |
+| resolution, model.resolution_c (noise an estimate) | at most 0.3 C rms | 0.256 | 0.298 | 0.243 | model, CI 1c2a75b (unfinished run) | met, by 0.002 C at ss |
+| inaccuracy_two_point, model.inaccuracy_2pt_c, mean + 3 sigma of 10 samples | within +-1.0 C | 0.987 | **1.085** | not finished | model, the samples of CI 1c2a75b (unfinished run), mean + 3 sigma taken from them here | missed at ss; pending |
 | supply_sensitivity, supply.sensitivity_c_per_v | at most 3 C/V | **4.32** | **4.99** | not run | model, by hand | missed; pending (was 11.1, 17.3 and 9.6 in CI c9fe607) |
 | channel_power, power.total_mw | at most 1.2 mW | 1.1966 | | | extracted and routed netlist, by hand | met, by 3.4 uW |
 | function_typical, channel.density_room | 0.05 to 0.95 | 0.40 | | | extracted, CI c9fe607 (old cells) | not run on the new cells |
@@ -75,7 +76,7 @@ runs on the same cells, and CI c9fe607 for rows whose cells and benches did not 
 | cco_swing_slow_hot (own row), cco.swing_mhz at ss and 125 C | at least 400 MHz | | **328.6** | | extracted, by hand | missed; pending |
 | chain_agreement (own row), chain.agreement_c at ss and 125 C | at most 0.2 C | | **1.15** | | model against extracted, by hand | missed; pending |
 | drive_supply (own row), supply.drive_supply_c | at most 0.2 C | 0.063 | 0.164 | 0.149 | extracted, by hand (`supply` bench at tt and ss; at ff the drive transients of the regulator's note, 6 periods) | met |
-| drive_spread (own row), drive.residual_c_27, one sigma of 10 samples | at most 0.1 C | 0.043 | 0.042 | 0.046 | extracted, by hand (`drive` bench; the row takes the model bench's figure) | met |
+| drive_spread (own row), model.drive_residual_c_27, one sigma of 10 samples | at most 0.1 C | 0.043 | 0.040 | 0.046 | extracted; tt and ss from the samples of CI 1c2a75b (unfinished run), ff by hand with the `drive` bench | met |
 | reduction_error (own row), reduction.error_c | at most 0.15 C | 0.068 | 0.090 | 0.051 | extracted against its reduction, CI c9fe607 | the bridge's arms did not change |
 | ring_frequency (cco), cco_ring.freq_mhz at 11 uA | 300 to 900 MHz | 635.6 | 566.3 | 761.7 | extracted ring, CI c9fe607; the cell did not change and its configuration passed again in CI fbe8073 | met |
 | clock_duty (level_shifter), shifter_block.duty_pct at 1.2 GHz | 40 to 60 % | 49.2 | 55.0 | 45.3 | extracted, CI c9fe607; the cell did not change and its configuration passed again in CI fbe8073 | met |
