@@ -59,7 +59,7 @@ cells and benches did not change.
 | counter_excursion, model.excursion_counts | at most 56 counts | 44 | 48 | 51 | model, CI 1c2a75b (unfinished run) | met |
 | density_monotonic, model.density_reversals | at most 0 steps | 0 | 0 | 0 | model, CI 1c2a75b (unfinished run) | met |
 | resolution, model.resolution_c (noise an estimate) | at most 0.3 C rms | 0.256 | 0.298 | 0.243 | model, CI 1c2a75b (unfinished run) | met, by 0.002 C at ss |
-| inaccuracy_two_point, model.inaccuracy_2pt_c, mean + 3 sigma of 10 samples | within +-1.0 C | 0.987 | **1.085** | not finished | model, the samples of CI 1c2a75b (unfinished run), mean + 3 sigma taken from them here | missed at ss; pending |
+| inaccuracy_two_point, model.inaccuracy_2pt_c, mean + 3 sigma of 10 samples | within +-1.0 C | 0.987 | **1.085** | **1.21** | model, the samples of CI 1c2a75b (unfinished run), mean + 3 sigma taken from them here | missed at ss and ff; pending |
 | supply_sensitivity, supply.sensitivity_c_per_v | at most 3 C/V | **4.32** | **4.99** | not run | model, by hand | missed; pending (was 11.1, 17.3 and 9.6 in CI c9fe607) |
 | channel_power, power.total_mw | at most 1.2 mW | 1.1966 | | | extracted and routed netlist, by hand | met, by 3.4 uW |
 | function_typical, channel.density_room | 0.05 to 0.95 | 0.40 | | | extracted, CI c9fe607 (old cells) | not run on the new cells |
