@@ -71,7 +71,8 @@ def analyse(folder, vdd):
                   for name in ("ref_early", "ref_late")}
     bridge = data["i(v.xchannel.vsense_bridge)"]
     buffer = data["i(v.xchannel.vsense_buffer)"]
-    taps = measure.crossings(t, data["v(xchannel.tap_a)"] - data["v(xchannel.tap_b)"], 0.0)
+    difference = data["v(xchannel.tap_a)"] - data["v(xchannel.tap_b)"]
+    taps = measure.crossings(t, difference, 0.0)
     clock = measure.crossings(t, data["v(xchannel.cco_clk)"], level)
     cumulative = {"bridge": lambda p: measure.trace_integral(t, bridge, p),
                   "buffer": lambda p: measure.trace_integral(t, buffer, p),
@@ -88,14 +89,13 @@ def analyse(folder, vdd):
 
     # the shifter's delay from each crossing of the differential taps to the clock edge after it
     inside = clock[(clock >= bounds[0]) & (clock <= bounds[-1])]
-    crossings = np.sort(np.concatenate([taps, measure.crossings(t, data["v(xchannel.tap_a)"] - data["v(xchannel.tap_b)"],
-                                                                0.0, rising=False)]))
+    crossings = np.sort(np.concatenate([taps, measure.crossings(t, difference, 0.0, rising=False)]))
     shifter = float(np.mean(inside - crossings[np.searchsorted(crossings, inside) - 1]))
 
     # fundamentals fitted with one constant a dither interval; the ring's lag from its cycles
     phases = {name: measure.interval_harmonics(t, values, channel.PERIOD, bounds, (1,))[1][0]
               for name, values in (("bridge", bridge), ("buffer", buffer))}
-    lag = measure.cycle_lag(t, buffer, data["v(xchannel.tap_a)"] - data["v(xchannel.tap_b)"], channel.PERIOD, bounds)
+    lag = measure.cycle_lag(t, buffer, difference, channel.PERIOD, bounds)
     vbp = measure.interval_harmonics(t, data["v(xchannel.vbp)"], channel.PERIOD, bounds, (1,))
     return Chain(densities=densities, shifter_ps=1e12 * shifter, lag_ps=1e12 * lag,
                  vbp_mv=1e3 * float(vbp[0][0]), vbp_deg=float(vbp[1][0]),
