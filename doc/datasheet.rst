@@ -129,9 +129,10 @@ here comes from a rail regulated to ibias times a replica of half rsil and half 
 pull-up is a PMOS whose well sits on the rail, and the gate driver's pull-down has a series rppd
 that delays the drive node's rising edge more at higher vdd, to offset the gate drivers' shorter
 delays there. On the schematic the drive phase then moved by at most 0.16 C-equivalent from 1.08
-to 1.32 V; on the drawn bridge it moves by up to 0.40 C at ss (the row drive_supply, pending),
-because the regulator's tail and output sources lose their saturation at 1.08 V and the drawn
-bridge's regulator loop rings more. The rail dips 34 to 52 mV at each rising edge. The bridge
+to 1.32 V; on the drawn bridge it moved by up to 0.40 C at ss, because the driver's nets, which
+swing the whole supply at every edge, coupled into the regulator's internal nodes. With the
+layout shielding them it moves by 0.063, 0.164 and 0.146 C at tt, ss and ff (the row drive_supply,
+met; supply bench by hand, design note Drive regulator on the drawn bridge). The rail dips 34 to 52 mV at each rising edge. The bridge
 current then follows the replica's ratio to the bridge resistor and not the supply or the resistor
 corner. The rail is 0.56 V at -40 C and 0.72 V at 125 C (tt, drawn bridge), and the fundamental
 of the bridge current falls from 13.2 to 10.4 uA peak-to-peak over that range, which offsets part
@@ -191,7 +192,12 @@ extracted core:
        buffer as load (at 2 MHz, and at each RC case's frequency and bias), times the bridge's
        admittance from one .ac deck over 13 temperatures
    * - buffer's gain and phase at each harmonic
-     - the same .ac deck, against the buffer's own transfer at 1 kHz
+     - the same .ac deck, against the buffer's own transfer at 1 kHz, times the ratio of a second
+       .ac deck to it at -40, 27 and 125 C: the trim DAC on the buffer's input at the trim code,
+       vcco behind the ring's own level and slope read from the staircases, and the transfer
+       averaged over the bridge current's swing (six input currents weighted as the output's
+       fundamental sees them); the bridge's admittance into the buffer takes the same deck's
+       ratio
    * - CCO curve, dither steps, trim
      - the trim code from 100 ns probes; staircases of currents and dither words on the ring, DAC
        and buffer alone at that code at -40, 27 and 125 C, and the level shifter's delay from the
@@ -370,9 +376,13 @@ tables by corner, the crossings and the mismatch spreads.
 The loop densities are start-up figures of 7 periods after the release, taken where the counts a
 period under the early and the late reference balance. The two-point inaccuracy takes each die's
 worst error over -40 to 125 C and over RC 40 % low, nominal and 40 % high with the drive re-centred;
-at ff the case of RC 40 % high binds. The supply sensitivity comes mostly from the level shifter's
-delay and the ring's lag behind its current, which move with vdd while the references do not (design
-note Supply sensitivity). The pipelined counter closes at 1.2 GHz at the slow corner, and its 25
+at ff the case of RC 40 % high binds. The figures of the cells as they now stand (buffer, trim
+DAC and drive regulator changed in commit fbe8073, the model's buffer taken into the ring's own
+load since) are in the README, each with its run: the two-point inaccuracy reads 1.145, 1.120 and
+1.222 C and the supply sensitivity 5.11, 7.17 and 4.84 C/V at tt, ss and ff (model, by hand). The
+supply sensitivity comes mostly from the current buffer, whose phase at the bridge current's peak
+moves with vdd, then from the level shifter's delay (design notes Supply sensitivity and Supply
+move stage by stage). The pipelined counter closes at 1.2 GHz at the slow corner, and its 25
 flip-flops on cco_clk leave the power 5 uW inside its limit.
 
 Plots

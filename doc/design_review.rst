@@ -394,8 +394,8 @@ project has not covered yet stand in ``signoff/pending`` under their numbers.
      - The headroom was not the main cause. On the drawn bridge the driver's nets, which swing the
        whole supply at every edge, coupled into the regulator's nodes s1 and reft (12 and 13 fF).
        The layout now keeps them apart, and M13's gate takes vbp through 100 kOhm. The move is
-       0.063 C at tt and 0.164 C at ss in the supply bench and 0.149 C at ff (design note Drive regulator on the
-       drawn bridge); the stage budget of 0.10 C is still missed at ss and -40 C and at ff and
+       0.063, 0.164 and 0.146 C at tt, ss and ff in the supply bench by hand (design note Drive
+       regulator on the drawn bridge); the stage budget of 0.10 C is still missed at ss and -40 C and at ff and
        125 C.
      - ``supply`` bench (row drive_supply); ``regulator_loop`` (row regulator_stability); planted
        fault ``regulator_no_compensation`` on the new regulator
@@ -411,13 +411,21 @@ project has not covered yet stand in ``signoff/pending`` under their numbers.
        does not see the cascode leave saturation at the current's peak.
      - serious
      - The chain bench fits the transistor channel stage by stage at 1.08 and 1.32 V and prints
-       the model's move beside it (design note Supply move stage by stage).
-     - ``chain`` bench (row chain_agreement, pending); ``test_chain.py``, ``test_measure.py``
+       the model's move beside it (design note Supply move stage by stage). The model's buffer
+       now takes its transfer into the ring's own load, with the trim DAC on its input and over
+       the bridge current's swing (section The model's buffer into the ring of that note): at ss
+       and 125 C its chain moves -1.71 C against the transistors' -1.86 C. At tt and -40 C it
+       moves -0.83 C against +0.02 C, a disagreement that the quasi-static transfer does not
+       explain.
+     - ``chain`` bench (row chain_agreement); ``test_chain.py``, ``test_measure.py``,
+       ``test_blocks.py`` (the ring's load, the swing's weights, the loaded ratio)
    * - SC12
      - The buffer's move is mostly large-signal, and vbp carries a 2 MHz ripple whose phase turns
        with the supply, put there from vcco through the DAC.
      - serious
      - The buffer is judged at the full bridge current over supply, and the DAC is off vcco. vbp's
-       ripple at ss and 125 C fell from 0.19 to 0.074 mV at 1.08 V. The model's buffer still
-       takes an .ac transfer at its operating point, so it misses most of the buffer's move.
+       ripple at ss and 125 C fell from 0.19 to 0.074 mV at 1.08 V. The model's buffer takes its
+       .ac transfer at six points of the bridge current's swing, weighted as the output's
+       fundamental sees them, into the ring's level and slope; its share of the move at ss and
+       125 C went from -0.18 to -0.99 C, against -1.12 C on transistors.
      - ``buffer_signal`` bench; ``chain`` bench (``vbp_ripple_mv``, row chain_agreement, pending)

@@ -66,12 +66,14 @@ def period_counts(states, first_late=True):
 
 
 def ring_phase(drive_edge, clock_edges):
-    # fraction of a ring cycle from a drive edge to the next clock edge
+    # fraction of the ring cycle in progress at a drive edge that is still to run until the next
+    # clock edge, in (0, 1]; taken against the cycle that holds the drive edge, since a ring that
+    # slows there would put the next cycle's length below the time still to run
     drive_edge = _number("drive_edge", drive_edge)
     clock_edges = np.sort(_vector("clock_edges", clock_edges))
     after = np.flatnonzero(clock_edges > drive_edge)
-    if after.size < 2 or after[0] == 0:
-        raise ValueError("the drive edge needs a clock edge before it and two after it")
+    if after.size < 1 or after[0] == 0:
+        raise ValueError("the drive edge needs a clock edge before it and one after it")
     first = after[0]
-    period = clock_edges[first + 1] - clock_edges[first]
+    period = clock_edges[first] - clock_edges[first - 1]
     return float((clock_edges[first] - drive_edge) / period)

@@ -164,3 +164,90 @@ def test_the_shifter_s_curve_skips_a_stalled_step(tmp_path):
     write_stair(tmp_path / "still", [1e6, 800e6, 1e6], 0.5e-9)
     with pytest.raises(ValueError):
         blocks.shifter_curve(tmp_path / "still", steps, 0.6)
+
+
+# the buffer into the ring's own load
+
+def test_swing_points_follow_the_current_from_its_fundamental():
+    # a fundamental alone gives its sine at each phase wherever the fundamental starts; a third
+    # harmonic adds its own value at three times the phase
+    for start in (0.0, 1.0, -2.5):
+        phasors = [4e-6 * np.exp(1j * start), 0, 0, 0, 0]
+        assert blocks.swing_points(phasors) == pytest.approx(4e-6 * np.sin(blocks.SWING_PHASES), abs=1e-18)
+    phasors = [4e-6 * np.exp(0.7j), 1e-6 * np.exp(3 * 0.7j + 0.3j), 0, 0, 0]
+    expected = 4e-6 * np.sin(blocks.SWING_PHASES) + 1e-6 * np.sin(3 * blocks.SWING_PHASES + 0.3)
+    assert blocks.swing_points(phasors) == pytest.approx(expected, abs=1e-18)
+    assert blocks.SWING_WEIGHTS.sum() == pytest.approx(1.0)
+    assert blocks.SWING_WEIGHTS == pytest.approx([1, 2, 1, 1, 2, 1] / np.float64(8))
+
+
+def write_stair_levels(folder, currents, level, ohm, frequency=500e6, points=60000):
+    # a ring at one frequency whose vcco follows each step's current through its own slope, with
+    # a spike at each of its cycles that averages out over whole cycles
+    stop = ring.STAIR_START + len(currents) * ring.STAIR_STEP
+    t = np.linspace(0, stop, points)
+    index = np.clip(((t - ring.STAIR_START) // ring.STAIR_STEP).astype(int), 0, len(currents) - 1)
+    phase = frequency * t
+    vcco = level + ohm * np.asarray(currents)[index] + 0.05 * np.sin(2 * np.pi * phase)
+    clock = np.where((phase % 1) < 0.5, 1.2, 0.0)
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = "\n".join(f"{a:.9e} {b:.6e} {c:.6e}" for a, b, c in zip(t, clock, vcco))
+    (folder / "stair.txt").write_text(" time v(clk) v(vcco)\n" + rows + "\n")
+
+
+def test_the_ring_load_is_its_level_and_slope_at_every_dither_pin_low(tmp_path):
+    steps = [ring.Step(20, 4, 0.0), ring.Step(20, 0, -4e-6), ring.Step(20, 0, 0.0), ring.Step(20, 0, 4e-6),
+             ring.Step(20, 1, 0.0)]
+    # the steps with a dither pin high sit off the line and must not enter it
+    write_stair_levels(tmp_path / "a", [5e-6, -4e-6, 0.0, 4e-6, 5e-6], 0.7, 13e3)
+    found = blocks.ring_load(tmp_path / "a", steps, 0.6)
+    assert found.level == pytest.approx(0.7, abs=2e-3) and found.ohm == pytest.approx(13e3, rel=0.02)
+    write_stair_levels(tmp_path / "b", [5e-6, -4e-6, 0.0, 4e-6, 5e-6], 0.7, -13e3)
+    with pytest.raises(ValueError, match="does not rise"):
+        blocks.ring_load(tmp_path / "b", steps, 0.6)
+    with pytest.raises(ValueError, match="two are needed"):
+        blocks.ring_load(tmp_path / "a", [ring.Step(20, 4, 0.0), ring.Step(20, 0, 0.0)], 0.6)
+
+
+def sweep_of(scale):
+    frequency = np.geomspace(3e5, 6e7, 30)
+    return blocks.Sweep(frequency, scale * (1 + 1j * frequency / 1e7), scale * (1 - 1j * frequency / 3e7),
+                        complex(scale), 1e3)
+
+
+def test_the_loaded_ratio_carries_the_loaded_sweep_against_the_plain_one():
+    plain = {temp: sweep_of(1.0) for temp in blocks.AC_TEMPS}
+    loaded = {("nominal", temp): sweep_of(0.9 * np.exp(1j * (1e-3 + 1e-5 * temp))) for temp in blocks.BENCH_TEMPS}
+    found = blocks.Blocks(sweeps=plain, high_sweeps=plain, drives={}, ring=None, noise={}, vdd=1.2, loaded=loaded)
+    frequencies = np.array([2e6, 6e6])
+    for which in ("admittance", "buffer"):
+        got = blocks.loaded_ratio(found, 60.0, frequencies, which, "nominal")
+        assert got == pytest.approx(0.9 * np.exp(1j * (1e-3 + 6e-4)) * np.ones(2), rel=1e-9)
+    # before the loaded deck the ratio is one, and a bias with no loaded sweep is refused
+    assert blocks.loaded_ratio(dataclasses.replace(found, loaded=None), 60.0, frequencies, "buffer", "nominal") == \
+        pytest.approx(np.ones(2))
+    with pytest.raises(ValueError, match="high"):
+        blocks.loaded_ratio(found, 60.0, frequencies, "buffer", "high")
+
+
+def test_read_loaded_weighs_each_input_current(tmp_path):
+    currents = np.linspace(-4e-6, 4e-6, len(blocks.SWING_PHASES))
+    cases = [("nominal", 1e-5, 27.0, blocks.RingLoad(0.7, 13e3), currents)]
+    frequency = np.geomspace(3e5, 6e7, 5)
+    for index in range(len(currents)):
+        value = 1.0 + index
+        rows = "\n".join(f"{f:.6e} {value:.6e} 0 {2 * value:.6e} {value:.6e}" for f in frequency)
+        (tmp_path / f"loaded_nominal_27_{index}.txt").write_text(" frequency y y b b\n" + rows + "\n")
+    found = blocks.read_loaded(tmp_path, cases)[("nominal", 27.0)]
+    mean = float(np.sum(blocks.SWING_WEIGHTS * (1.0 + np.arange(len(currents)))))
+    assert found.admittance == pytest.approx(mean * np.ones(5))
+    assert found.buffer == pytest.approx(mean * (2 + 1j) * np.ones(5))
+
+
+def test_the_loaded_deck_puts_the_ring_on_vcco_and_the_dac_on_the_input(tmp_path):
+    corner = type("Corner", (), {"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice", "temp": 27.0, "vdd": 1.2})()
+    cases = [("nominal", 1e-5, -40.0, blocks.RingLoad(0.71, 13.5e3), [1e-6, -1e-6])]
+    deck = blocks.loaded_deck(corner, 12, cases)
+    assert f"vcco vcco 0 {blocks.VCCO}" not in deck and "rring vcco vring_in" in deck
+    assert "bout trim_dac" in deck and deck.count("wrdata loaded_nominal_m40_") == 2
+    assert "let v0 = 0.71 - 13500 * i(vring)" in deck and "alter vring dc = $&v0" in deck

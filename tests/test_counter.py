@@ -91,3 +91,8 @@ def test_ring_phase():
         ring_phase(0.5e-9, clock)
     with pytest.raises(ValueError):
         ring_phase(40e-9, clock)
+    # a ring that slows at the drive edge: a 3 ns cycle holds it, and the 2 ns cycle after it must
+    # not be taken as the one in progress (1.0 ns of 3 ns still to run, not 0.5 of the next)
+    slowing = np.array([1e-9, 4e-9, 6e-9, 8e-9])
+    assert ring_phase(3.0e-9, slowing) == pytest.approx(1 / 3)
+    assert 0 < ring_phase(1.0001e-9, slowing) <= 1

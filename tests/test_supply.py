@@ -80,3 +80,37 @@ def test_a_held_source_comes_from_the_trim_supply_alone():
     assert "logic" in SOURCES
     with pytest.raises(ValueError):
         held(found, nominal, "logic")
+
+
+def test_the_alpha_power_law_goes_through_both_supplies_and_its_own_shape():
+    from gwatsense.benches.supply import alpha_power
+
+    law = lambda v: 30e-12 * v / (v - 0.62) ** 1.3
+    fitted = alpha_power(1.08, law(1.08), 1.35, law(1.35))
+    for v in (1.08, 1.2, 1.32, 1.35):
+        assert fitted(v) == pytest.approx(law(v), rel=1e-9)
+    # a delay that rises with the supply, or falls too slowly, has no threshold
+    with pytest.raises(ValueError):
+        alpha_power(1.08, 100e-12, 1.35, 120e-12)
+    with pytest.raises(ValueError):
+        alpha_power(1.08, 100e-12, 1.35, 99.99e-12)
+
+
+def test_supply_delays_take_the_process_s_own_pair():
+    from gwatsense.benches.supply import SUPPLIES, supply_delays
+
+    law = lambda v: 30e-12 * v / (v - 0.62) ** 1.3
+    volts = {"typ_1p20V": 1.20, "typ_1p50V": 1.50, "slow_1p08V": 1.08, "slow_1p35V": 1.35}
+    read = []
+
+    def reader(path):
+        read.append(path)
+        v = next(value for key, value in volts.items() if key in path)
+        return {"cco_clk_rise": law(v), "ref_late_fall": 2 * law(v)}
+
+    delays = supply_delays("ss", reader)
+    assert len(read) == 2 and all("slow" in path for path in read)
+    assert set(delays) == set(SUPPLIES)
+    assert delays[1.2]["ref_late_fall"] == pytest.approx(2 * law(1.2), rel=1e-9)
+    with pytest.raises(ValueError, match="process sf"):
+        supply_delays("sf", reader)

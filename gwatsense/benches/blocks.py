@@ -316,6 +316,109 @@ def step_lag(folder, temp, level):
     return float(np.mean(lags))
 
 
+# the buffer's transfer is taken at these phases of the bridge current's fundamental, with the
+# input held at the current's value there, and averaged with the weights sin^2 that a transfer
+# following the current has in the output's fundamental (the trapezoid rule over eight phases;
+# the two zero crossings weigh nothing)
+SWING_PHASES = np.array([1, 2, 3, 5, 6, 7]) * np.pi / 4
+SWING_WEIGHTS = np.sin(SWING_PHASES) ** 2 / np.sum(np.sin(SWING_PHASES) ** 2)
+# every dither pin low, as the ring's curve and its levels on vcco are taken
+LOADED_DITHER = (0, 0, 0)
+LOADED_SWEEP = "ac dec 20 3e5 6e7"
+
+
+def swing_points(phasors):
+    # the current's value at each of SWING_PHASES, the phases taken from its fundamental's
+    phasors = np.asarray(phasors, dtype=complex)
+    start = np.angle(phasors[0])
+    return np.array([sum(abs(p) * math.sin(order * (phase - start) + np.angle(p)) for order, p in zip(ORDERS, phasors))
+                     for phase in SWING_PHASES])
+
+
+@dataclass
+class RingLoad:
+    # the ring as its buffer sees it: vcco at no added current and its slope against the current,
+    # from a staircase's steps at every dither pin low
+    level: float
+    ohm: float
+
+
+def ring_load(folder, steps, level):
+    indices = [index for index, step in enumerate(steps) if step.word == 0]
+    if len(indices) < 2:
+        raise ValueError(f"{len(indices)} steps of {folder} with every dither pin low, two are needed")
+    currents = np.array([steps[index].current for index in indices])
+    levels = np.array(ring.staircase_levels(folder, indices, level))
+    ohm, intercept = np.polyfit(currents, levels, 1)
+    if not ohm > 0:
+        raise ValueError(f"vcco does not rise with the current in {folder}: {ohm:.3g} ohm")
+    return RingLoad(level=float(intercept), ohm=float(ohm))
+
+
+def loaded_deck(corner, code, cases, vdd=None):
+    """The bridge into the buffer with the trim dac on its input at the trim code and the ring on
+    vcco as a source behind its own slope; for each case (label, bias, temperature, ring load,
+    input currents) vcco is first held at the ring's level to find the buffer's output there, and
+    the transfer is then swept at each input current. The input current is a DC source into the
+    buffer's input beside the bridge, whose AC test current enters at the driver's output."""
+    text = load().replace(f"vcco vcco 0 {VCCO}", "rring vcco vring_in 1\nvring vring_in 0 0")
+    dac = "xdac vdd 0 vbp trim0 trim1 trim2 trim3 trim4 trim5 dither0 dither1 dither2 bout trim_dac"
+    pins = "\n".join(common.pin_sources(code, LOADED_DITHER))
+    lines = ["set wr_singlescale", "set wr_vecnames"]
+    for label, ibias, temp, held_load, currents in cases:
+        tag = f"{label}_{common.tag(temp)}"
+        lines += [f"alter ibias dc={ibias:.6g}", f"option temp={temp:g}", "alter rring = 1e-3",
+                  f"alter vring dc={held_load.level:.6g}", "alter ipoint dc=0", "op",
+                  f"let v0 = {held_load.level:.6g} - {held_load.ohm:.6g} * i(vring)",
+                  f"alter rring = {held_load.ohm:.6g}", "alter vring dc = $&v0"]
+        for index, current in enumerate(currents):
+            lines += [f"alter ipoint dc={current:.6g}", LOADED_SWEEP, "let b = i(vring)/i(vsense)",
+                      "let y = i(vsense)/v(xbridge.d)", f"wrdata loaded_{tag}_{index}.txt y b"]
+    return common.prologue(corner, 27.0, vdd) + text + dac + "\n" + pins + """
+vdrive drive 0 0
+ipoint 0 bout dc 0
+itest 0 xbridge.d dc 0 ac 1
+.control
+""" + "\n".join(lines) + "\n.endc\n"
+
+
+def read_loaded(folder, cases):
+    # each case's admittance and transfer as the weighted mean over its input currents
+    found = {}
+    for label, _, temp, _, currents in cases:
+        sweeps = []
+        for index in range(len(currents)):
+            data = spiceio.read_wrdata(folder / f"loaded_{label}_{common.tag(temp)}_{index}.txt")
+            sweeps.append((data["frequency"].real, data["y"], data["b"]))
+        frequency = sweeps[0][0]
+        if any(sweep[0].shape != frequency.shape or np.any(sweep[0] != frequency) for sweep in sweeps):
+            raise ValueError(f"{folder}: the loaded sweeps of {label} at {temp:g} C differ in frequency")
+        weights = SWING_WEIGHTS[:, None]
+        admittance = np.sum(weights * np.array([sweep[1] for sweep in sweeps]), axis=0)
+        transfer = np.sum(weights * np.array([sweep[2] for sweep in sweeps]), axis=0)
+        if not np.all(np.isfinite(admittance)) or not np.all(np.isfinite(transfer)):
+            raise ValueError(f"{folder}: no loaded transfer of {label} at {temp:g} C")
+        found[(label, temp)] = Sweep(frequency, admittance, transfer, complex(np.nan), float("nan"))
+    return found
+
+
+def loaded_ratio(blocks, temp, frequencies, which, label):
+    # the loaded value against the plain sweep's at the same bias, carried over temperature;
+    # one (no correction) before the loaded deck has run
+    if blocks.loaded is None:
+        return np.ones(len(frequencies), dtype=complex)
+    plain = blocks.sweeps if label == "nominal" else blocks.high_sweeps
+    missing = [t for t in BENCH_TEMPS if (label, t) not in blocks.loaded]
+    if missing:
+        raise ValueError(f"no loaded transfer of {label} at {missing} C")
+    return _over_temperature(BENCH_TEMPS, [blocks.loaded[(label, t)].at(frequencies, which) / plain[t].at(frequencies, which)
+                                           for t in BENCH_TEMPS], temp)
+
+
+def bias_label(rc):
+    return "nominal" if bias(rc) == IBIAS else "high"
+
+
 def ring_lag_mean(blocks):
     # one lag for every temperature, read at 27 C
     return float(blocks.ring.lag[LAG_TEMP])
@@ -329,6 +432,10 @@ class Blocks:
     ring: Ring
     noise: dict
     vdd: float
+    # the buffer's transfer and the bridge's admittance into it with the trim dac on its input
+    # and the ring's own load on vcco, over the bridge current's swing, at the bench
+    # temperatures (loaded_deck); None before they are simulated
+    loaded: dict = None
 
 
 PROVISIONAL_DELAY = 1.8e-9
@@ -409,8 +516,22 @@ def measure_blocks(corner, vdd=None, code=None, target=None, staircase=False):
         result.lag = {LAG_TEMP: float(np.mean([step_lag(second[temp][0], temp, 0.5 * supply) for temp in BENCH_TEMPS]))}
     else:
         result.lag = {LAG_TEMP: ring_lag(second["lag"][0])}
+
+    # the buffer into the ring's own load, with the dac on its input, over the current's swing
+    # (seconds of CPU); the high bias where the RC cases are run
+    ring_loads = {temp: ring_load(second[temp][0], steps[temp], 0.5 * supply) for temp in BENCH_TEMPS}
+    driven = Blocks(sweeps, high_sweeps, drives, None, None, supply)
+    cases = [("nominal", IBIAS, temp, ring_loads[temp], swing_points(bridge_phasors(driven, temp)))
+             for temp in BENCH_TEMPS]
+    if target is not None:
+        high = max(RC_CASES)
+        cases += [("high", bias(high), temp, ring_loads[temp], swing_points(bridge_phasors(driven, temp, high, shifts[high])))
+                  for temp in BENCH_TEMPS]
+    third = {"loaded": (folder / "loaded", "buffer into the ring's load", loaded_deck(corner, guess, cases, vdd))}
+    common.run_all(third)
     return Blocks(sweeps=sweeps, high_sweeps=high_sweeps, drives=drives, ring=result,
-                  noise=read_noise(second["noise"][0], BENCH_TEMPS), vdd=supply)
+                  noise=read_noise(second["noise"][0], BENCH_TEMPS), vdd=supply,
+                  loaded=read_loaded(third["loaded"][0], cases))
 
 
 SOURCES = ("drive", "bridge", "buffer", "ring", "lag", "shifter", "noise")
@@ -425,11 +546,13 @@ def held(found, nominal, source):
         return dataclasses.replace(found, drives=nominal.drives)
     if source == "bridge":
         return dataclasses.replace(found, sweeps=sweep(found.sweeps, nominal.sweeps, ("admittance", "series_ohm")),
-                                   high_sweeps=sweep(found.high_sweeps, nominal.high_sweeps, ("admittance",)))
+                                   high_sweeps=sweep(found.high_sweeps, nominal.high_sweeps, ("admittance",)),
+                                   loaded=found.loaded and sweep(found.loaded, nominal.loaded, ("admittance",)))
     if source == "buffer":
         names = ("buffer", "buffer_dc")
         return dataclasses.replace(found, sweeps=sweep(found.sweeps, nominal.sweeps, names),
-                                   high_sweeps=sweep(found.high_sweeps, nominal.high_sweeps, names))
+                                   high_sweeps=sweep(found.high_sweeps, nominal.high_sweeps, names),
+                                   loaded=found.loaded and sweep(found.loaded, nominal.loaded, ("buffer",)))
     if source == "ring":
         ring = dataclasses.replace(found.ring, curves=nominal.ring.curves, dither_hz=nominal.ring.dither_hz)
         return dataclasses.replace(found, ring=ring)
@@ -472,17 +595,21 @@ def drive_phasors(blocks, temp, case="fixed"):
 def bridge_phasors(blocks, temp, case="fixed", shift=0.0):
     # the current into the buffer input: a die of RC times rc driven at exp(shift) / rc times
     # 2 MHz sees the nominal bridge at exp(shift) times 2 MHz; the drive node is taken from its
-    # transient at that frequency, as far as the search before it found the shift
+    # transient at that frequency, as far as the search before it found the shift; the plain
+    # sweep's shape over temperature takes the loaded deck's ratio at the bench temperatures
     frequencies = np.array(ORDERS) * math.exp(shift) / PERIOD
     admittance = _over_temperature(AC_TEMPS, [blocks.sweeps[t].at(frequencies, "admittance") for t in AC_TEMPS], temp)
-    return admittance * drive_phasors(blocks, temp, case)
+    label = "nominal" if case == "fixed" else bias_label(case)
+    return admittance * loaded_ratio(blocks, temp, frequencies, "admittance", label) * drive_phasors(blocks, temp, case)
 
 
 def buffer_phasors(blocks, temp, rc=1.0, shift=0.0):
-    # the buffer's transfer at the drive's harmonics against its own transfer at 1 kHz
+    # the buffer's transfer at the drive's harmonics against its own transfer at 1 kHz, into the
+    # ring and over the current's swing as the loaded deck gives it
     frequencies = np.array(ORDERS) * math.exp(shift) / drive_period(rc)
     sweeps, temps = (blocks.high_sweeps, BENCH_TEMPS) if bias(rc) != IBIAS else (blocks.sweeps, AC_TEMPS)
-    return _over_temperature(temps, [sweeps[t].at(frequencies, "buffer") / sweeps[t].buffer_dc for t in temps], temp)
+    plain = _over_temperature(temps, [sweeps[t].at(frequencies, "buffer") / sweeps[t].buffer_dc for t in temps], temp)
+    return plain * loaded_ratio(blocks, temp, frequencies, "buffer", bias_label(rc))
 
 
 def current_range(blocks, temp, points=720):
@@ -576,7 +703,8 @@ def window(blocks, temp):
         frequencies = np.array(ORDERS) * math.exp(shift) / PERIOD
         admittance = _over_temperature(AC_TEMPS, [blocks.sweeps[t].at(frequencies, "admittance") for t in AC_TEMPS], temp)
         transfer = _over_temperature(AC_TEMPS, [blocks.sweeps[t].at(frequencies, "buffer") for t in AC_TEMPS], temp)
-        current = admittance * transfer * drive
+        ratio = loaded_ratio(blocks, temp, frequencies, "admittance", "nominal") * loaded_ratio(blocks, temp, frequencies, "buffer", "nominal")
+        current = admittance * transfer * ratio * drive
         period = PERIOD * math.exp(-shift)
         early.append(measure.demodulate_harmonics(np.abs(current), np.degrees(np.angle(current)), ORDERS, period, 70.0))
         late.append(measure.demodulate_harmonics(np.abs(current), np.degrees(np.angle(current)), ORDERS, period, 110.0))

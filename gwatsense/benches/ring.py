@@ -204,11 +204,11 @@ def staircase_deck(corner, steps, temp=TEMP, vdd=None):
 .ic v(tap_a)=0
 {common.TRANSIENT_OPTIONS}
 .control
-save v(clk) v(tap_a) v(tap_b)
+save v(clk) v(tap_a) v(tap_b) v(vcco)
 tran 20p {stop:.6g}
 set wr_singlescale
 set wr_vecnames
-wrdata stair.txt v(clk) v(tap_a) v(tap_b)
+wrdata stair.txt v(clk) v(tap_a) v(tap_b) v(vcco)
 .endc
 """
 
@@ -234,6 +234,24 @@ def staircase_frequencies(folder, count, level):
     data = spiceio.read_wrdata(folder / "stair.txt")
     return [_step_frequency(data["time"], data["v(clk)"], level, STAIR_START + index * STAIR_STEP + STAIR_SETTLE,
                             STAIR_START + (index + 1) * STAIR_STEP) for index in range(count)]
+
+
+def staircase_levels(folder, indices, level):
+    # vcco's mean over each step's settled part, over whole cycles of the clock, since the ring
+    # draws its current in spikes
+    data = spiceio.read_wrdata(folder / "stair.txt")
+    t = data["time"]
+    levels = []
+    for index in indices:
+        start, stop = STAIR_START + index * STAIR_STEP + STAIR_SETTLE, STAIR_START + (index + 1) * STAIR_STEP
+        edges = measure.crossings(t, data["v(clk)"], level)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if edges.size < 2:
+            # a ring near its stall: the whole settled part
+            edges = np.array([start, stop])
+        inside = measure.trace_integral(t, data["v(vcco)"], edges[[0, -1]])
+        levels.append(float(np.diff(inside)[0] / (edges[-1] - edges[0])))
+    return levels
 
 
 def shifter_delay(folder, level, step=0):

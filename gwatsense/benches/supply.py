@@ -3,6 +3,7 @@ import math
 import os
 
 import numpy as np
+from scipy.optimize import brentq
 
 from gwatsense import logic, measure, model
 from gwatsense.benches import blocks, common, reduced
@@ -12,14 +13,40 @@ TRIM_SUPPLY = 1.20
 # a density to about 1e-5, well below the smallest stage's share of the supply's move
 PERIODS = 2 * model.DISCARD + 40 * model.CODE_PERIODS
 SEED = 1
-# the kit's Liberty nearest each supply; each also moves process and temperature, so the logic's
-# share of the move is taken at its widest
-LIBERTY = {1.08: "sg13g2_stdcell_slow_1p08V_125C.lib", 1.20: "sg13g2_stdcell_typ_1p20V_25C.lib",
-           1.32: "sg13g2_stdcell_fast_1p32V_m40C.lib"}
+# the kit's Liberty of each process at two supplies, at that process's own temperature; the
+# logic's paths are carried between them by the alpha-power law of a gate's delay, so that the
+# supply alone moves them, as it moves a die, and not the process and temperature as well
+LIBERTY_PAIRS = {"tt": ((1.20, "sg13g2_stdcell_typ_1p20V_25C.lib"), (1.50, "sg13g2_stdcell_typ_1p50V_25C.lib")),
+                 "ss": ((1.08, "sg13g2_stdcell_slow_1p08V_125C.lib"), (1.35, "sg13g2_stdcell_slow_1p35V_125C.lib")),
+                 "ff": ((1.32, "sg13g2_stdcell_fast_1p32V_m40C.lib"), (1.65, "sg13g2_stdcell_fast_1p65V_m40C.lib"))}
+# the velocity-saturation index of the alpha-power law for short channels
+ALPHA = 1.3
 
 
-def liberty(vdd):
-    return os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib", LIBERTY[vdd])
+def liberty(name):
+    return os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib", name)
+
+
+def alpha_power(v1, d1, v2, d2, alpha=ALPHA):
+    """The delay k V / (V - Vt)^alpha through two supplies and their delays, Vt found between 0
+    and the lower supply; a delay that does not fall faster than V^(1 - alpha) has no such Vt."""
+    error = lambda vt: (v1 / v2) * ((v2 - vt) / (v1 - vt)) ** alpha - d1 / d2
+    low = min(v1, v2)
+    if not (d1 > 0 and d2 > 0 and v1 > 0 and v2 > 0 and v1 != v2) or error(0.0) * error(low * (1 - 1e-9)) > 0:
+        raise ValueError(f"no alpha-power law through {d1:.4g} s at {v1:g} V and {d2:.4g} s at {v2:g} V")
+    vt = brentq(error, 0.0, low * (1 - 1e-9))
+    k = d1 * (v1 - vt) ** alpha / v1
+    return lambda v: k * v / (v - vt) ** alpha
+
+
+def supply_delays(process, reader=logic.path_delays):
+    # every path's delay at each supply, from the process's two Liberty files
+    if process not in LIBERTY_PAIRS:
+        raise ValueError(f"no Liberty pair for process {process}")
+    (v1, first), (v2, second) = LIBERTY_PAIRS[process]
+    low, high = reader(liberty(first)), reader(liberty(second))
+    laws = {key: alpha_power(v1, low[key], v2, high[key]) for key in low}
+    return {vdd: {key: float(law(vdd)) for key, law in laws.items()} for vdd in SUPPLIES}
 
 
 def supply_tag(vdd):
@@ -115,7 +142,7 @@ def main():
         found.update({vdd: future.result() for vdd, future in futures.items()})
 
     # the logic's clock and reference paths at each supply, both reference edges
-    delays = {vdd: logic.path_delays(liberty(vdd)) for vdd in SUPPLIES}
+    delays = supply_delays(corner.process)
     temps = np.array(model.SWEEP)
     parameters = []
     for vdd in SUPPLIES:

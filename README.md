@@ -28,10 +28,10 @@ benches take the extracted bridge with its fingers and resistor units merged
 (`gwatsense/reduce.py`), which the reduction bench checks against the extraction as it is. The
 counter is pipelined so that the logic closes at 1.2 GHz on the slow corner. The trim DAC drives
 the buffer's input rather than vcco, and the chain bench measures the supply's move stage by stage
-on transistors beside the model's (see Supply rejection). Rows of the specification still missed
-are the two-point inaccuracy, the supply sensitivity and the ring's swing at ss and 125 C, beside
-the project's own row chain_agreement. `signoff/pending` lists them with their reasons and
-attempts, with the faults of the second review that are not mended.
+on transistors beside the model's (see Supply rejection), whose buffer takes its transfer into the
+ring's own load. Rows of the specification still missed are the two-point inaccuracy, the supply
+sensitivity and the ring's swing at ss and 125 C. `signoff/pending` lists them with their reasons
+and attempts, with the faults of the second review that are not mended.
 
 ## Results
 
@@ -42,42 +42,43 @@ corner, and the chain bench at ss runs at 125 C. The view of every transistor fi
 buffer extracted from their layouts, with the trim DAC from its schematic; the transient benches
 take the extracted bridge reduced (see Drawn core). Figures marked model come from the real-number
 model, whose block parameters the model and supply benches simulate on that view at the same
-corner and sample. This change (commits fbe8073 and 1c2a75b) altered the buffer, the trim DAC
-and the drive regulator, and no run of `.ci/run` on it finished in this session: a run on commit
-fbe8073 was stopped after 59 minutes, when its model bench had cost three times its CPU (see CPU),
-and the run on commit 1c2a75b was still going when the session ended. Each figure below therefore
-names its run: CI fbe8073 for the benches that the stopped run finished (the drawn cells' own
-configurations, the cco bench), CI 1c2a75b for the model bench's runs that had finished in the
-unfinished run, "by hand" for `signoff sim` runs on the same cells, and CI c9fe607 for rows whose
-cells and benches did not change.
+corner and sample. The cells are those of commit fbe8073 (buffer, trim DAC and drive regulator
+changed). The run of `.ci/run` on a clean clone of commit 050478e finished in 82 minutes and
+failed on three rows that got no figure (the supply and power benches stopped at their 30-minute
+time-outs, the channel bench at ff on a ring phase of 1.028; design notes CI time and Ring phase
+at the release). This change mends those and takes the model's buffer into the ring's own load, so
+every model figure moved; they come from `signoff sim` runs by hand on this change ("by hand"),
+the others from that run ("CI 050478e") or, where neither the cells nor the bench changed since,
+from CI c9fe607. A figure from a development probe, a script not kept in the project that calls
+the benches' own functions, says so.
 
 | row | limit | tt | ss | ff | view, run | verdict |
 |---|---|---|---|---|---|---|
-| cco_swing, cco.swing_mhz | at least 400 MHz | 460.4 | 443.0 | 459.0 | extracted, CI fbe8073 | met |
-| cco_nonlinearity, cco.nonlinearity_pct | at most 8 % | 1.83 | 1.71 | 2.14 | extracted, CI fbe8073 | met |
-| cco_highest, cco.fmax_mhz | at most 1200 MHz | 733.5 | 699.4 | 863.9 | extracted, CI fbe8073 | met |
-| counter_excursion, model.excursion_counts | at most 56 counts | 44 | 48 | 51 | model, CI 1c2a75b (unfinished run) | met |
-| density_monotonic, model.density_reversals | at most 0 steps | 0 | 0 | 0 | model, CI 1c2a75b (unfinished run) | met |
-| resolution, model.resolution_c (noise an estimate) | at most 0.3 C rms | 0.256 | 0.298 | 0.243 | model, CI 1c2a75b (unfinished run) | met, by 0.002 C at ss |
-| inaccuracy_two_point, model.inaccuracy_2pt_c, mean + 3 sigma of 10 samples | within +-1.0 C | 0.987 | **1.085** | **1.21** | model, the samples of CI 1c2a75b (unfinished run), mean + 3 sigma taken from them here | missed at ss and ff; pending |
-| supply_sensitivity, supply.sensitivity_c_per_v | at most 3 C/V | **4.32** | **4.99** | not run | model, by hand | missed; pending (was 11.1, 17.3 and 9.6 in CI c9fe607) |
+| cco_swing, cco.swing_mhz | at least 400 MHz | 460.4 | 443.0 | 459.0 | extracted, CI 050478e | met |
+| cco_nonlinearity, cco.nonlinearity_pct | at most 8 % | 1.83 | 1.71 | 2.14 | extracted, CI 050478e | met |
+| cco_highest, cco.fmax_mhz | at most 1200 MHz | 733.5 | 699.4 | 863.9 | extracted, CI 050478e | met |
+| counter_excursion, model.excursion_counts | at most 56 counts | 43 | 46 | 49 | model, by hand | met |
+| density_monotonic, model.density_reversals | at most 0 steps | 0 | 0 | 0 | model, by hand | met |
+| resolution, model.resolution_c (noise an estimate) | at most 0.3 C rms | 0.256 | 0.285 | 0.269 | model, by hand | met |
+| inaccuracy_two_point, model.inaccuracy_2pt_c, mean + 3 sigma of 10 samples | within +-1.0 C | **1.145** | **1.120** | **1.222** | model, by hand (0.987, 1.085 and 1.21 with the model's old buffer, samples of the unfinished CI 1c2a75b) | missed; pending |
+| supply_sensitivity, supply.sensitivity_c_per_v | at most 3 C/V | **5.11** | **7.17** | **4.84** | model, by hand | missed; pending (4.32 and 4.99 at tt and ss with the model's old buffer and the logic at the Liberty corners; 11.1, 17.3 and 9.6 in CI c9fe607) |
 | channel_power, power.total_mw | at most 1.2 mW | 1.1966 | | | extracted and routed netlist, by hand | met, by 3.4 uW |
-| function_typical, channel.density_room | 0.05 to 0.95 | 0.40 | | | extracted, CI c9fe607 (old cells) | not run on the new cells |
-| function_corners, channel.density_rise | at least 0.1 | 0.40 | 0.60 | 0.60 | extracted, CI c9fe607 (old cells) | not run on the new cells |
-| model_agreement, channel.model_difference | at most 0.03 | 0.011 | 0.013 | 0.014 | model against extracted, CI c9fe607 (old cells) | not run on the new cells |
-| logic_bench, logic.failures | at most 0 | 0 of 75 checks | | | RTL, CI c9fe607 | met; the logic did not change |
-| logic_reset, logic.unknown_outputs | at most 0 | 0 | | | RTL, CI c9fe607 | met |
-| flow_setup, flow.setup_slack_ns, slow / fast | at least 0 ns | 0.005 / 0.490 | | | routed, CI c9fe607 | met |
-| flow_hold, flow.hold_slack_ns, slow / fast | at least 0 ns | 0.239 / 0.100 | | | routed, CI c9fe607 | met |
-| flow_routing, flow.route_violations | at most 0 | 0 | | | routed, CI c9fe607 | met |
-| flow_clock, flow.fine_clock_mhz | at least 1200 MHz | 1200.05 | | | constraints, CI c9fe607 | met |
-| regulator_stability, regulator_loop.phase_margin_deg | at least 45 degrees | 52.2 | 53.0 | 51.6 | extracted, by hand | met |
-| buffer_stability, buffer_loop.phase_margin_deg, DAC at codes 0 and 63 | at least 45 degrees | 63.7 | 65.0 | 62.3 | extracted, by hand | met |
-| cco_swing_slow_hot (own row), cco.swing_mhz at ss and 125 C | at least 400 MHz | | **328.6** | | extracted, by hand | missed; pending |
-| chain_agreement (own row), chain.agreement_c at ss and 125 C | at most 0.2 C | | **1.15** | | model against extracted, by hand | missed; pending |
-| drive_supply (own row), supply.drive_supply_c | at most 0.2 C | 0.063 | 0.164 | 0.149 | extracted, by hand (`supply` bench at tt and ss; at ff the drive transients of the regulator's note, 6 periods) | met |
-| drive_spread (own row), model.drive_residual_c_27, one sigma of 10 samples | at most 0.1 C | 0.043 | 0.040 | 0.046 | extracted; tt and ss from the samples of CI 1c2a75b (unfinished run), ff by hand with the `drive` bench | met |
-| reduction_error (own row), reduction.error_c | at most 0.15 C | 0.068 | 0.090 | 0.051 | extracted against its reduction, CI c9fe607 | the bridge's arms did not change |
+| function_typical, channel.density_room | 0.05 to 0.95 | 0.40 | | | extracted, CI 050478e | met |
+| function_corners, channel.density_rise | at least 0.1 | 0.40 | 0.60 | 0.60 | extracted, CI 050478e (ff read from its run folders by a development probe, as the bench stopped before printing) | met |
+| model_agreement, channel.model_difference | at most 0.03 | 0.0146 | 0.0100 | 0.0065 | model against extracted: CI 050478e's transistor runs replayed with this change's block benches and ring phase by a development probe (0.0162 and 0.0097 at tt and ss in CI 050478e itself) | met |
+| logic_bench, logic.failures | at most 0 | 0 of 75 checks | | | RTL, CI 050478e | met |
+| logic_reset, logic.unknown_outputs | at most 0 | 0 | | | RTL, CI 050478e | met |
+| flow_setup, flow.setup_slack_ns, slow / fast | at least 0 ns | 0.005 / 0.490 | | | routed, CI 050478e | met |
+| flow_hold, flow.hold_slack_ns, slow / fast | at least 0 ns | 0.239 / 0.100 | | | routed, CI 050478e | met |
+| flow_routing, flow.route_violations | at most 0 | 0 | | | routed, CI 050478e | met |
+| flow_clock, flow.fine_clock_mhz | at least 1200 MHz | 1200.05 | | | constraints, CI 050478e | met |
+| regulator_stability, regulator_loop.phase_margin_deg | at least 45 degrees | 52.2 | 52.9 | 51.5 | extracted, CI 050478e | met |
+| buffer_stability, buffer_loop.phase_margin_deg, DAC at codes 0 and 63 | at least 45 degrees | 63.7 | 65.0 | 62.3 | extracted, CI 050478e | met |
+| cco_swing_slow_hot (own row), cco.swing_mhz at ss and 125 C | at least 400 MHz | | **328.6** | | extracted, CI 050478e | missed; pending |
+| chain_agreement (own row), chain.agreement_c at ss and 125 C | at most 0.2 C | | 0.154 | | model against extracted: transistors -1.861 C in CI 050478e, model -1.708 C from this change's block benches through the bench's own `model_chain` (development probe); 1.148 in CI 050478e with the model's old buffer | met |
+| drive_supply (own row), supply.drive_supply_c | at most 0.2 C | 0.063 | 0.164 | 0.146 | extracted, `supply` bench by hand | met |
+| drive_spread (own row), model.drive_residual_c_27, one sigma of 10 samples | at most 0.1 C | 0.042 | 0.042 | 0.047 | extracted, model bench's drive transients by hand | met |
+| reduction_error (own row), reduction.error_c | at most 0.15 C | 0.068 | 0.090 | 0.051 | extracted against its reduction, CI 050478e | met |
 | ring_frequency (cco), cco_ring.freq_mhz at 11 uA | 300 to 900 MHz | 635.6 | 566.3 | 761.7 | extracted ring, CI c9fe607; the cell did not change and its configuration passed again in CI fbe8073 | met |
 | clock_duty (level_shifter), shifter_block.duty_pct at 1.2 GHz | 40 to 60 % | 49.2 | 55.0 | 45.3 | extracted, CI c9fe607; the cell did not change and its configuration passed again in CI fbe8073 | met |
 | clock_duty_mismatch (level_shifter), the same in 10 samples at tt | 40 to 60 % | 45.7 to 52.6 | | | extracted, CI c9fe607 | met |
@@ -194,6 +195,7 @@ and the row chain_agreement holds the two moves within 0.2 C. A positive move re
 | level shifter | -0.23 | -0.21 | -0.44 | -0.42 |
 | chain, at the clock | -0.15 | +0.02 | -3.67 | -1.86 |
 | model of the same chain | -0.55 | -0.41 | -2.21 | -0.71 |
+| model of the same chain, its buffer into the ring's own load (this change; the bench's `model_chain` by a development probe) | | -0.83 | | -1.71 |
 | level shifter's delay at 1.08 / 1.32 V (ps) | 361 / 270 | 361 / 269 | 385 / 298 | 386 / 298 |
 | ring's lag behind the buffer's current at 1.08 / 1.32 V (ps) | 209 / 229 | 97 / 76 | 684 / 594 | 381 / 382 |
 | vbp's 2 MHz content at 1.08 / 1.32 V (mV) | 0.42 / 0.26 | 0.30 / 0.12 | 0.19 / 0.22 | 0.074 / 0.070 |
@@ -202,43 +204,53 @@ The second cut's columns are the cells of commit 015c0df, the others those of co
 run by hand with `signoff sim signoff/gwatsense.toml chain --corner NAME --at temp=T`. The model's column for the second cut
 already lets the level shifter's delay follow the current (without it, -0.96 and -2.47 C), and
 the second cut's lag was fitted to the current as drawn, the others to its mean over each ring
-cycle. The
-other four points of `make chain` (tt at 125 C, ss at -40 C, ff at both ends) were started on the
-cells of commit fbe8073 and stopped to leave the machine to CI, so they are not recorded.
+cycle. The transistors' figures at ss and 125 C were run again in CI 050478e and came out the
+same (-1.861 C at the clock). The model's buffer now takes its transfer into the ring's own load,
+with the trim DAC on its input and over the bridge current's swing (design note Supply move stage
+by stage, section The model's buffer into the ring): at ss and 125 C its chain then moves -1.71 C,
+its buffer -0.99 C against the transistors' -1.12 C, and the transistors' buffer phase moves by
+0.099 degrees against 0.097 in that deck. At tt and -40 C the model moves -0.83 C against +0.02 C,
+its buffer -0.38 C against +0.34 C, which the quasi-static transfer does not explain. The other
+four points of `make chain` (tt at 125 C, ss at -40 C, ff at both ends) have not been run on these
+cells, so they are not recorded.
 
 The supply bench (`supply`) trims at 1.2 V in probes and runs the model with the block parameters
 of each supply, 80,128 periods a case, and prints each source's share of the move at both
 temperature ends: the move less the move with that source's parameters held at their 1.2 V values.
 
-| source's share of the move from 1.08 to 1.32 V (C, `supply`, model, by hand on commit fbe8073's cells) | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C |
-|---|---|---|---|---|
-| drive | -0.09 | -0.01 | -0.09 | -0.15 |
-| bridge (its admittance with the buffer's input) | -0.11 | -0.15 | -0.07 | -0.14 |
-| buffer | -0.15 | -0.34 | -0.14 | -0.24 |
-| ring's curve and dither | -0.07 | -0.05 | -0.01 | -0.11 |
-| ring's lag | -0.08 | -0.15 | 0.00 | -0.04 |
-| level shifter | -0.19 | -0.36 | -0.27 | -0.41 |
-| noise estimate | -0.01 | -0.05 | +0.01 | +0.06 |
-| routed clock and reference paths, at the Liberty corners that stand for each supply | -0.18 | -0.53 | -0.20 | -0.53 |
-| move of the reading | -0.66 | -1.14 | -0.81 | -1.24 |
-| sensitivity, worst temperature (C/V) | 4.32 (125 C) | | 4.99 (125 C) | |
-| drive phase's move, -40 / 125 C (row drive_supply) | 0.063 / 0.061 | | 0.164 / 0.101 | |
-| level shifter delay at 1.08 / 1.20 / 1.32 V, 27 C (ps) | 350 / 298 / 266 | | 402 / 340 / 293 | |
+| source's share of the move from 1.08 to 1.32 V (C, `supply`, model, by hand on this change) | tt, -40 C | tt, 125 C | ss, -40 C | ss, 125 C | ff, -40 C | ff, 125 C |
+|---|---|---|---|---|---|---|
+| drive | -0.13 | -0.09 | -0.14 | -0.20 | +0.04 | +0.19 |
+| bridge (its admittance into the buffer) | -0.11 | -0.06 | -0.08 | -0.12 | -0.09 | -0.09 |
+| buffer, into the ring's own load | -0.45 | -0.76 | -0.54 | -1.00 | -0.49 | -0.58 |
+| ring's curve and dither | -0.11 | -0.09 | 0.00 | -0.03 | -0.10 | +0.05 |
+| ring's lag | -0.12 | -0.08 | -0.02 | -0.01 | -0.10 | -0.05 |
+| level shifter | -0.19 | -0.31 | -0.28 | -0.39 | +0.52 | -0.11 |
+| noise estimate | -0.06 | -0.01 | +0.02 | -0.15 | -0.01 | -0.05 |
+| routed clock and reference paths, moved by the supply alone at the corner's process | -0.07 | -0.16 | 0.00 | -0.20 | -0.11 | -0.24 |
+| move of the reading | -0.87 | -1.26 | -1.14 | -1.79 | -0.15 | -0.92 |
+| sensitivity, worst temperature (C/V) | 5.11 (125 C) | | 7.17 (110 C) | | 4.84 (105 C) | |
+| drive phase's move, -40 / 125 C (row drive_supply) | 0.063 / 0.061 | | 0.164 / 0.101 | | 0.060 / 0.146 | |
+| level shifter delay at 1.08 / 1.20 / 1.32 V, 27 C (ps) | 350 / 298 / 266 | | 402 / 340 / 293 | | 300 / 264 / 256 | |
 
-The ff corner was not run. The routed logic's share is the largest at the hot end, although its
-rising clock path less its rising reference path moves by only 6 ps. The Liberty files that stand
-for 1.08 and 1.32 V are also the slow and fast corners, so the share is taken at its widest, and
-the model also takes each reference's falling edge; which of these makes the 0.53 C was not traced.
-The model's buffer moves less than the transistors' (chain bench), so the model reads low.
+The shares do not add up to the move, since the sources interact. The model's buffer now takes
+its transfer into the ring's own load (see the chain bench above), and it is the largest share
+everywhere, as it is on transistors. The routed logic's paths were taken at the Liberty corner
+that stands for each supply (slow at 1.08 V and 125 C, fast at 1.32 V and -40 C), which moved
+process and temperature with the supply and gave -0.53 C at 125 C. Each kit process has its
+Liberty at two supplies and one temperature, so each path is now carried between them by the
+alpha-power law of a gate's delay (k V / (V - Vt)^1.3, Vt fitted to the two delays, 0.65 to 0.67
+V), and the supply alone moves it: -0.16 to -0.24 C at 125 C. The slow corner's Liberty is at
+125 C, so the logic's share at ss and -40 C is that of a hot die.
 
-| figure (CI of commit c9fe607, no corner) | value |
+| figure (CI of commit 050478e, no corner, except power) | value |
 |---|---|
 | logic bench: checks, failures (`logic`) | 75, 0 |
 | reset test: unknown outputs after reset in Icarus (`logic`) | 0 |
 | worst setup slack, slow / fast corner, 5 % derate, cco_clk at 1200.05 MHz (ns, `flow`) | 0.0045 / 0.490 |
 | worst hold slack, slow / fast corner (ns, `flow`) | 0.239 / 0.100 |
 | detailed route violations (`flow`) | 0 |
-| analog / logic / total power at tt, 27 C, ring trimmed to code 39 (mW, `power`) | 0.247 / 0.947 / 1.195 |
+| analog / logic / total power at tt, 27 C, ring trimmed to code 39 (mW, `power`, CI c9fe607 on the cells before commit fbe8073; 1.1966 in all by hand on its cells) | 0.247 / 0.947 / 1.195 |
 
 The pipelined counter closes every path at the slow corner, the worst being the release's recovery
 at 0.0045 ns and its own paths at 0.045 ns or more; its 25 flip-flops on cco_clk, where the first
@@ -372,6 +384,26 @@ carry's line, so that it passes from a 1 (`tests/faults/borrow_from_one.patch`),
 logic bench's 75 checks (CI of commit c9fe607).
 
 ## CPU
+
+`.ci/run` on a clean clone of commit 050478e, with an empty HOME, took 82 minutes 16 seconds and
+457 CPU minutes (user) on this project's machine; it failed on three rows that got no figure (see
+Results). Its benches' CPU, each run's own `cpu_total_s`:
+
+| bench (CI of commit 050478e) | runs | CPU s a run |
+|---|---|---|
+| model (block benches and the model) | 33 | 195 to 248, 7526 in all |
+| channel (trim, two or three transistor runs of 7 periods, block benches, replay) | 2 of 3 printed | 4045 (tt), 2858 (ss); ff stopped in its replay |
+| chain (trim, two transistor runs of 4 periods, block benches at two supplies) | 1 | 2076 |
+| cco | 4 | 484 to 521 |
+| regulator_loop | 3 | 50 to 170 |
+| buffer_loop | 3 | 53 to 111 |
+| reduction | 3 | 14 to 15 |
+| logic, flow | 1 each | 43, 1 |
+| supply, power | 4 | stopped at their 30-minute time-outs, which are now 60 minutes |
+
+The CPU alone is more than 57 minutes of the machine's 8 cores, so CI does not come under 30
+minutes here (design note CI time). This change adds a loaded .ac deck to every set of block
+benches (about 56 s of wall time a run under CI's load).
 
 `.ci/run` on a clean clone of commit c9fe607, with an empty HOME, took 58 minutes 27 seconds and
 387 CPU minutes on this project's machine (8 cores, a 2.0 GHz Xeon, load average up to 19 while

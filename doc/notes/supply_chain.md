@@ -53,3 +53,29 @@ With the trim DAC on the buffer's input, the lighter fold node and the shielded 
 | model of the same chain | -0.41 | -0.71 |
 
 The ring no longer moves at ss and 125 C (its lag 381 and 382 ps at 1.08 and 1.32 V), and vbp's 2 MHz content there fell to 0.074 and 0.070 mV. At tt and -40 C the ring's lag still moves by 21 ps (97 to 76 ps). The drive and bridge stage, which includes the buffer's input under the drive's edges, went the other way at ss and 125 C. The buffer's boost amplifier slews on current spikes of 45 to 73 uA at each drive edge, and its load M5 was lowered from 5 to 4 uA to keep the supply current flat, which is a likely part of both.
+
+## The model's buffer into the ring
+
+The model's buffer took its transfer from an .ac deck with vcco held at 0.6 V and no trim DAC, at the operating point of no bridge current. In the channel the DAC feeds the buffer's input node, so the common gate, the fold node and the cascode sit at another operating point, vcco sits at the ring's own level (0.71 V at ss and 125 C) behind the ring's slope (about 13.5 kOhm there), and the bridge current swings the operating point by +-4.3 uA over each period. On that deck the model's buffer moved -0.18 C from 1.08 to 1.32 V at ss and 125 C, against -1.12 C on transistors.
+
+Failure: chain_agreement 1.15 C at ss and 125 C (chain bench by hand on the cells of commit fbe8073).
+
+Cause: the buffer's transfer at the wrong operating point and into the wrong load. A development probe (not kept in the project) took the buffer's .ac transfer at ss and 125 C with the DAC on its input and vcco behind the ring's level and slope, at the bridge current's values at eight phases of its fundamental. Its fundamental's phase moved by 0.079 degrees from 1.08 to 1.32 V at no bridge current and by 0.097 degrees weighted over the swing, against 0.021 degrees on the model's deck and about 0.105 degrees (1.12 C at the bridge's 0.094 degrees a kelvin) on transistors.
+
+Fix: the block benches now take a third deck after the staircases (`blocks.loaded_deck`): the bridge into the buffer with the DAC at the trim code on its input (every dither pin low, as the ring's curve is taken) and vcco behind a source at the ring's level and a resistor of its slope. The level and slope are fitted to vcco's mean over whole clock cycles at each current step of the staircase at each bench temperature (`blocks.ring_load`). vcco is first held at the ring's level to find the buffer's output current there, and the source is then set so that the ring's line passes through that point. The transfer is swept at the bridge current's values at six phases of its fundamental, 45 degrees apart, and averaged with the weights sin^2 that a transfer following the current has in the output's fundamental (the two zero crossings weigh nothing). The model keeps the 13-temperature shape of the plain .ac deck and multiplies it by the ratio of the loaded transfer to the plain one at the three bench temperatures, carried over temperature; the bridge's admittance into the buffer takes the same ratio from the same deck. The high-bias case of RC 1.4 has its own loaded sweeps. The deck costs about 56 s of wall time a run under CI's load.
+
+With it the chain bench's model part (block benches at 1.08 and 1.32 V with the code found at 1.2 V, run by hand through a development probe that calls the bench's own `model_chain`) moves:
+
+| model source | ss, 125 C | tt, -40 C |
+|---|---|---|
+| drive | -0.08 | -0.05 |
+| bridge | -0.14 | -0.08 |
+| buffer | -0.99 | -0.38 |
+| ring | +0.01 | -0.07 |
+| ring's lag | 0.00 | -0.10 |
+| level shifter | -0.33 | -0.18 |
+| noise | -0.01 | -0.03 |
+| model of the chain | -1.71 | -0.83 |
+| transistors (commit fbe8073) | -1.86 | +0.02 |
+
+At ss and 125 C the two moves now agree within 0.15 C, where the row asks for 0.2. At tt and -40 C they do not: the transistors' buffer moves +0.34 C and the model's -0.38 C, so the model's chain is 0.85 C off (0.44 C before, when the plain deck's errors partly cancelled). The quasi-static transfer sees the same phase advance at 1.32 V at both corners (0.058 degrees at tt and -40 C, 0.097 at ss and 125 C), so what turns the transistors' buffer the other way at tt and -40 C lies outside it: the boost amplifier's slewing on the bridge current's spikes at each drive edge (45 to 73 uA, beyond the model's ninth harmonic) is the likely cause, not shown yet. The next step is a buffer transient at the full current with the ring's load, its output fitted harmonic by harmonic against its input, at the three bench temperatures.

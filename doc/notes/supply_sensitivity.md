@@ -27,4 +27,11 @@ The attribution above came from the model alone and was wrong in its largest par
 | buffer | a lighter fold node and more room for the cascode; 0.083 degrees at ss and 125 C (0.209 before), still ten times its budget | Buffer phase over supply |
 | level shifter | nine designs tried, none within 15 ps | Level shifter delay over supply |
 
-The model now reads the ring's lag from a 2 MHz modulation and lets the level shifter's delay follow the current, and the supply bench prints each source's share of the move. The row still stands in the pending list with its figures.
+The model now reads the ring's lag from a 2 MHz modulation and lets the level shifter's delay follow the current, and the supply bench prints each source's share of the move. Two more model mends followed:
+
+| model source | change | effect (supply bench by hand) |
+|---|---|---|
+| buffer | its transfer into the ring's own level and slope, with the trim DAC on its input and over the bridge current's swing (design note Supply move stage by stage) | its share at 125 C went from -0.34 to -0.76 C at tt and from -0.24 to -1.00 C at ss, near the transistors' -1.12 C at ss |
+| routed logic | its paths at the corner's own process, carried between that process's two Liberty supplies by the alpha-power law, instead of the slow Liberty at 1.08 V and the fast one at 1.32 V | its share at 125 C went from -0.53 to -0.16 C at tt and -0.20 C at ss |
+
+With both the model reads 5.11 C/V at tt, 7.17 at ss and 4.84 at ff (4.32 and 4.99 at tt and ss before), close to the transistors' 7.8 C/V at ss and 125 C. The row still stands in the pending list with its figures.
