@@ -378,10 +378,14 @@ return via left out) is caught by LVS, and one in the drive regulator
 schematic and the layout) by the regulator_stability row, whose margin falls to -12.4 to -12.8
 degrees at the three corners (CI of commit c1f829f). Two more come with the model and the logic:
 one unit of C_p given to C_s in the bridge's common-centroid pattern and in the schematic
-(`tests/faults/bridge_capacitor_unit.patch`) moves the model's counter excursion at ff from 53 to 60
-counts, past the row counter_excursion, and a borrow token of the coarse counter written from the
-carry's line, so that it passes from a 1 (`tests/faults/borrow_from_one.patch`), fails 7 of the
-logic bench's 75 checks (CI of commit c9fe607).
+(`tests/faults/bridge_capacitor_unit.patch`) moved the model's counter excursion at ff from 53 to 60
+counts, past the row counter_excursion (CI of commit c9fe607), and a borrow token of the coarse
+counter written from the carry's line, so that it passes from a 1
+(`tests/faults/borrow_from_one.patch`), fails 7 of the logic bench's 75 checks (CI of commit
+c9fe607). Since the model's buffer takes its transfer into the ring's own load, the capacitor slip
+moves the excursion at ff from 49 to 55 counts only, inside the limit of 56, so it is no longer
+caught (run of `.ci/run` on a clean clone of commit 169ad76); it stays in, listed in
+`signoff/pending` as a miss.
 
 ## CPU
 
