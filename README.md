@@ -50,7 +50,10 @@ at the release). This change mends those and takes the model's buffer into the r
 every model figure moved; they come from `signoff sim` runs by hand on this change ("by hand"),
 the others from that run ("CI 050478e") or, where neither the cells nor the bench changed since,
 from CI c9fe607. A figure from a development probe, a script not kept in the project that calls
-the benches' own functions, says so.
+the benches' own functions, says so. The run of `.ci/run` on a clean clone of commit 169ad76 (89
+minutes) then gave the same model, supply and channel figures as those runs and probes, with
+chain_agreement at 0.1445 (transistors -1.852 C, model -1.708 C); its spec check was OPEN, every
+failure pending, and its faults check failed on the capacitor slip (see Drawn core).
 
 | row | limit | tt | ss | ff | view, run | verdict |
 |---|---|---|---|---|---|---|
