@@ -241,11 +241,11 @@ def staircase_levels(folder, indices, level):
     # draws its current in spikes
     data = spiceio.read_wrdata(folder / "stair.txt")
     t = data["time"]
+    clock = measure.crossings(t, data["v(clk)"], level)
     levels = []
     for index in indices:
         start, stop = STAIR_START + index * STAIR_STEP + STAIR_SETTLE, STAIR_START + (index + 1) * STAIR_STEP
-        edges = measure.crossings(t, data["v(clk)"], level)
-        edges = edges[(edges >= start) & (edges <= stop)]
+        edges = clock[(clock >= start) & (clock <= stop)]
         if edges.size < 2:
             # a ring near its stall: the whole settled part
             edges = np.array([start, stop])
