@@ -15,21 +15,23 @@ single-ended Wien bridge: R_s and C_s in series from the driver to node x, C_p f
 R_p from x into the current buffer's input, which is held near 0.3 V. The output current leads the
 drive at low temperature and lags it at high temperature, by about 0.1 degree per kelvin.
 
-The buffer is a gain-boosted common gate whose drain current is folded into a PMOS cascode. The
-cascode carries a fixed current D of 12.2 to 13.8 uA plus the bridge current, so it never cuts off
-at the bridge current's deepest trough (7.8 uA at ff and -40 C). An NMOS bleed takes 6.25 uA of
-D back out of vcco, and the trim DAC supplies the rest of the ring's centre current. The sum
-feeds the supply node vcco of a five-stage ring. The ring's frequency therefore swings by about +-240 MHz around its 500 MHz
-centre at 2 MHz. A 7-bit counter counts the ring's edges up while the selected reference is high
-and down while it is low. The counter state at each drive rising edge holds the integrated phase
-error, and its MSB is the bitstream bit. A bit of 1 selects the late reference (110 degrees) for
-the next period and a bit of 0 the early one (70 degrees). The density of ones rises with
-temperature.
+The buffer is a gain-boosted common gate whose drain current is folded into a PMOS cascode. The trim
+DAC sources its current into the buffer's input beside the bridge's. The cascode therefore carries a
+fixed current of about 10 uA, the DAC's current and the bridge current, 13.3 to 15.1 uA on average
+at the trim code, and keeps at least 6.4 uA over a ring cycle at the bridge current's deepest trough
+(ff, -40 C). An NMOS bleed takes 5 uA back out of vcco, so the ring's centre current is about 5 uA
+plus the DAC's. The rest feeds the supply node vcco of a five-stage ring, whose frequency therefore
+swings by about +-230 MHz around its 500 MHz centre at 2 MHz (``buffer_signal`` and ``cco`` benches
+by hand on commit 6ec0317, see Figures). A 7-bit counter counts the ring's edges up while the
+selected reference is high and down while it is low. The counter state at each drive rising edge
+holds the integrated phase error, and its MSB is the bitstream bit. A bit of 1 selects the late
+reference (110 degrees) for the next period and a bit of 0 the early one (70 degrees). The density
+of ones rises with temperature.
 
 Each period holds exactly 180 degrees of up-count and 180 degrees of down-count, so the ring's
 centre frequency cancels from the count. The counter only counts whole edges, so the dither LFSR
-steps the centre by 0 to 7 steps of about 1.15 ring cycles a period to break up the truncation
-pattern.
+steps the centre by 0 to 7 steps a period to break up the truncation pattern. A step is 1.17 ring
+cycles a period at tt, 0.96 at ss and 1.41 at ff (``cco`` bench by hand on commit 6ec0317).
 
 Pins
 ----
@@ -75,14 +77,19 @@ Pins
 Trim
 ----
 
-Each trim unit sources current into vcco while its pin is low, which saves an inverter a pin. Code
-0 gives the largest current and code 63 the least. The trim is found at 27 C with trim_mode high
-and the drive stopped low, so that no bridge current flows. The frequency on the bitstream pin times
-128 is then the ring's centre, and the code that brings it nearest 500 MHz is kept. The pin must be
-read once the bias and the bridge arms have settled, about 2 us after power-up. Read earlier, the
-ring is still settling, and the code found leaves the ring about 14 % above 500 MHz. The channel
-bench trims in this way, from the bitstream pin alone. It reads the pin first at the code that the
-ring, DAC and buffer alone trim to, and keeps it when it lies within half a DAC step of 500 MHz.
+Each trim unit sources current into the buffer's input while its pin is low, which saves an inverter
+a pin. The current leaves the common gate and reaches vcco through the folded cascode, so no trim
+source sits between vdd and vcco. Code 0 gives the largest current and code 63 the least. The trim
+is found at 27 C with trim_mode high and the drive stopped low, so that no bridge current flows. The
+frequency on the bitstream pin times 128 is then the ring's centre, and the code that brings it
+nearest 500 MHz is kept. The pin must be read once the bias and the bridge arms have settled, about
+2 us after power-up. Read earlier, the ring is still settling, and the code found leaves the ring
+about 14 % above 500 MHz. The references may run or rest during the trim. At tt, with the references
+at 2 MHz, the pin read 500.88 MHz at code 27 and 485.97 MHz at code 30, within 0.03 MHz of the
+readings with both held low (a development probe of the channel bench's trim deck on commit
+6ec0317). The channel bench trims in this way, from the bitstream pin alone, at the corner's own
+supply. It reads the pin first at the code that the ring, DAC and buffer alone trim to, and keeps it
+when it lies within half a DAC step of 500 MHz. The codes that it finds are given under Figures.
 Every other bench trims on the ring, DAC and buffer alone, in 100 ns probes that start from a guess
 of three coarse probes (codes 16, 32 and 48), corrected by one settled run. The chain bench trims
 this way at 1.2 V and keeps the code at the other supplies. While trim_mode is high the dither is
@@ -132,19 +139,20 @@ delays there. On the schematic the drive phase then moved by at most 0.16 C-equi
 to 1.32 V; on the drawn bridge it moved by up to 0.40 C at ss, because the driver's nets, which
 swing the whole supply at every edge, coupled into the regulator's internal nodes. With the
 layout shielding them it moves by 0.063, 0.164 and 0.146 C at tt, ss and ff (the row drive_supply,
-met; supply bench by hand, design note Drive regulator on the drawn bridge). The rail dips 34 to 52 mV at each rising edge. The bridge
-current then follows the replica's ratio to the bridge resistor and not the supply or the resistor
-corner. The rail is 0.56 V at -40 C and 0.72 V at 125 C (tt, drawn bridge), and the fundamental
-of the bridge current falls from 13.2 to 10.4 uA peak-to-peak over that range, which offsets part
-of the rise of the ring's gain when hot.
+met; supply bench in CI 169ad76, design note Drive regulator on the drawn bridge). The rail dips 34
+to 52 mV at each rising edge. The bridge current then follows the replica's ratio to the bridge
+resistor and not the supply or the resistor corner. The rail is 0.56 V at -40 C and 0.72 V at 125 C
+(tt, drawn bridge before the shielding, bridge bench in CI c1f829f), and the fundamental of the
+bridge current falls from 13.2 to 10.4 uA peak-to-peak over that range, which offsets part of the
+rise of the ring's gain when hot.
 
 Bridge arms. The arms are unequal, R_s/R_p = C_p/C_s = 0.5, which lowers the slope of the bridge
 phase to about 0.5 rad per unit of ln(RC). The density window, computed with the odd harmonics to
-the ninth, is then 1.02 to 1.10 in ln(RC) on the drawn bridge as swept in frequency (1.07 to 1.14
-on the schematic), which reads 0.04 to 0.05 narrower than at a fixed 2 MHz because of the driver's
+the ninth, is then 1.02 to 1.10 in ln(RC) on the drawn bridge as swept in frequency (1.07 to 1.14 on
+the schematic), which reads 0.04 to 0.05 narrower than at a fixed 2 MHz because of the driver's
 delay. That holds the temperature range (0.50) and the kit's RC corners (0.48) with at least 0.075
-to spare at each end (bridge bench at the three corners). The equal-arm bridge's window cannot hold
-both, and a ratio of 0.6 gave only 1.04 here.
+to spare at each end (bridge bench at the three corners in CI c1f829f). The equal-arm bridge's
+window cannot hold both, and a ratio of 0.6 gave only 1.04 here.
 
 Resistor. rsil was chosen over rppd for its temperature coefficient. Simulated at tt, rsil changes
 by 1.65 times from -40 to 125 C (3100 ppm/K at 27 C), rppd by 1.03 times (180 ppm/K), so rppd
@@ -161,7 +169,7 @@ of C_s and their straps), 48 fF across C_s and 47 fF on xs, and the contacts of 
 segments add about 2.5 %, so the drawn bridge with the schematic's capacitors sat 0.07 to 0.12
 higher in ln(RC), and its worst window margin fell from 0.108 (schematic) to 0.007 (ss, 125 C).
 With units of 19.76 um the drawn bridge's binding margins are 0.075 (ss, 125 C) and 0.081 (ff,
--40 C), and 0.28 at tt (``bridge`` bench on the drawn bridge at each corner).
+-40 C), and 0.28 at tt (``bridge`` bench on the drawn bridge at each corner in CI c1f829f).
 
 RC spread. RC spread beyond the kit's corners moves the bridge phase by up to 25 degrees at a
 fixed 2 MHz, more than the window holds. As in the source design, the bank's phase generator sets
@@ -218,16 +226,16 @@ the master curve as a shift in ln(RC).
 Figures
 -------
 
-The figures below come from the CI job's ``signoff run`` of every configuration on a clean clone
-of commit 36f94e8, except the supply sensitivity, power, slack and logic bench rows, which come from
-a run of ``.ci/run`` on a clean clone of commit c9fe607 with the pipelined counter (where the
-other rows gave the same figures); the drive spread at ss and ff is taken from the same job's model runs of the ten
-samples there, although its row judges tt alone. The bridge, the ring, the level
-shifter and the buffer are simulated from their extracted layouts (the bridge reduced in
-transients) and the trim DAC from its schematic; figures marked model come from the real-number
-model with block parameters simulated on that view at the same corner and sample. Figures in bold
-miss their limit; they stand in the pending list with their reasons. The README carries the full
-tables by corner, the crossings and the mismatch spreads.
+The figures below are those of the cells as they ship. The buffer, the trim DAC and the drive
+regulator last changed in commit fbe8073, and no cell has changed since. Each row names its run. CI
+and a commit name the run of ``.ci/run`` on a clean clone of that commit. By hand names a run of
+``signoff sim signoff/gwatsense.toml BENCH --corner NAME`` on commit 6ec0317, with ``--samples 10``
+for the model bench, and own configuration a ``signoff run`` of the drawn cell's own configuration
+on the same commit. The bridge, the ring, the level shifter and the buffer are simulated from their
+extracted layouts (the bridge reduced in transients) and the trim DAC from its schematic. Figures
+marked model come from the real-number model with block parameters simulated on that view at the
+same corner and sample. Figures in bold miss their limit and stand in the pending list with their
+reasons. The README carries the full tables by corner, the crossings and the mismatch spreads.
 
 .. list-table::
    :header-rows: 1
@@ -237,161 +245,200 @@ tables by corner, the crossings and the mismatch spreads.
      - tt
      - ss
      - ff
-   * - CCO swing over the bridge's current range (MHz)
+     - run
+   * - CCO swing over the bridge's current range (MHz, at least 400)
      - extracted
-     - 510
-     - 500
-     - 515
-   * - CCO nonlinearity (% of the swing)
+     - 460.4
+     - 443.0
+     - 459.0
+     - ``cco``, by hand
+   * - the same at ss and 125 C (MHz, at least 400)
      - extracted
-     - 2.1
-     - 1.8
-     - 2.7
-   * - highest CCO frequency, dither on (MHz)
+     -
+     - **328.6**
+     -
+     - ``cco``, by hand
+   * - CCO nonlinearity (% of the swing, at most 8)
      - extracted
-     - 759
-     - 725
-     - 866
-   * - trim code for 500 MHz at 27 C, from the bitstream pin
+     - 1.83
+     - 1.71
+     - 2.14
+     - ``cco``, by hand
+   * - highest CCO frequency, dither on (MHz, at most 1200)
      - extracted
-     - 39
-     - 26
-     - 51
+     - 733.5
+     - 699.4
+     - 863.9
+     - ``cco``, by hand
+   * - trim code for 500 MHz at 27 C and the corner's supply, from the bitstream pin; ring centre
+       there (MHz)
+     - extracted
+     - 27; 500.9
+     - 12; 501.1
+     - 41; 500.7
+     - ``channel``, by hand
    * - trim step (MHz), worst DNL near the code (LSB)
      - extracted
-     - 5.3, 0.006
-     - 4.6, 0.005
-     - 6.3, 0.005
-   * - regulator phase margin, worst of -40 and 125 C (degrees)
+     - 4.94, 0.003
+     - 4.23, 0.005
+     - 5.89, 0.005
+     - ``cco``, by hand
+   * - regulator phase margin, worst of -40 and 125 C (degrees, at least 45)
      - extracted
-     - 51.2
-     - 52.3
-     - 50.3
-   * - buffer gain-boost phase margin, worst of -40 and 125 C (degrees)
+     - 52.2
+     - 52.9
+     - 51.5
+     - CI 050478e and by hand
+   * - buffer gain-boost phase margin, worst of -40 and 125 C and DAC codes 0 and 63 (degrees, at
+       least 45)
      - extracted
-     - 71.7
-     - 72.7
-     - 70.3
+     - 63.7
+     - 65.0
+     - 62.3
+     - CI 050478e and by hand
    * - loop density at -40 / 125 C, transistors (7 periods)
      - extracted
-     - 0.35 / 0.77
-     - 0.54 / 0.97
-     - 0.11 / 0.58
+     - 0.336 / 0.762
+     - 0.523 / 0.950
+     - 0.104 / 0.572
+     - ``channel``, by hand
    * - the same, model over the same periods (row: within 0.03)
      - model
-     - 0.35 / 0.78
-     - 0.55 / 0.98
-     - 0.13 / 0.56
+     - 0.350 / 0.770
+     - 0.533 / 0.940
+     - 0.110 / 0.566
+     - ``channel``, by hand
    * - peak counter excursion, worst of 2 MHz and RC 0.6 / 1.4 re-centred (counts, at most 56)
      - model
-     - 44
-     - 48
-     - 53
+     - 43
+     - 46
+     - 49
+     - ``model``, by hand
    * - density steps that fail to rise, -40 to 125 C in 5 C steps
      - model
      - 0
      - 0
      - 0
+     - ``model``, by hand
    * - resolution at 1 kSa/s, worst temperature (C rms, at most 0.3; noise an estimate)
      - model
-     - 0.235
-     - 0.241
-     - 0.228
+     - 0.256
+     - 0.285
+     - 0.269
+     - ``model``, by hand
    * - inaccuracy after two-point trim, mean + 3 sigma of 10 samples (C, within 1.0)
      - model
-     - 0.89
-     - 0.87
-     - **1.01**
+     - **1.145**
+     - **1.120**
+     - **1.222**
+     - ``model``, by hand; the same in CI 169ad76
    * - inaccuracy after a correlated one-point trim, mean + 3 sigma (C, stretch, within 2.0)
      - model
-     - **5.0**
-     - **5.8**
-     - **4.3**
+     - **5.12**
+     - **5.65**
+     - **4.53**
+     - ``model``, by hand
    * - supply sensitivity after trim, worst temperature (C/V, at most 3)
      - model
-     - **11.1**
-     - **17.3**
-     - **9.6**
-   * - drive phase move from 1.08 to 1.32 V (C-equivalent; at most 0.2 wanted)
+     - **5.11**
+     - **7.17**
+     - **4.84**
+     - CI 169ad76 and by hand
+   * - drive phase move from 1.08 to 1.32 V, worst temperature end (C-equivalent, at most 0.2)
      - extracted
-     - **0.205**
-     - **0.405**
-     - 0.156
-   * - drive phase spread after a line through -40 and 125 C, 1 sigma of 10 samples (C)
+     - 0.063
+     - 0.164
+     - 0.146
+     - CI 169ad76 and by hand
+   * - drive phase spread after a line through -40 and 125 C, 1 sigma of 10 samples (C, at most
+       0.1)
      - extracted
-     - 0.050
-     - 0.043
-     - 0.051
+     - 0.042
+     - 0.042
+     - 0.047
+     - ``model``, by hand
    * - density window in ln(RC) at a fixed drive, worst margin
      - extracted (.ac)
-     - 0.283
-     - 0.077
-     - 0.080
+     - 0.271
+     - 0.063
+     - 0.090
+     - ``model``, by hand
    * - noise estimate, ring cycles rms a period
      - estimate from .noise
-     - 0.141
-     - 0.130
-     - 0.156
+     - 0.167
+     - 0.152
+     - 0.186
+     - ``model``, by hand
    * - power at 27 C: analog, logic, total (mW, at most 1.2)
      - extracted and routed
-     - 0.247, 0.947, 1.195
+     - 0.247, 0.950, 1.197
      -
      -
+     - ``power`` by hand (1.1966 in all); the same total in CI 169ad76
    * - setup slack, slow / fast Liberty, 5 % derate, cco_clk at 1200 MHz (ns)
      - routed
      - 0.0045 / 0.490
      -
      -
+     - CI 050478e and by hand
    * - hold slack, slow / fast Liberty (ns); route violations
      - routed
      - 0.239 / 0.100; 0
      -
      -
+     - CI 050478e and by hand
    * - logic bench failures of 75 checks; unknown outputs after reset
      - RTL
      - 0; 0
      -
      -
-   * - buffer input impedance at 2 MHz, drawn (ohm)
+     - CI 050478e and by hand
+   * - buffer input impedance at 2 MHz with 15 uA of dc into the input (ohm, at most 1500)
      - extracted
-     - 151
-     - 110
-     - 273
-   * - clock duty cycle at 1.2 GHz, drawn level shifter (%)
+     - 312
+     - 198
+     - 777
+     - own configuration, by hand
+   * - clock duty cycle at 1.2 GHz, drawn level shifter (%, 40 to 60)
      - extracted
      - 49.2
      - 55.0
      - 45.3
-   * - drive rail, drawn bridge alone (V)
+     - own configuration, by hand
+   * - drive rail, drawn bridge alone (V, 0.5 to 0.85)
      - extracted
      - 0.619
      - 0.615
      - 0.634
-   * - bridge's phase, reduced for transients against as extracted (C-equivalent)
+     - own configuration, by hand
+   * - bridge's phase, reduced for transients against as extracted (C-equivalent, at most 0.15)
      - extracted
      - 0.068
      - 0.090
      - 0.051
+     - CI 050478e and by hand
 
 The loop densities are start-up figures of 7 periods after the release, taken where the counts a
 period under the early and the late reference balance. The two-point inaccuracy takes each die's
-worst error over -40 to 125 C and over RC 40 % low, nominal and 40 % high with the drive re-centred;
-at ff the case of RC 40 % high binds. The figures of the cells as they now stand (buffer, trim
-DAC and drive regulator changed in commit fbe8073, the model's buffer taken into the ring's own
-load since) are in the README, each with its run: the two-point inaccuracy reads 1.145, 1.120 and
-1.222 C and the supply sensitivity 5.11, 7.17 and 4.84 C/V at tt, ss and ff (model, by hand). The
-supply sensitivity comes mostly from the current buffer, whose phase at the bridge current's peak
-moves with vdd, then from the level shifter's delay (design notes Supply sensitivity and Supply
-move stage by stage). The pipelined counter closes at 1.2 GHz at the slow corner, and its 25
-flip-flops on cco_clk leave the power 5 uW inside its limit.
+worst error over -40 to 125 C and over RC 40 % low, nominal and 40 % high with the drive re-centred.
+The case of RC 40 % high binds in 25 of the 30 samples (-0.84 to -1.10 C), where the bank's lower
+bias slows the drive regulator when cold (design note RC spread and the bank's bias), and RC 40 %
+low in the other five (+0.77 to +0.93 C). The resolution row judges the kit corners at a fixed
+2 MHz. A die re-centred for RC spread resolves up to 0.33 C rms at RC nominal and 0.40 C rms at RC
+40 % low over the decimator's 2000 periods (README, section Model), which stands in the pending
+list. The supply sensitivity comes
+mostly from the current buffer, whose phase at the bridge current's peak moves with vdd, then from
+the level shifter's delay (design notes Supply sensitivity and Supply move stage by stage). The
+pipelined counter closes at 1.2 GHz at the slow corner, and its 25 flip-flops on cco_clk leave the
+power 3 uW inside its limit.
 
 Plots
 -----
 
 ``make model-plots`` draws the model's plots (``gwatsense/plots.py``) from model bench runs at the
-three corners with the ten mismatch samples at tt; the ones below were drawn by the same script from
-the model bench's records in the CI job of commit 36f94e8. ``make plots`` draws the layout of each
-drawn cell from its GDS.
+three corners with the ten mismatch samples at tt. The ones below were drawn by the same script
+from the records of the model bench's runs by hand on commit 6ec0317 that give the Figures above.
+``make plots`` draws the layout of each drawn cell from its GDS.
 
 .. image:: plots/model_cco_curve.png
 .. image:: plots/model_density.png

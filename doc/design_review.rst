@@ -404,8 +404,10 @@ project has not covered yet stand in ``signoff/pending`` under their numbers.
        follow the last CI run.
      - minor
      - The row drive_spread lists the three corners whose samples it judges, and the README and
-       the datasheet follow the last run of ``.ci/run``.
-     - reading the README against the CI log
+       the datasheet follow the last run of ``.ci/run``. The datasheet's Figures table gives the
+       cells as they ship and names the run of every row; its trim codes and model rows come from
+       the channel, cco and model benches run by hand on commit 6ec0317.
+     - reading the README and the datasheet against the CI log and the runs that they name
    * - SC11
      - The supply note's attribution missed the buffer, whose .ac transfer at its operating point
        does not see the cascode leave saturation at the current's peak.

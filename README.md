@@ -55,6 +55,14 @@ minutes) then gave the same model, supply and channel figures as those runs and 
 chain_agreement at 0.1445 (transistors -1.852 C, model -1.708 C); its spec check was OPEN, every
 failure pending, and its faults check failed on the capacitor slip (see Drawn core).
 
+For the datasheet's Figures table every bench with a row but the chain (channel, cco, model with
+10 samples a corner, supply, power, both loops, reduction, logic and flow), the buffer's signal
+bench and the four drawn cells' own configurations were run again with `signoff sim` and
+`signoff run` by hand on commit 6ec0317, whose cells and benches differ from those of commit 169ad76
+only in a faster search for the clock's crossings in the staircases. Every figure of the table
+below that those benches give came out the same there. The channel and model tables further down
+come from those runs.
+
 | row | limit | tt | ss | ff | view, run | verdict |
 |---|---|---|---|---|---|---|
 | cco_swing, cco.swing_mhz | at least 400 MHz | 460.4 | 443.0 | 459.0 | extracted, CI 050478e | met |
@@ -66,9 +74,9 @@ failure pending, and its faults check failed on the capacitor slip (see Drawn co
 | inaccuracy_two_point, model.inaccuracy_2pt_c, mean + 3 sigma of 10 samples | within +-1.0 C | **1.145** | **1.120** | **1.222** | model, by hand (0.987, 1.085 and 1.21 with the model's old buffer, samples of the unfinished CI 1c2a75b) | missed; pending |
 | supply_sensitivity, supply.sensitivity_c_per_v | at most 3 C/V | **5.11** | **7.17** | **4.84** | model, by hand | missed; pending (4.32 and 4.99 at tt and ss with the model's old buffer and the logic at the Liberty corners; 11.1, 17.3 and 9.6 in CI c9fe607) |
 | channel_power, power.total_mw | at most 1.2 mW | 1.1966 | | | extracted and routed netlist, by hand | met, by 3.4 uW |
-| function_typical, channel.density_room | 0.05 to 0.95 | 0.40 | | | extracted, CI 050478e | met |
-| function_corners, channel.density_rise | at least 0.1 | 0.40 | 0.60 | 0.60 | extracted, CI 050478e (ff read from its run folders by a development probe, as the bench stopped before printing) | met |
-| model_agreement, channel.model_difference | at most 0.03 | 0.0146 | 0.0100 | 0.0065 | model against extracted: CI 050478e's transistor runs replayed with this change's block benches and ring phase by a development probe (0.0162 and 0.0097 at tt and ss in CI 050478e itself) | met |
+| function_typical, channel.density_room | 0.05 to 0.95 | 0.40 | | | extracted, CI 050478e and `channel` by hand on commit 6ec0317 | met |
+| function_corners, channel.density_rise | at least 0.1 | 0.40 | 0.60 | 0.60 | extracted, `channel` by hand on commit 6ec0317 (CI 050478e gave the same at tt and ss, and its bench stopped at ff before printing) | met |
+| model_agreement, channel.model_difference | at most 0.03 | 0.0146 | 0.0100 | 0.0065 | model against extracted, `channel` by hand on commit 6ec0317 (a development probe had replayed CI 050478e's transistor runs with the same figures; 0.0162 and 0.0097 at tt and ss in CI 050478e with the model's old buffer) | met |
 | logic_bench, logic.failures | at most 0 | 0 of 75 checks | | | RTL, CI 050478e | met |
 | logic_reset, logic.unknown_outputs | at most 0 | 0 | | | RTL, CI 050478e | met |
 | flow_setup, flow.setup_slack_ns, slow / fast | at least 0 ns | 0.005 / 0.490 | | | routed, CI 050478e | met |
@@ -101,29 +109,33 @@ model replays each run from the same counter state, ring phase and dither words,
 parameters that the channel bench simulates at its own trim code, and its loop density is compared
 with the run's (row model_agreement).
 
-| channel figure (`channel` bench, CI c9fe607, the cells before this change) | tt | ss | ff |
+| channel figure (`channel` bench by hand on commit 6ec0317, the cells as they ship) | tt | ss | ff |
 |---|---|---|---|
-| trim code found from the bitstream pin | 39 | 26 | 51 |
-| ring centre at that code (MHz) | 499.7 | 498.6 | 502.8 |
-| counts a period, early / late reference, -40 C | +19.2 / -35.3 | +27.0 / -23.0 | +6.0 / -48.0 |
-| counts a period, early / late reference, 125 C | +36.5 / -10.7 | +40.0 / -1.1 | +29.7 / -21.8 |
-| loop density at -40 / 125 C (27 C at tt: 0.553) | 0.352 / 0.774 | 0.540 / 0.972 | 0.111 / 0.576 |
-| model's loop density at -40 / 125 C, same periods (27 C at tt: 0.554) | 0.354 / 0.784 | 0.553 / 0.978 | 0.125 / 0.564 |
+| trim code found from the bitstream pin, at the corner's supply | 27 | 12 | 41 |
+| ring centre at that code (MHz) | 500.9 | 501.1 | 500.7 |
+| counts a period, early / late reference, -40 C | +17.0 / -33.7 | +25.3 / -23.0 | +5.6 / -48.0 |
+| counts a period, early / late reference, 125 C | +33.0 / -10.3 | +38.0 / -2.0 | +28.3 / -21.2 |
+| loop density at -40 / 125 C (27 C at tt: 0.552) | 0.336 / 0.762 | 0.523 / 0.950 | 0.104 / 0.572 |
+| model's loop density at -40 / 125 C, same periods (27 C at tt: 0.549) | 0.350 / 0.770 | 0.533 / 0.940 | 0.110 / 0.566 |
 | start-up bit density (5 periods) at -40 / 125 C | 0.40 / 0.80 | 0.40 / 1.00 | 0.00 / 0.60 |
 | bit averages of 7 periods, transistors / model, -40 C | 0.29 / 0.29 | 0.43 / 0.43 | 0.00 / 0.00 |
 | bit averages of 7 periods, transistors / model, 125 C | 0.71 / 0.71 | 0.86 / 0.86 | 0.57 / 0.43 |
-| largest count difference in a period, -40 / 125 C | 2 / 2 | 2 / 42 | 3 / 52 |
-| peak excursion from 64 (counts), -40 / 125 C | 34 / 32 | 21 / 39 | 48 / 24 |
-| CPU of one run of 7 periods (s), -40 / 125 C | 839 / 882 (870 at 27 C) | 792 / 784 | 836 / 911 |
+| largest count difference in a period, -40 / 125 C | 2 / 2 | 4 / 3 | 3 / 49 |
+| peak excursion from 64 (counts), -40 / 125 C | 34 / 25 | 20 / 36 | 48 / 23 |
+| CPU of one run of 7 periods (s), -40 / 125 C | 708 / 724 (707 at 27 C) | 639 / 646 | 697 / 770 |
 
-At 125 C at ss and ff one period's bit differs between the model and the transistors, after which
-the two count under different references for a period (hence the count differences of 42 and 52);
-the densities at which the counts balance still agree within 0.014. The state read out of the
-channel is the count 6 ring cycles earlier (`counter_pkg::LAG`), which is what the quantizer
-samples; the count leaves reset at 58, so that state starts at 64.
+The cells before commit fbe8073 trimmed to codes 39, 26 and 51 in CI c9fe607. The trim DAC then
+moved onto the buffer's input and the ring's fixed current fell from 6.25 to 5 uA (design note Trim
+DAC on the buffer's input), so more of the centre comes from the DAC and the codes are lower.
 
-Two cases sit near the ends of the loop's range: ss at 125 C balances at a density of 0.972, and ff
-at -40 C at 0.115, where the first period after the release takes the counter down by 48 counts,
+At 125 C at ff one period's bit differs between the model and the transistors, after which the two
+count under different references for a period (hence the count difference of 49); the densities at
+which the counts balance still agree within 0.006 there, and within 0.015 in every run. The state
+read out of the channel is the count 6 ring cycles earlier (`counter_pkg::LAG`), which is what the
+quantizer samples; the count leaves reset at 58, so that state starts at 64.
+
+Two cases sit near the ends of the loop's range: ss at 125 C balances at a density of 0.950, and ff
+at -40 C at 0.104, where the first period after the release takes the counter down by 48 counts,
 8 short of the 56 at which it would wrap. The model judges both over temperature and RC spread
 (rows counter_excursion and density_monotonic, see Model).
 
@@ -160,23 +172,32 @@ sample (see the datasheet's Model section) and runs the model over -40 to 125 C 
 40,000 drive periods a temperature: the kit corner at a fixed 2 MHz, and each RC case (RC 40 % low,
 nominal and 40 % high) with the drive re-centred so that the die reads the master curve's density
 at 27 C, and the bank's bias lowered by the square root of the frequency ratio where RC is high.
-The noise figure is an estimate from .noise (0.13 to 0.16 ring cycles rms a period).
+The noise figure is an estimate from .noise (0.15 to 0.19 ring cycles rms a period).
 
-| model figure (`model` bench, CI c9fe607, the cells before this change) | tt | ss | ff |
+| model figure (`model` bench by hand on commit 6ec0317, nominal sample, the cells as they ship) | tt | ss | ff |
 |---|---|---|---|
-| density at -40 / 125 C, fixed 2 MHz | 0.352 / 0.774 | 0.546 / 0.966 | 0.119 / 0.571 |
-| drive frequency of the re-centred die, RC 0.6 / 1 / 1.4 (MHz) | 3.16 / 2.00 / 1.43 | 2.58 / 1.62 / 1.16 | 3.91 / 2.51 / 1.80 |
-| peak excursion, fixed 2 MHz / re-centred RC 0.6, 1, 1.4 (counts) | 38 / 25, 38, 44 | 41 / 27, 41, 48 | 53 / 24, 34, 40 |
-| resolution at 1 kSa/s, fixed 2 MHz, worst temperature (C rms) | 0.235 (110 C) | 0.241 (80 C) | 0.228 (115 C) |
-| error after two-point trim, nominal sample, RC 0.6 / 1 / 1.4 (C) | -0.72 / -0.17 / -0.78 | -0.74 / +0.15 / -0.70 | -0.21 / +0.36 / -0.66 |
-| density window in ln(RC) at -40 / 125 C, margin, fixed drive | 1.083 / 1.090, 0.283 | 1.092 / 1.102, 0.077 | 1.073 / 1.074, 0.080 |
+| density at -40 / 125 C, fixed 2 MHz | 0.354 / 0.779 | 0.543 / 0.967 | 0.123 / 0.577 |
+| drive frequency of the re-centred die, RC 0.6 / 1 / 1.4 (MHz) | 3.12 / 1.97 / 1.41 | 2.56 / 1.60 / 1.15 | 3.85 / 2.46 / 1.77 |
+| peak excursion, fixed 2 MHz / re-centred RC 0.6, 1, 1.4 (counts) | 36 / 25, 36, 43 | 38 / 26, 39, 46 | 49 / 23, 33, 39 |
+| resolution, fixed 2 MHz, worst temperature (C rms) | 0.256 (110 C) | 0.285 (85 C) | 0.269 (85 C) |
+| resolution of the re-centred die over 2000 periods, RC 0.6 / 1 / 1.4 (C rms) | 0.376 / 0.328 / 0.224 | 0.397 / 0.266 / 0.218 | 0.368 / 0.286 / 0.273 |
+| error after two-point trim, RC 0.6 / 1 / 1.4 (C) | +0.44 / -0.14 / -1.03 | -0.82 / -0.24 / -0.98 | +0.21 / -0.25 / -0.92 |
+| density window in ln(RC) at -40 / 125 C, margin, fixed drive | 1.080 / 1.092, 0.271 | 1.090 / 1.103, 0.063 | 1.066 / 1.076, 0.090 |
+| noise estimate (ring cycles rms a period) | 0.167 | 0.152 | 0.186 |
 
-The kit corners at a fixed 2 MHz read 6.5 C low (ff) and 3.4 C high (ss) after a two-point trim
+The kit corners at a fixed 2 MHz read 5.8 C low (ff) and 1.2 C low (ss) after a two-point trim
 through the master curve, because the density window sits elsewhere there and the density's
-curvature against temperature follows it; a re-centred die of every corner reads within 0.36 C at
-RC nominal, and the RC cases within 0.78 C (nominal samples).
+curvature against temperature follows it; a re-centred die of every corner reads within 0.25 C at
+RC nominal, and the RC cases within 1.03 C (nominal samples).
+
+The decimator keeps 2000 periods, so a re-centred die's samples come at its drive frequency over
+2000 (1.56 kSa/s for RC 0.6 at tt, 0.70 kSa/s for RC 1.4). The row resolution judges the kit
+corners at a fixed 2 MHz. A die re-centred at RC nominal, 1.7 % below 2 MHz, resolves 0.328 C rms
+at tt against 0.256 C at 2 MHz, so the figure depends on the drive's ratio to the ring, and this
+stands in the pending list (resolution_recentred).
+
 The model replays every transistor channel run from its release (row model_agreement); the channel
-table below gives the two densities.
+table above gives the two densities.
 
 ### Supply rejection
 
@@ -253,7 +274,7 @@ V), and the supply alone moves it: -0.16 to -0.24 C at 125 C. The slow corner's 
 | worst setup slack, slow / fast corner, 5 % derate, cco_clk at 1200.05 MHz (ns, `flow`) | 0.0045 / 0.490 |
 | worst hold slack, slow / fast corner (ns, `flow`) | 0.239 / 0.100 |
 | detailed route violations (`flow`) | 0 |
-| analog / logic / total power at tt, 27 C, ring trimmed to code 39 (mW, `power`, CI c9fe607 on the cells before commit fbe8073; 1.1966 in all by hand on its cells) | 0.247 / 0.947 / 1.195 |
+| analog / logic / total power at tt, 27 C, ring trimmed to code 27 (mW, `power` by hand on commit 6ec0317; 0.247 / 0.947 / 1.195 at code 39 in CI c9fe607 on the cells before commit fbe8073) | 0.247 / 0.950 / 1.197 |
 
 The pipelined counter closes every path at the slow corner, the worst being the release's recovery
 at 0.0045 ns and its own paths at 0.045 ns or more; its 25 flip-flops on cco_clk, where the first
@@ -529,7 +550,7 @@ stands here, from the runs named in Results.
 | quantity | plan | now | run |
 |---|---|---|---|
 | arm ratio R_s/R_p = C_p/C_s | 0.6 | 0.5, because 0.6 gave a window of only 1.04 | `bridge` |
-| density window in ln(RC) | at least 1.10, 0.05 to spare at each end | 1.02 to 1.10 as swept in frequency on the drawn bridge (1.07 to 1.14 on the schematic), at least 0.075 to spare (ss, 125 C); 1.07 to 1.10 at a fixed drive from the model's inputs, at least 0.077 to spare | `bridge` at the three corners (CI c1f829f), `model` (CI 36f94e8) |
+| density window in ln(RC) | at least 1.10, 0.05 to spare at each end | 1.02 to 1.10 as swept in frequency on the drawn bridge (1.07 to 1.14 on the schematic), at least 0.075 to spare (ss, 125 C); 1.07 to 1.10 at a fixed drive from the model's inputs, at least 0.063 to spare (ss; 0.077 on the cells before commit fbe8073 in CI 36f94e8) | `bridge` at the three corners (CI c1f829f), `model` by hand on commit 6ec0317 |
 | bridge sensitivity | at least 1.3e-3 rad/K at 125 C | 15.4 degrees of fundamental phase from -40 to 125 C at tt on the drawn bridge, 1.6e-3 rad/K on average | `bridge`, tt |
 | drive rail | 0.5 to 0.85 V | 0.50 V (ff, -40 C) to 0.80 V (ss, 125 C) | `bridge` |
 | rail dip at the drive edge | not budgeted; the drive phase moves at most 0.2 C over supply | 34 to 52 mV, settled to 2 mV in 116 to 182 ns; drive phase within 0.16 C on the schematic; on the drawn bridge up to 0.40 C (ss) before the regulator's shielding and 0.164 C after it (`supply`, by hand) | `bridge`, `supply` |
