@@ -18,7 +18,7 @@ drive at low temperature and lags it at high temperature, by about 0.1 degree pe
 The buffer is a gain-boosted common gate whose drain current is folded into a PMOS cascode. The trim
 DAC sources its current into the buffer's input beside the bridge's. The cascode therefore carries a
 fixed current of about 10 uA, the DAC's current and the bridge current, 13.3 to 15.1 uA on average
-at the trim code, and keeps at least 6.4 uA over a ring cycle at the bridge current's deepest trough
+at the trim code, and keeps at least 6.3 uA over a ring cycle at the bridge current's deepest trough
 (ff, -40 C). An NMOS bleed takes 5 uA back out of vcco, so the ring's centre current is about 5 uA
 plus the DAC's. The rest feeds the supply node vcco of a five-stage ring, whose frequency therefore
 swings by about +-230 MHz around its 500 MHz centre at 2 MHz (``buffer_signal`` and ``cco`` benches
